@@ -1,0 +1,50 @@
+* noise: input-referred noise of errnull_channel and errnull_amp
+
+.include ../spice/errnull_channel.spice
+.include loads.spice
+
+.param vcm=0.109 vout=1.2
+
+* supplies, reference current and VREF
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd_core}
+IBIAS 0 ib 10u
+VREFS vrefs 0 1.2
+RVREF vrefs vref 100
+
+* access pins held low, reset asserted: normal mode
+RTCK tck 0 1k
+RTDI tdi 0 1k
+RTLD tld 0 1k
+RRST rst_n 0 1k
+
+* channel referred to the shunt voltage
+VSENSE shunt sense_src dc 0 ac 1
+RSHUNT sense_src 0 10m
+RTRACEP shunt sense_p 0.5
+RTRACEN 0 sense_n 0.5
+Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_channel
+Xadc out 0 errnull_adc
+CATEST atest 0 2p
+
+* amplifier alone, servo at 1.2 V out
+IBIAS2 0 ib2 10u
+VIN2 cm2 0 dc {vcm} ac 1
+RIN2 cm2 inp2 9.1k noisy=0
+Xamp2 vdd 0 inp2 inn2 out2 ib2 imon2 errnull_amp
+Xadc2 out2 0 errnull_adc
+RNET2 out2 net2 110k
+VNET2 net2 0 {vcm}
+VSHIFT2 out2 shift2 {vout - vcm}
+LSERVO2 shift2 inn2 1G
+CSERVO2 inn2 0 1
+
+.control
+noise v(out) VSENSE lin 1 1k 1k
+let en_1k_nv = inoise_spectrum*1e9
+print en_1k_nv
+noise v(out2) VIN2 lin 1 1k 1k
+let amp_en_1k_nv = inoise_spectrum*1e9
+print amp_en_1k_nv
+.endc
+.end

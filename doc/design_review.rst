@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was read against the specification in independent passes, each working concrete cases through it
+(headroom, range, stability and start-up at the worst corner, the logic's sequences, run times), and every
+finding below was fixed in the plan before design started. A second reading of the plan added the cases C1 to
+C3. This table keeps each finding with its fix and the bench or run that covers it. Figures quoted here come from
+the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pad reading was compared with the offset from the offset bench at the same seed. That bench draws
+       its mismatch in another netlist order, so it is another sample (sigma near 1.1 mV against 50 uV), and
+       it sits at 1.2 V out rather than 0.109 V.
+     - serious
+     - The testmode bench takes both readings in one run, from one instance at one operating point.
+     - testmode bench, row pad_agreement
+   * - R2
+     - In offset mode the unity-gain loop drove the tester's 50 pF through the pad and oscillated.
+     - serious
+     - 10 kOhm of rppd in series with ATEST, a tester meter of 1 GOhm or more, and a row on the loop's margin
+       with the network, the ADC and the tester on the pads.
+     - openloop bench, row offset_mode_phase_margin
+   * - R3
+     - A follower-driven mirror left M3 and M4 about 0.06 V from triode at ss_cold and in triode at fs.
+     - serious
+     - Common-gate clamp MC on A, its gate at VGS + 0.40 V from an rppd reference, and a matched clamp current
+       into B.
+     - openloop bench prints VDS - VDSsat of M1 to M4 at every corner (m1 to m4); sf and fs crossing runs
+       (not run yet, listed as pending)
+   * - R4
+     - The follower clamp's local loop had 25 to 48 degrees of margin and fed signal around Cc1.
+     - serious
+     - With the common-gate clamp the gate node G is the dominant pole and gm(MC) sets the second pole.
+     - openloop bench prints pm_clamp_deg at every corner; rows phase_margin and unity_gain_bandwidth
+   * - R5
+     - Input noise at 1 kHz came out near 76 nV/rtHz with small input devices.
+     - serious
+     - 480 um2 of pair and 640 um2 of load per side, rppd units 2 um wide.
+     - noise bench, row noise_1khz (stretch, still missed, listed as pending)
+   * - R6
+     - The 9.9 uA that the VREF half of the network pushes out of SENSE_P drops 0.5 mV across a 50 Ohm force
+       path.
+     - serious
+     - The tester forces SENSE_P and reads SENSE_N, which the on-die short ties to the INP tap.
+     - testmode bench (50 Ohm force, 0.5 Ohm bond, 1 GOhm meters); datasheet procedure (pending)
+   * - R7
+     - A cross-coupled level shifter keeps whatever state the supply ramp leaves.
+     - minor
+     - Ratioed single-ended shifter: an input at 0 V, also with VDDD absent, selects normal mode.
+     - channel and supply benches ramp both supplies; the VDD-before-VDDD crossing run is pending
+   * - R8
+     - Random flops at power-up select a test mode in 15 of 16 states.
+     - minor
+     - RST_N is the power-on reset, 200 kOhm pull-downs on the four access pins, benches hold RST_N low
+       from t = 0.
+     - channel, supply and testmode benches; the Icarus reset test is pending
+   * - R9
+     - The input polarity was not named.
+     - minor
+     - INP on M2 (drain B), INN on M1.
+     - channel bench (gain of +10)
+   * - R10
+     - The 1 GH servo resonated with the INN capacitance near 9 Hz.
+     - minor
+     - 1 F at the servo node and gain read as V(OUT)/(V(INP) - V(INN)).
+     - offset, cmrr and drift benches
+   * - R11
+     - Default RELTOL is coarser than 50 uV on 0.1 V nodes.
+     - minor
+     - reltol 1e-6 and vntol 1e-9 in the offset and drift decks; the testmode transient runs at reltol 1e-5,
+       which gave the same pad error to 0.1 uV as a run at 1e-4 and takes about half the time of 1e-6.
+     - offset, drift and testmode benches
+   * - R12
+     - CMRR mode put the inputs up to 0.38 V and measures resistor matching.
+     - minor
+     - CMRR mode reports channel CMRR with both sense pins driven; the amplifier's CMRR is screened in offset
+       mode at 0.05 V and 0.3 V.
+     - testmode bench loads CMRR mode and prints cmrr_mode_error_mv; datasheet procedure (pending)
+   * - R13
+     - Amplifier benches omitted the network load.
+     - minor
+     - 110 kOhm to 0.109 V on OUT in the amplifier benches.
+     - offset, openloop, cmrr and drift benches
+   * - R14
+     - M11 is not saturated at 0.109 V and 125 C.
+     - minor
+     - The first two stages keep the gain, gm11 is about 2 mS at 120 uA.
+     - openloop bench, offset-mode loop at every corner
+   * - R15
+     - Slew near 1.3 V/us.
+     - minor
+     - Each channel step is held 20 us; the model will carry the slew limit.
+     - channel bench; model_settling (pending)
+   * - R16
+     - The supply bench subtracted load current that a class-A stage does not add.
+     - minor
+     - I(VDD) plus I(VDDD) is reported as measured, with the ADC load at Vsense = 0; IBIAS has its own source.
+     - supply bench, row quiescent_current
+   * - C1
+     - A wiring slip leaves INN on NETN in offset mode. The pad reads 11 Vos and a reference taken as
+       V(OUT) - V(INP) reads the same, so the error reads zero.
+     - serious
+     - The reference is V(INN) - V(INP) at the amplifier's own pins in the same run. In true unity gain this
+       is the offset, and any other feedback connection fails the row.
+     - testmode bench, row pad_agreement
+   * - C2
+     - The control values of the four modes were not tabulated, and bias and CMRR modes had no transistor
+       bench.
+     - serious
+     - The mode table below fixes TM_OFFSET, TM_SHORT, TM_ATEST and TM_BIAS for each code. The testmode bench
+       loads codes 10 and 11 after 01 and prints the ATEST voltage error in CMRR mode and the monitor current
+       in bias mode, each held by a row of the project's own.
+     - testmode bench, rows cmrr_mode_readout and bias_mode_current
+   * - C3
+     - The offset spread, phase margin and bandwidth rows are set on the extracted core, but the benches run
+       the schematic.
+     - serious
+     - These rows use errnull_amp with the LVS-matched extracted netlist of errnull_core, mismatch included,
+       once the core is drawn; the bench then fails if that netlist is absent. Until then they run on the
+       schematic and say so.
+     - listed as pending (extracted core)
+
+Mode controls
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Code
+     - TM_OFFSET
+     - TM_SHORT
+     - TM_ATEST
+     - TM_BIAS
+   * - normal
+     - 00
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset
+     - 01
+     - 1
+     - 1
+     - 1
+     - 0
+   * - CMRR
+     - 10
+     - 0
+     - 1
+     - 1
+     - 0
+   * - bias
+     - 11
+     - 0
+     - 0
+     - 0
+     - 1
+
+TM_OFFSET takes INP from SENSE_P and INN from OUT, TM_SHORT closes SENSE_N to SENSE_P, TM_ATEST puts OUT on
+the pad node and TM_BIAS puts IMON there. TM_ATEST and TM_BIAS are never both set.

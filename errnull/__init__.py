@@ -1,0 +1,1 @@
+"""Errnull bench measurements."""

@@ -1,0 +1,117 @@
+"""Channel, loop, CMRR and drift figures."""
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from errnull.tables import MeasureError
+
+
+def channel_figures(time, out, vsense, vref, gain=10, span=2.0, settle=2e-6, tolerance=10e-6):
+    time, out, vsense, vref = (np.asarray(values, dtype=float) for values in (time, out, vsense, vref))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("channel: time is not increasing")
+
+    # settled plateaus
+    levels, outputs, references = [], [], []
+    for first, last in plateaus(time, vsense, tolerance, settle / 10):
+        stop = time[last]
+        start = stop - settle
+        if start < time[first]:
+            raise MeasureError(
+                f"channel: plateau at vsense = {vsense[first]:.6g} V lasts {stop - time[first]:.3g} s,"
+                f" shorter than the settle time {settle:.3g} s")
+        levels.append(settled(time, vsense, start, stop))
+        outputs.append(settled(time, out, start, stop))
+        references.append(settled(time, vref, start, stop))
+    levels, outputs, references = np.array(levels), np.array(outputs), np.array(references)
+    distinct = len(levels) - np.count_nonzero(np.diff(np.sort(levels)) <= tolerance)
+    if distinct < 3:
+        raise MeasureError(f"channel: {distinct} distinct vsense plateaus, at least 3 needed")
+
+    # figures
+    gain_fit = np.polyfit(levels, outputs, 1)[0]
+    error = np.abs(outputs - (references + gain * levels)) / span * 100
+    return {
+        "error_pct_fs": float(error.max()),
+        "gain": float(gain_fit),
+        "gain_error_pct": float((gain_fit - gain) / gain * 100),
+    }
+
+
+def plateaus(time, vsense, tolerance, shortest):
+    # Runs shorter than `shortest` are pieces of an edge, not plateaus.
+    found = []
+    first = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(vsense[index] - vsense[first]) > tolerance:
+            if time[index - 1] - time[first] >= shortest:
+                found.append((first, index - 1))
+            first = index
+    return found
+
+
+def settled(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    return trapezoid(np.interp(window, time, values), window) / (stop - start)
+
+
+def loop_figures(frequency, loop):
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop: frequencies are not positive and increasing")
+    if not np.all(np.isfinite(loop) & (loop != 0)):
+        raise MeasureError("loop: zero or non-finite loop gain")
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop: |loop| starts at {magnitude[0]:.3g} dB, not above 1")
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop: phase starts at {phase[0]:.1f} deg, not near 0 (feedback sign)")
+
+    # first fall through 1
+    below = np.flatnonzero(magnitude <= 0)
+    if len(below) == 0:
+        raise MeasureError(f"loop: |loop| stays above 1 up to {frequency[-1]:.3g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
+    log_frequency = np.log10(frequency[lower]) + fraction * np.log10(frequency[upper] / frequency[lower])
+    phase_ugb = phase[lower] + fraction * (phase[upper] - phase[lower])
+    return {
+        "gain_db": float(magnitude[0]),
+        "ugb_hz": float(10**log_frequency),
+        "pm_deg": float(180 + phase_ugb),
+    }
+
+
+def cmrr_figures(ratio, bar_db, stretch_db):
+    ratio = np.asarray(ratio, dtype=complex)
+    if ratio.size == 0:
+        raise MeasureError("cmrr: no common-mode points")
+    if not np.all(np.isfinite(ratio) & (ratio != 0)):
+        raise MeasureError("cmrr: zero or non-finite gain ratio")
+    cmrr_min_db = float(np.min(20 * np.log10(np.abs(ratio))))
+    return {
+        "cmrr_min_db": cmrr_min_db,
+        "meets_bar": float(cmrr_min_db >= bar_db),
+        "meets_stretch": float(cmrr_min_db >= stretch_db),
+    }
+
+
+def drift_figures(temperature, vos, bar_uv_per_c):
+    temperature = np.asarray(temperature, dtype=float)
+    vos = np.asarray(vos, dtype=float)
+    if len(temperature) < 2:
+        raise MeasureError(f"drift: {len(temperature)} temperature points, at least 2 needed")
+    if len(np.unique(temperature)) < len(temperature):
+        raise MeasureError("drift: a temperature appears twice")
+
+    hot = np.argmax(temperature)
+    cold = np.argmin(temperature)
+    drift = abs(vos[hot] - vos[cold]) / (temperature[hot] - temperature[cold]) * 1e6
+    return {
+        "drift_uv_per_c": float(drift),
+        "meets_stretch": float(drift <= bar_uv_per_c),
+    }
