@@ -39,6 +39,12 @@ VSHIFT2 out2 shift2 {vout - vcm}
 LSERVO2 shift2 inn2 1G
 CSERVO2 inn2 0 1
 
+* one rppd unit of the network at rest and with 10 uA, to show its thermal and flicker noise
+IRPPD1 0 rppd1 dc 0 ac 1
+XRPPD1 rppd1 0 0 rppd w=2u l=77.1u b=0 m=1
+IRPPD2 0 rppd2 dc 10u ac 1
+XRPPD2 rppd2 0 0 rppd w=2u l=77.1u b=0 m=1
+
 .control
 noise v(out) VSENSE lin 1 1k 1k
 let en_1k_nv = inoise_spectrum*1e9
@@ -46,5 +52,11 @@ print en_1k_nv
 noise v(out2) VIN2 lin 1 1k 1k
 let amp_en_1k_nv = inoise_spectrum*1e9
 print amp_en_1k_nv
+noise v(rppd1) IRPPD1 lin 1 1k 1k
+let rppd_rest_1k_nv = onoise_spectrum*1e9
+print rppd_rest_1k_nv
+noise v(rppd2) IRPPD2 lin 1 1k 1k
+let rppd_10ua_1k_nv = onoise_spectrum*1e9
+print rppd_10ua_1k_nv
 .endc
 .end

@@ -43,8 +43,9 @@ and the testmode bench closes a tester relay onto SENSE_N before it reads ATEST.
 Test-mode transient too slow
 ----------------------------
 At reltol 1e-6 one testmode run took 6 minutes of CPU. At 1e-4 a TCK edge stopped the run with 'timestep too
-small'. At 1e-5, with 1 pF pads on the logic pins, the pad error matched the 1e-4 run to 0.1 uV, so the deck
-runs at 1e-5. About 90% of the time is the evaluation of the decoder's transistors.
+small', and so did trtol 50. At reltol 1e-5 and trtol 20, with 1 pF pads on the logic pins and a 92 us run,
+one run takes about 160 s and the pad error matches the 1e-4 run to 0.1 uV. Nearly 90% of the time is spent
+loading device equations, most of them the decoder's transistors.
 
 rppd unit length
 ----------------

@@ -45,7 +45,9 @@ the runs named in the last column.
      - Input noise at 1 kHz came out near 76 nV/rtHz with small input devices.
      - serious
      - 480 um2 of pair and 640 um2 of load per side, rppd units 2 um wide.
-     - noise bench, row noise_1khz (stretch, still missed, listed as pending)
+     - noise bench, row noise_1khz (stretch, still missed, listed as pending); the same bench shows that one
+       rppd unit makes thermal noise (12.87 nV/rtHz for 10 kOhm at rest) and flicker noise with current
+       (13.34 nV/rtHz at 10 uA)
    * - R6
      - The 9.9 uA that the VREF half of the network pushes out of SENSE_P drops 0.5 mV across a 50 Ohm force
        path.
@@ -76,8 +78,8 @@ the runs named in the last column.
    * - R11
      - Default RELTOL is coarser than 50 uV on 0.1 V nodes.
      - minor
-     - reltol 1e-6 and vntol 1e-9 in the offset and drift decks; the testmode transient runs at reltol 1e-5,
-       which gave the same pad error to 0.1 uV as a run at 1e-4 and takes about half the time of 1e-6.
+     - reltol 1e-6 and vntol 1e-9 in the offset and drift decks. The testmode transient runs at reltol 1e-5
+       and trtol 20, which gave the same pad error to 0.1 uV as runs at reltol 1e-4 and at trtol 7 (tt, seed 1).
      - offset, drift and testmode benches
    * - R12
      - CMRR mode put the inputs up to 0.38 V and measures resistor matching.
@@ -111,7 +113,9 @@ the runs named in the last column.
      - serious
      - The reference is V(INN) - V(INP) at the amplifier's own pins in the same run. In true unity gain this
        is the offset, and any other feedback connection fails the row.
-     - testmode bench, row pad_agreement
+     - testmode bench, row pad_agreement. With tests/faults/offset_mode_inn_on_netn.patch applied to a copy,
+       ``signoff sim signoff/errnull.toml testmode --corner tt`` gave pad errors of 1184 to 7421 uV over the 5
+       seeds, against 0.36 to 4.3 uV without it. The patch is not a CI fault, since it reruns 15 slow runs.
    * - C2
      - The control values of the four modes were not tabulated, and bias and CMRR modes had no transistor
        bench.

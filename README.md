@@ -1,0 +1,113 @@
+# errnull
+
+errnull is an untrimmed precision current-sense channel for a battery-charger PMIC on IHP SG13G2. It amplifies
+the voltage of a low-side shunt (up to ±100 mV) by 10 around a 1.2 V reference and drives the chip's ADC
+(20 pF in parallel with 100 kΩ), so OUT = VREF + 10 (SENSE_P − SENSE_N). Its offset is low enough without trim
+because of a composite input stage: a PMOS pair on an NMOS mirror whose drains are clamped by a second PMOS pair,
+which forces the two drains to track and removes the mirror's systematic offset without common-mode feedback.
+A serial test-access port lets the tester read every die's offset on a pad.
+
+```
+SENSE_P ──┬─────────────────────┐
+SENSE_N ──┼──┐                  │
+VREF ─────┼──┼── network ── NETP, NETN ──┐
+          │  └──── short ────────────────┤
+          └──────────────────────────────┤
+                                         mux ── INP, INN ── amp ──┬── OUT ── ADC
+IBIAS ── bias ──────────── IMON ─────────┤                        │
+                                         └── 10 kΩ ── ATEST ◄─────┘
+TCK TDI TLD RST_N ── pull-downs ── decoder (VDDD) ── level shifters (VDD) ── mux controls
+```
+
+Every analog device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on 3.0 V to 3.6 V from −40 °C
+to 125 °C. The decoder is SystemVerilog synthesised to sg13g2_stdcell on the 1.2 V core supply, and its
+transistor netlist runs in every channel bench.
+
+## Results
+
+Figures from `signoff run signoff/errnull.toml` on the schematic netlists (no block is drawn yet). Each row
+holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and parts not
+built yet, are listed in `signoff/pending`.
+
+| row | what | limit | worst | corner |
+|---|---|---|---|---|
+| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0587 %FS | tt |
+| channel_corners | the same at every corner | at most 1 %FS | 0.0665 %FS | ff_hot |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 426 uV | tt |
+| systematic_offset | offset with no mismatch | at most 200 uV | 9.9 uV | ff_hot |
+| dc_gain | open-loop DC gain | at least 90 dB | 103.1 dB | ff_hot |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 67.3 deg | ff_hot |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.49 MHz | ff_hot |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 58.9 deg | ff_hot |
+| cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 6.5 uV | ff_hot |
+| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 235 uA | tt |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 25 mV | 9.0 mV | ff_hot |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.07 to 10.42 uA | ss_cold, ff_hot |
+| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.80 | ss_cold |
+| offset_drift_stretch | share of 15 seeds with drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 48.2 nV/rtHz, missed | tt |
+| model_settling | Verilog-A model against transistors | at most 15 % | not built | - |
+| logic_bench, logic_reset | decoder bench and reset test | 0 failures | not built | - |
+| logic_setup_slack, logic_hold_slack, logic_route | decoder flow | no negative slack, no violation | not built | - |
+
+## Getting started
+
+You need the machine's EDA tools (ngspice, xschem, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`)
+and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
+the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
+
+```
+make sim     # builds the netlists and runs the channel bench at the typical corner
+make test    # builds and runs the tests (pytest)
+```
+
+`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does: it installs the packages, builds
+everything from source, runs the tests and `signoff run` on each configuration, and prints `signoff/pending`.
+While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics; most are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
+| `spice/` | errnull_amp and errnull_channel, the hand-written levels above the leaf cells |
+| `rtl/` | the test-access decoder |
+| `scripts/` | decoder synthesis (`synth_decoder.tcl`), gate netlist to SPICE, schematic typing |
+| `benches/` | ngspice decks, one per bench, and the bench loads |
+| `errnull/` | measurements that the benches' post scripts run |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests and the planted faults |
+| `doc/` | the design review and the design notes |
+
+## Blocks
+
+| block | form | ports |
+|---|---|---|
+| errnull_channel | SPICE | VDD VSS VDDD SENSE_P SENSE_N VREF IBIAS OUT ATEST TCK TDI TLD RST_N |
+| errnull_amp | SPICE | VDD VSS INP INN OUT IBIAS IMON |
+| errnull_core | xschem | VDD VSS INP INN B D VBT1 VBT2 VBC VBI |
+| errnull_output | xschem | VDD VSS B D OUT VBO |
+| errnull_bias | xschem | VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON |
+| errnull_network | xschem | SENSE_P SENSE_N VREF OUT NETP NETN VSS |
+| errnull_mux | xschem | VDD VSS NETP NETN SENSE_P SENSE_N OUT ATEST IMON INP INN OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B |
+| errnull_lvlshift | xschem | VDD VSS IN EN EN_B |
+| errnull_pulldown | xschem | PIN VSS |
+| errnull_decoder | SystemVerilog | TCK TDI TLD RST_N TM_OFFSET TM_SHORT TM_ATEST TM_BIAS |
+
+The network has a VSS port for the substrate under its rppd units. IBIAS is a 10 µA reference current that is
+driven into the pin, and VREF is a 1.2 V reference with up to 100 Ω of source resistance.
+
+## Test modes
+
+The decoder shifts an 8-bit frame, MSB first, from TDI on rising TCK edges while TLD is low, and loads it on a
+rising TCK edge with TLD high. The upper six bits must be the key 100101, otherwise normal mode is loaded. RST_N
+low selects normal mode.
+
+| mode | code | frame | INP, INN from | SENSE_N to SENSE_P | ATEST shows | tester |
+|---|---|---|---|---|---|---|
+| normal | 00 | any other | NETP, NETN | open | nothing | none |
+| offset | 01 | 10010101 | SENSE_P, OUT | shorted | OUT | forces SENSE_P at 0.109 V, reads V(ATEST) − V(SENSE_N) with meters of 1 GΩ or more |
+| CMRR | 10 | 10010110 | NETP, NETN | shorted | OUT | forces both sense pins, reads ATEST |
+| bias | 11 | 10010111 | NETP, NETN | open | IMON | holds ATEST at 1.0 V and reads the 10 µA monitor current |
