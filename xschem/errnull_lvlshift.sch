@@ -11,7 +11,7 @@ C {ipin.sym} -360 -360 0 0 {name=p2 lab=IN}
 C {opin.sym} -360 -320 0 0 {name=p3 lab=EN}
 C {opin.sym} -360 -280 0 0 {name=p4 lab=EN_B}
 T {IN high pulls X low against the always-on pull-up; X returns to VDD through the pull-up only.} -400 -240 0 0 0.2 0.2 {}
-T {Static current flows only in a test mode: 1.5 uA tt, 2.5 uA at ff -40 C 3.6 V.} -400 -210 0 0 0.2 0.2 {}
+T {Static current flows only while IN is high: 1.5 uA at tt, 2.5 uA at most (ff, -40 C, 3.6 V).} -400 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1
 l=10u
 w=0.3u
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=p8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -70 0 1 {name=p9 sig_type=std_logic lab=MIDDLE}
 C {lab_pin.sym} -20 -100 0 0 {name=p10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=p11 sig_type=std_logic lab=VDD}
-T {pull-up upper half: minimum W, maximum L,\ntwo in series keep the test-mode current near 2 uA} 90 -120 0 0 0.18 0.18 {}
+T {pull-up upper half: minimum W, maximum L; two in series\nhold the test-mode current to 1.5 uA (2.5 uA at ff, -40 C, 3.6 V)} 90 -120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M2
 l=10u
 w=0.3u
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 110 0 1 {name=p20 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 170 0 1 {name=p21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 140 0 0 {name=p22 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 140 0 1 {name=p23 sig_type=std_logic lab=VSS}
-T {pull-down: 3 kOhm on at ss -40 C with\nonly 1.08 V gate, X stays below 20 mV} 90 120 0 0 0.18 0.18 {}
+T {pull-down: about 2.4 kOhm on at ss, -40 C with a 1.08 V gate,\nso X sits near 5 mV against the 2.1 uA pull-up} 90 120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4
 l=0.4u
 w=1u
@@ -79,7 +79,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=p26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=p27 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 580 0 0 0 {name=p28 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 0 0 1 {name=p29 sig_type=std_logic lab=VDD}
-T {X inverter: small to load X lightly,\nP twice N for a mid-rail threshold} 690 -20 0 0 0.18 0.18 {}
+T {X inverter: small, as X rises slowly (25 to 40 ns)\nthrough the weak pull-up; P twice N for a mid-rail threshold} 690 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 140 0 0 {name=M5
 l=0.45u
 w=0.5u

@@ -91,4 +91,4 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 850 70 0 0 {name=p32 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 850 130 0 0 {name=p33 sig_type=std_logic lab=VSS}
 T {wire loads} 400 160 0 0 0.2 0.2 {}
-T {value pending} -400 260 0 0 0.2 0.2 {}
+T {Value from an ngspice op run of this cell, 27 C: 200.0 kOhm at res_typ (1.2 V and 0.1 V on PIN),\\n180.1 kOhm at res_bcs, 219.9 kOhm at res_wcs; at res_typ 198.1 kOhm at -40 C and 204.0 kOhm at 125 C.} -400 260 0 0 0.2 0.2 {}
