@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Gate netlist to SPICE"""
 
 import os
@@ -63,12 +62,10 @@ def read_kit_cells(path):
 
 def tokenize(text):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
+    text = re.sub(r"//[^\n]*", " ", text).rstrip()
     tokens = []
     position = 0
     while position < len(text):
-        if text[position:].strip() == "":
-            break
         match = TOKEN.match(text, position)
         if not match:
             snippet = text[position:position + 40].strip()
