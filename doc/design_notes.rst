@@ -55,3 +55,11 @@ Noise above 40 nV/rtHz
 ----------------------
 The channel gives 48 nV/rtHz at 1 kHz and the amplifier alone 39 nV/rtHz (noise, tt). The row is a stretch row
 and stays listed as missed.
+
+Kit flip-flops under default solver settings
+--------------------------------------------
+In a hand run of a three-flop chain of the kit's cells with ngspice's default settings, flops changed state on
+the wrong clock edge, and other settings stopped with 'timestep too small' a few microseconds after an edge.
+That run was fixed with method=gear maxord=1 trtol=1. The channel benches toggle no clock, and the testmode deck
+(gear, reltol 1e-5, trtol 20) loads the offset, CMRR and bias frames correctly at every corner, which its three
+rows would show if a frame were lost.
