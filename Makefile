@@ -2,18 +2,21 @@
 
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := errnull_core errnull_output errnull_bias errnull_network errnull_mux errnull_lvlshift errnull_pulldown
 SHEETS := errnull_core errnull_output errnull_bias errnull_network errnull_mux
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists decoder sheets sim test signoff clean
+.PHONY: all netlists decoder layout sheets requirements sim test signoff clean
 
-all: netlists decoder
+all: netlists decoder layout
 
 netlists: $(NETLISTS)
 
 decoder: build/errnull_decoder.spice
+
+layout: build/gds/errnull_core.gds
 
 # schematics typed out from their device tables
 sheets: $(SHEETS:%=xschem/%.sch)
@@ -35,13 +38,23 @@ build/errnull_decoder.v: rtl/errnull_decoder.sv scripts/synth_decoder.tcl
 build/errnull_decoder.spice: build/errnull_decoder.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
 
-sim: all
+# drawn core from the kit's PCells
+build/gds/errnull_core.gds: layout/errnull_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/errnull_core.py $@
+
+# Python packages of the measurements and tests
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+sim: requirements all
 	signoff sim signoff/errnull.toml channel --corner tt
 
-test: all
+test: requirements all
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
+	signoff run signoff/errnull_core.toml
 	signoff run signoff/errnull.toml
 
 clean:

@@ -26,7 +26,7 @@ CSERVO inn 0 1
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp -40 125 165
+dc temp -40 125 33
 let vos = v(inn) - v(inp)
 wrdata drift.dat vos
 .endc

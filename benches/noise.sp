@@ -46,9 +46,13 @@ IRPPD2 0 rppd2 dc 10u ac 1
 XRPPD2 rppd2 0 0 rppd w=2u l=77.1u b=0 m=1
 
 .control
-noise v(out) VSENSE lin 1 1k 1k
+noise v(out) VSENSE lin 1 1k 1k 1
+setplot noise1
 let en_1k_nv = inoise_spectrum*1e9
 print en_1k_nv
+
+* device by device, for the post script
+print all > noise_contrib.txt
 noise v(out2) VIN2 lin 1 1k 1k
 let amp_en_1k_nv = inoise_spectrum*1e9
 print amp_en_1k_nv

@@ -1,5 +1,7 @@
 """Channel, loop, CMRR and drift figures."""
 
+import re
+
 import numpy as np
 from scipy.integrate import trapezoid
 
@@ -100,18 +102,80 @@ def cmrr_figures(ratio, bar_db, stretch_db):
     }
 
 
-def drift_figures(temperature, vos, bar_uv_per_c):
+def drift_figures(temperature, vos, bar_uv_per_c, fewest=5):
     temperature = np.asarray(temperature, dtype=float)
     vos = np.asarray(vos, dtype=float)
-    if len(temperature) < 2:
-        raise MeasureError(f"drift: {len(temperature)} temperature points, at least 2 needed")
+    if len(temperature) < fewest:
+        raise MeasureError(f"drift: {len(temperature)} temperature points, at least {fewest} needed")
     if len(np.unique(temperature)) < len(temperature):
         raise MeasureError("drift: a temperature appears twice")
+    if not np.all(np.isfinite(vos)):
+        raise MeasureError("drift: an offset is not finite")
 
-    hot = np.argmax(temperature)
-    cold = np.argmin(temperature)
-    drift = abs(vos[hot] - vos[cold]) / (temperature[hot] - temperature[cold]) * 1e6
+    # box method: the whole offset span over the whole temperature span
+    span = temperature.max() - temperature.min()
+    drift = (vos.max() - vos.min()) / span * 1e6
     return {
         "drift_uv_per_c": float(drift),
         "meets_stretch": float(drift <= bar_uv_per_c),
     }
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at one node."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape:
+        raise MeasureError("middlebrook: the two injections have different lengths")
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def gain_margin_db(frequency, loop):
+    """Margin below 1 of |loop| where its phase first falls through -180 deg after the crossover."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase = phase - 360 * np.round(phase[0] / 360)
+    crossed = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+    if len(crossed) == 0:
+        raise MeasureError(f"loop: the phase stays above -180 deg up to {frequency[-1]:.3g} Hz")
+    lower = crossed[0]
+    fraction = (phase[lower] + 180) / (phase[lower] - phase[lower + 1])
+    return float(-(magnitude[lower] + fraction * (magnitude[lower + 1] - magnitude[lower])))
+
+
+UNIT = re.compile(r"(xm\d+c?)[a-h]$")
+
+
+def noise_contributions(entries, count=5):
+    """Largest input-referred noise densities, device by device, from ngspice's noise summary.
+
+    Units of one array (xm1a to xm1h) are summed in power and named by their array.
+    """
+    values = dict(entries)
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"noise: no {name} in the summary")
+    if not values["inoise_spectrum"] > 0:
+        raise MeasureError("noise: input noise is not positive")
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+
+    # device totals, not their parts
+    names = {name[len("onoise_"):] for name in values if name.startswith("onoise_")} - {"spectrum"}
+    totals = [name for name in names
+              if not any(name[:index] in names for index, char in enumerate(name) if char == "_")]
+    if not totals:
+        raise MeasureError("noise: no device contributions in the summary")
+
+    power = {}
+    for name in totals:
+        path = name.split(".")
+        device = ".".join(path[1:-1]) if len(path) > 2 else path[-1]
+        parts = device.split(".")
+        parts[-1] = UNIT.sub(r"\1", parts[-1])
+        key = ".".join(parts)
+        power[key] = power.get(key, 0.0) + (values["onoise_" + name] / gain) ** 2
+
+    ranked = sorted(power.items(), key=lambda item: -item[1])[:count]
+    return [(device, float(np.sqrt(value) * 1e9)) for device, value in ranked]

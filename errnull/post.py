@@ -2,13 +2,14 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from errnull import measure
-from errnull.tables import MeasureError, number, read_table
+from errnull.tables import MeasureError, number, read_summary, read_table
 
 CMRR_HZ = 100.0
 
@@ -47,16 +48,21 @@ def channel():
 
 
 def openloop():
-    nominal, offset, clamp = (
-        measure.loop_figures(*read(file, ["frequency", "loop"], ["loop"]))
-        for file in ("openloop.dat", "openloop_offset.dat", "clamp.dat"))
-    return {
-        "gain_db": nominal["gain_db"],
-        "ugb_mhz": nominal["ugb_hz"] / 1e6,
-        "pm_deg": nominal["pm_deg"],
-        "pm_offset_mode_deg": offset["pm_deg"],
-        "pm_clamp_deg": clamp["pm_deg"],
-    }
+    figures = {}
+    for file, suffix in (("openloop.dat", ""), ("openloop_offset.dat", "_offset_mode")):
+        frequency, voltage, current = read(file, ["frequency", "voltage", "current"], ["voltage", "current"])
+        loop = measure.middlebrook(voltage, current)
+        true = measure.loop_figures(frequency, loop)
+        single = measure.loop_figures(frequency, voltage)
+        if not suffix:
+            figures["gain_db"] = true["gain_db"]
+            figures["ugb_mhz"] = true["ugb_hz"] / 1e6
+        figures[f"pm{suffix}_deg"] = true["pm_deg"]
+        figures[f"gm{suffix}_db"] = measure.gain_margin_db(frequency, loop)
+        figures[f"pm{suffix}_voltage_only_deg"] = single["pm_deg"]
+    clamp = measure.loop_figures(*read("clamp.dat", ["frequency", "loop"], ["loop"]))
+    figures["pm_clamp_deg"] = clamp["pm_deg"]
+    return figures
 
 
 def cmrr():
@@ -71,7 +77,17 @@ def drift():
     return measure.drift_figures(temperature, vos, parameter("drift_stretch_uv_per_c"))
 
 
-BENCHES = {"channel": channel, "openloop": openloop, "cmrr": cmrr, "drift": drift}
+def noise():
+    path = Path(setting("dir")) / "noise_contrib.txt"
+    print(f"errnull.post: reading {path}", file=sys.stderr)
+    figures = {}
+    for rank, (device, density) in enumerate(measure.noise_contributions(read_summary(path)), 1):
+        label = re.sub(r"\W", "_", device)
+        figures[f"contribution{rank}_{label}_nv"] = density
+    return figures
+
+
+BENCHES = {"channel": channel, "openloop": openloop, "cmrr": cmrr, "drift": drift, "noise": noise}
 
 
 def main(arguments):

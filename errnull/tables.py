@@ -70,3 +70,24 @@ def columns(header, data, path):
             table[name] = data[:, index]
             index += 1
     return table
+
+
+def read_summary(path):
+    """Lines of 'name = value', as ngspice's print writes them."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    entries = []
+    for index, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, separator, field = line.rpartition(" = ")
+        value = number(field.strip())
+        if not separator or not name.strip() or value is None or not math.isfinite(value):
+            raise MeasureError(f"{path}:{index}: '{line.strip()}' is not 'name = number'")
+        entries.append((name.strip(), value))
+    if not entries:
+        raise MeasureError(f"{path}: empty file")
+    return entries

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from errnull.measure import channel_figures, cmrr_figures, drift_figures, loop_figures
+from errnull.measure import channel_figures, cmrr_figures, drift_figures, gain_margin_db, loop_figures, middlebrook
 from errnull.tables import MeasureError
 
 # channel
@@ -111,6 +111,39 @@ def test_loop_wrong_feedback_sign(two_pole):
         loop_figures(frequency, -loop)
 
 
+def three_equal_poles(gain, pole=1e6):
+    frequency = np.logspace(2, 9, 2801)
+    return frequency, gain / (1 + 1j * frequency / pole) ** 3
+
+
+@pytest.mark.parametrize("gain, margin", [(4.0, 6.0206), (2.0, 12.0412)], ids=["gain_4", "gain_2"])
+def test_gain_margin_three_equal_poles(gain, margin):
+    # the phase reaches -180 deg at sqrt(3) times the pole, where |loop| = gain / 8
+    frequency, loop = three_equal_poles(gain)
+    assert gain_margin_db(frequency, loop) == pytest.approx(margin, abs=0.01)
+
+
+def test_gain_margin_never_reaches_180(two_pole):
+    frequency, loop, _, _ = two_pole()
+    with pytest.raises(MeasureError, match="stays above -180"):
+        gain_margin_db(frequency, loop)
+
+
+@pytest.mark.parametrize("source, load", [(200.0, 110e3), (110e3, 200.0)], ids=["stiff_source", "stiff_load"])
+def test_middlebrook_recovers_the_loop(two_pole, source, load):
+    frequency, loop, _, _ = two_pole()
+    load = load / (1 + 1j * frequency / 1e6)
+    voltage = loop * (1 + source / load) + source / load
+    current = loop * (1 + load / source) + load / source
+    assert np.allclose(middlebrook(voltage, current), loop, rtol=1e-9)
+    assert not np.allclose(voltage, loop, rtol=1e-3)
+
+
+def test_middlebrook_lengths_differ():
+    with pytest.raises(MeasureError, match="different lengths"):
+        middlebrook(np.ones(3), np.ones(4))
+
+
 # cmrr
 
 def ratios(decibels):
@@ -136,20 +169,40 @@ def test_cmrr_empty():
 
 # drift
 
-def offsets(temperature):
-    # -0.25 uV/C between the ends, with a 5 uV bump at 27 C that the end points do not see.
+SWEEP = [-40, -7, 26, 59, 92, 125]
+
+
+def bowed(temperature):
+    # 8 uV of bow between equal ends: the end points read no drift at all.
     temperature = np.array(temperature, dtype=float)
-    return 1e-3 - 0.25e-6 * (temperature - 27) + 5e-6 * (temperature == 27)
+    return 1e-3 + 8e-6 * (1 - ((temperature - 42.5) / 82.5) ** 2)
 
 
-@pytest.mark.parametrize("temperature", [[125, 27, -40], [-40, 27, 125], [27, 125, -40]], ids=["hot_first", "cold_first", "mixed"])
-def test_drift_ends(temperature):
-    figures = drift_figures(temperature, offsets(temperature), bar_uv_per_c=0.3)
-    assert figures == pytest.approx({"drift_uv_per_c": 0.25, "meets_stretch": 1.0})
-    assert drift_figures(temperature, offsets(temperature), 0.2)["meets_stretch"] == 0.0
+@pytest.mark.parametrize("order", [SWEEP, SWEEP[::-1], [26, 125, -40, 92, -7, 59]], ids=["cold_first", "hot_first", "mixed"])
+def test_drift_box_sees_a_bow(order):
+    vos = bowed(order)
+    assert vos[np.argmax(order)] == pytest.approx(vos[np.argmin(order)], abs=1e-12)
+
+    # the sweep's highest points, 26 C and 59 C, sit 7.68 uV above the ends
+    figures = drift_figures(order, vos, bar_uv_per_c=0.1)
+    assert figures == pytest.approx({"drift_uv_per_c": 7.68 / 165, "meets_stretch": 1.0})
 
 
-@pytest.mark.parametrize("temperature", [[27], [27, 27], [-40, 27, 27]], ids=["one", "equal", "repeated"])
+@pytest.mark.parametrize("slope", [0.25e-6, -0.25e-6], ids=["rising", "falling"])
+def test_drift_straight_line(slope):
+    vos = 1e-3 + slope * (np.array(SWEEP) - 27)
+    assert drift_figures(SWEEP, vos, 0.3) == pytest.approx({"drift_uv_per_c": 0.25, "meets_stretch": 1.0})
+    assert drift_figures(SWEEP, vos, 0.2)["meets_stretch"] == 0.0
+
+
+@pytest.mark.parametrize("temperature", [[-40, 27, 125], [-40, 0, 27, 27, 125], [-40, 0, 27, 27, 80, 125]], ids=["three", "repeated_short", "repeated"])
 def test_drift_bad_sweep(temperature):
     with pytest.raises(MeasureError):
-        drift_figures(temperature, offsets(temperature), 0.3)
+        drift_figures(temperature, bowed(temperature), 0.3)
+
+
+def test_drift_not_finite():
+    vos = bowed(SWEEP)
+    vos[2] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        drift_figures(SWEEP, vos, 0.3)

@@ -63,25 +63,58 @@ def test_channel_too_few_plateaus(tmp_path, write_table, channel_wave):
 
 # openloop
 
+def injections(loop, frequency, source, load_capacitance):
+    # voltage and current return ratios of a loop broken between a source and a capacitive load
+    load = 110e3 / (1 + 1j * 2 * np.pi * frequency * 110e3 * load_capacitance)
+    voltage = loop * (1 + source / load) + source / load
+    current = loop * (1 + load / source) + load / source
+    return voltage, current
+
+
 def write_loops(folder, write_table, two_pole, skip=None):
-    loops = {"openloop.dat": two_pole(), "openloop_offset.dat": two_pole(second=0.8e6),
-             "clamp.dat": two_pole(dc_gain=3e3)}
-    for name, (frequency, loop, _, _) in loops.items():
+    known = {}
+    for name, second, source in (("openloop.dat", 1.5e6, 50.0), ("openloop_offset.dat", 0.8e6, 2e3)):
+        frequency, loop, ugb, pm = two_pole(second=second)
+        loop = loop / (1 + 1j * frequency / 30e6)
+        voltage, current = injections(loop, frequency, source, 20e-12)
+        known[name] = (loop, frequency)
         if name != skip:
-            write_table(folder / name, LOOP, np.column_stack([frequency, loop.real, loop.imag]))
-    return {name: (ugb, pm) for name, (_, _, ugb, pm) in loops.items()}
+            write_table(folder / name, ["frequency", "voltage", "voltage", "current", "current"],
+                        np.column_stack([frequency, voltage.real, voltage.imag, current.real, current.imag]))
+    frequency, loop, _, _ = two_pole(dc_gain=3e3)
+    known["clamp.dat"] = (loop, frequency)
+    if skip != "clamp.dat":
+        write_table(folder / "clamp.dat", LOOP, np.column_stack([frequency, loop.real, loop.imag]))
+    return known
+
+
+def crossing(loop, frequency):
+    # dense evaluation of |loop| = 1, independent of the measurement's interpolation
+    dense = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), 400001)
+    values = np.interp(np.log10(dense), np.log10(frequency), np.log10(np.abs(loop)))
+    phase = np.interp(np.log10(dense), np.log10(frequency), np.unwrap(np.angle(loop)))
+    index = np.flatnonzero(values <= 0)[0]
+    return dense[index], 180 + np.degrees(phase[index])
 
 
 def test_openloop(tmp_path, write_table, two_pole):
     known = write_loops(tmp_path, write_table, two_pole)
     result = figures(post("openloop", tmp_path))
-    assert list(result) == ["gain_db", "ugb_mhz", "pm_deg", "pm_offset_mode_deg", "pm_clamp_deg"]
+    assert list(result) == ["gain_db", "ugb_mhz", "pm_deg", "gm_db", "pm_voltage_only_deg", "pm_offset_mode_deg",
+                            "gm_offset_mode_db", "pm_offset_mode_voltage_only_deg", "pm_clamp_deg"]
     assert result["gain_db"] == pytest.approx(80, abs=1e-3)
-    assert result["ugb_mhz"] == pytest.approx(known["openloop.dat"][0] / 1e6, rel=1e-3)
-    assert result["pm_deg"] == pytest.approx(known["openloop.dat"][1], abs=0.05)
-    assert result["pm_offset_mode_deg"] == pytest.approx(known["openloop_offset.dat"][1], abs=0.05)
-    assert result["pm_clamp_deg"] == pytest.approx(known["clamp.dat"][1], abs=0.05)
+    ugb, pm = crossing(*known["openloop.dat"])
+    assert result["ugb_mhz"] == pytest.approx(ugb / 1e6, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(pm, abs=0.1)
+    _, pm_offset = crossing(*known["openloop_offset.dat"])
+    assert result["pm_offset_mode_deg"] == pytest.approx(pm_offset, abs=0.1)
+    assert result["pm_clamp_deg"] == pytest.approx(crossing(*known["clamp.dat"])[1], abs=0.1)
     assert result["pm_offset_mode_deg"] < result["pm_deg"] < result["pm_clamp_deg"]
+
+    # 2 kOhm of source beside the load moves the voltage-only reading; 50 Ohm barely does
+    assert abs(result["pm_offset_mode_voltage_only_deg"] - result["pm_offset_mode_deg"]) > 1
+    assert result["pm_voltage_only_deg"] == pytest.approx(result["pm_deg"], abs=0.5)
+    assert 10 < result["gm_offset_mode_db"] < result["gm_db"]
 
 
 @pytest.mark.parametrize("skip", ["openloop.dat", "openloop_offset.dat", "clamp.dat"])
@@ -97,11 +130,12 @@ def test_openloop_never_crosses(tmp_path, write_table, two_pole):
     failed(post("openloop", tmp_path), "stays above 1")
 
 
-def test_openloop_real_loop_column(tmp_path, write_table, two_pole):
+def test_openloop_real_current_column(tmp_path, write_table, two_pole):
     write_loops(tmp_path, write_table, two_pole)
     frequency, loop, _, _ = two_pole()
-    write_table(tmp_path / "openloop.dat", ["frequency", "loop"], np.column_stack([frequency, np.abs(loop)]))
-    failed(post("openloop", tmp_path), "column loop is not complex")
+    write_table(tmp_path / "openloop.dat", ["frequency", "voltage", "voltage", "current"],
+                np.column_stack([frequency, loop.real, loop.imag, np.abs(loop)]))
+    failed(post("openloop", tmp_path), "column current is not complex")
 
 
 # cmrr
@@ -137,7 +171,7 @@ def test_cmrr_wrong_frequency(tmp_path, write_table):
 
 # drift
 
-@pytest.mark.parametrize("temperature", [[125, 27, -40], [-40, 27, 125]], ids=["hot_first", "cold_first"])
+@pytest.mark.parametrize("temperature", [[125, 92, 59, 26, -7, -40], [-40, -7, 26, 59, 92, 125]], ids=["hot_first", "cold_first"])
 def test_drift(tmp_path, write_table, temperature):
     vos = [250e-6 + 0.4e-6 * (value - 27) for value in temperature]
     write_table(tmp_path / "drift.dat", ["temp-sweep", "vos"], np.column_stack([temperature, vos]))
@@ -146,7 +180,8 @@ def test_drift(tmp_path, write_table, temperature):
 
 
 def test_drift_nan(tmp_path):
-    (tmp_path / "drift.dat").write_text(" temp-sweep      vos            \n-4.0e+01  nan\n 1.25e+02  1.0e-04\n")
+    rows = "".join(f" {temperature:.2e}  1.0e-04\n" for temperature in (-7, 26, 59, 92, 125))
+    (tmp_path / "drift.dat").write_text(" temp-sweep      vos            \n-4.0e+01  nan\n" + rows)
     failed(post("drift", tmp_path, drift_stretch_uv_per_c=0.5), "not a finite number")
 
 
@@ -166,4 +201,56 @@ def test_empty_table(tmp_path):
 
 
 def test_unknown_bench(tmp_path):
-    failed(post("noise", tmp_path), "usage")
+    failed(post("nosuch", tmp_path), "usage")
+
+
+# noise
+
+def write_summary(path, entries):
+    path.write_text("".join(f"{name} = {value:.10e}\n" for name, value in entries))
+
+
+# Channel gain 10: 300 nV at the output is 30 nV at the input.
+SUMMARY = [
+    ("frequency", 1e3),
+    ("inoise_spectrum", 40e-9),
+    ("onoise_n.xdut.xamp.xcore.xm1a.nsg13_hv_pmos", 200e-9),
+    ("onoise_n.xdut.xamp.xcore.xm1a.nsg13_hv_pmos_flicker", 199e-9),
+    ("onoise_n.xdut.xamp.xcore.xm1b.nsg13_hv_pmos", 200e-9),
+    ("onoise_n.xdut.xnetwork.xr1p.nr1", 300e-9),
+    ("onoise_n.xdut.xnetwork.xr1p.nr1_body thermal noise", 290e-9),
+    ("onoise_n.xdut.xamp.xcore.xmig.nsg13_hv_pmos", 50e-9),
+    ("onoise_rshunt", 10e-9),
+    ("onoise_rshunt_thermal", 10e-9),
+    ("onoise_spectrum", 400e-9),
+]
+
+
+@pytest.mark.parametrize("entries", [SUMMARY, SUMMARY[::-1]], ids=["as_written", "reversed"])
+def test_noise_contributions(tmp_path, entries):
+    write_summary(tmp_path / "noise_contrib.txt", entries)
+    result = figures(post("noise", tmp_path))
+
+    # two pair units of 20 nV add in power to 28.28 nV
+    assert list(result) == ["contribution1_xdut_xnetwork_xr1p_nv",
+                            "contribution2_xdut_xamp_xcore_xm1_nv", "contribution3_xdut_xamp_xcore_xmig_nv",
+                            "contribution4_rshunt_nv"]
+    assert result["contribution1_xdut_xnetwork_xr1p_nv"] == pytest.approx(30.0, rel=1e-6)
+    assert result["contribution2_xdut_xamp_xcore_xm1_nv"] == pytest.approx(28.284, rel=1e-4)
+    assert result["contribution3_xdut_xamp_xcore_xmig_nv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_noise_without_input_noise(tmp_path):
+    write_summary(tmp_path / "noise_contrib.txt", [entry for entry in SUMMARY if entry[0] != "inoise_spectrum"])
+    failed(post("noise", tmp_path), "no inoise_spectrum")
+
+
+def test_noise_garbled_line(tmp_path):
+    write_summary(tmp_path / "noise_contrib.txt", SUMMARY)
+    with open(tmp_path / "noise_contrib.txt", "a") as file:
+        file.write("onoise_n.xdut.xm7 = 1.0e-0x\n")
+    failed(post("noise", tmp_path), "is not 'name = number'")
+
+
+def test_noise_missing_summary(tmp_path):
+    failed(post("noise", tmp_path), "noise_contrib.txt: cannot read")
