@@ -5,10 +5,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := errnull_core errnull_output errnull_bias errnull_network errnull_mux errnull_lvlshift errnull_pulldown
-SHEETS := errnull_core errnull_output errnull_bias errnull_network errnull_mux
+SHEETS := errnull_core errnull_network errnull_mux
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists decoder layout sheets requirements sim test signoff clean
+.PHONY: all netlists decoder layout sheets requirements sim test rules crossings signoff clean
 
 all: netlists decoder layout
 
@@ -52,6 +52,14 @@ sim: requirements all
 
 test: requirements all
 	$(PYTHON) -m pytest -v tests
+
+# LU.b and wide-metal spacing, measured by the project's own script
+rules: layout
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/errnull_core.gds
+
+# crossings beyond the corners of CI, recorded in doc/crossings.rst
+crossings: requirements all
+	$(PYTHON) scripts/crossings.py
 
 signoff: all
 	signoff run signoff/errnull_core.toml

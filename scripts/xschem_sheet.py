@@ -3,6 +3,7 @@
 
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 Z1, Z2 = 0.34, 0.38
@@ -16,6 +17,39 @@ SYMBOLS = {
     "wire": ("capa.sym", None, {"P": (0, -30), "M": (0, 30)}),
 }
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+
+# placed sheets: name pattern, first x, step, y, mirror, rail y of each pin (None: label at the pin)
+TAIL, CASCODE = {"S": -120, "G": 55, "D": 100}, {"S": 100, "G": 255, "D": 300}
+PAIR, LOAD = {"S": 300, "G": 455, "D": 500}, {"D": 500, "G": 655, "S": 720}
+PLACEMENTS = {
+    "errnull_core": {
+        "groups": [
+            # first stage, A side left and B side mirrored right
+            (r"M9[a-z]", -300, 200, 0, "", TAIL),
+            (r"M9C[a-z]", -300, 200, 200, "", CASCODE),
+            (r"M1[a-z]", -1900, 200, 400, "", PAIR),
+            (r"M2[a-z]", 1900, -200, 400, "h", PAIR),
+            (r"M3[a-z]", -1900, 200, 600, "", LOAD),
+            (r"M4[a-z]", 1900, -200, 600, "h", LOAD),
+            # clamp and its currents
+            (r"MC", -100, 0, 600, "v", {"S": 500, "D": 655, "G": None}),
+            (r"MIG", -2140, 0, 0, "", {"S": -120, "D": 655, "G": None}),
+            (r"MIB", 2140, 0, 0, "h", {"S": -120, "D": 500, "G": None}),
+            # second stage and the filter on A
+            (r"M10", 2680, 0, 0, "", TAIL),
+            (r"M6", 2540, 0, 200, "", {"S": 100, "G": None, "D": 500}),
+            (r"M5", 2860, 0, 200, "h", {"S": 100, "G": 200, "D": 500}),
+            (r"RF1", 3200, 0, -20, "", {"P": None, "M": 20}),
+            (r"RF2", 3200, 0, 60, "", {"P": 20, "M": 200}),
+            (r"CF", 3200, 0, 260, "", {"P": 200, "M": 720}),
+            (r"M8", 2580, 0, 600, "h", {"D": 500, "G": 600, "S": 720}),
+            (r"M7", 2820, 0, 600, "", {"D": 500, "G": 600, "S": 720}),
+        ],
+        "links": [("E", 2700, 500, 600)],
+        "right": {"INP", "B", "D", "A"},
+    },
+}
+MIRRORS = {"": (1, 1, "0 0"), "h": (-1, 1, "0 1"), "v": (1, -1, "2 1")}
 
 
 def microns(text):
@@ -64,8 +98,7 @@ def pins(kind, fields):
     return {"P": fields[0], "M": fields[1]}
 
 
-def sheet(table):
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+def read(table):
     title, ports, devices = None, [], []
     for number, raw in enumerate(table.read_text().split("\n"), 1):
         text, _, reason = raw.partition(";")
@@ -82,13 +115,21 @@ def sheet(table):
             raise SystemExit(f"{table}:{number}: unknown line {raw!r}")
     if not title or not ports or not devices:
         raise SystemExit(f"{table}: needs title:, ports: and devices")
+    return title, ports, devices
 
-    lines.append(f"T {{{title}}} 0 -240 0 0 0.6 0.6 {{}}")
-    lines.append(f"T {{Typed out by scripts/xschem_sheet.py from {table.name}}} 0 -200 0 0 0.3 0.3 {{}}")
+
+def header(title, ports, table, x, y):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append(f"T {{{title}}} {x + 300} {y - 240} 0 0 0.6 0.6 {{}}")
+    lines.append(f"T {{Typed out by scripts/xschem_sheet.py from {table.name}}} {x + 300} {y - 200} 0 0 0.3 0.3 {{}}")
     for index, (port, direction) in enumerate(ports):
         symbol = {"i": "ipin.sym", "o": "opin.sym", "io": "iopin.sym"}[direction]
-        lines.append(f"C {{{symbol}}} -300 {index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
+        lines.append(f"C {{{symbol}}} {x} {y + index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
+    return lines
 
+
+def grid_sheet(table, title, ports, devices):
+    lines = header(title, ports, table, -300, 0)
     label = 0
     for index, (kind, name, fields, reason) in enumerate(devices):
         x, y = (index % COLUMNS) * PITCH_X, (index // COLUMNS) * PITCH_Y
@@ -102,6 +143,104 @@ def sheet(table):
         if reason:
             lines.append(f"T {{{reason}}} {x - 60} {y + 60} 0 0 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
+
+
+def placed_sheet(table, title, ports, devices, plan):
+    lines = header(title, ports, table, -2200, -800)
+    wires, labels, names, rails = [], [], [], defaultdict(set)
+    groups = defaultdict(list)
+    spare = []
+
+    # place each unit and run its pins to the rails
+    for kind, name, fields, reason in devices:
+        rule = next((rule for rule in plan["groups"] if re.fullmatch(rule[0], name)), None)
+        if rule is None:
+            spare.append((kind, name, fields, reason))
+            continue
+        pattern, first, step, y, mirror, pin_rails = rule
+        x = first + step * len(groups[pattern])
+        groups[pattern].append((name, reason))
+        sx, sy, orientation = MIRRORS[mirror]
+        lines.append(f"C {{{SYMBOLS[kind][0]}}} {x} {y} {orientation} {{{attributes(kind, name, fields)}}}")
+        places = {pin: (x + sx * dx, y + sy * dy) for pin, (dx, dy) in SYMBOLS[kind][2].items()}
+        nets = pins(kind, fields)
+        for pin in pin_rails:
+            px, py = places[pin]
+            if pin_rails[pin] is None:
+                labels.append((px, py, nets[pin], 1 if px > x else 0))
+                continue
+            if py != pin_rails[pin]:
+                wires.append((px, py, px, pin_rails[pin]))
+            rails[(nets[pin], pin_rails[pin])].add(px)
+        if "B" not in nets:
+            continue
+        bx, by = places["B"]
+        if nets["B"] == nets["S"]:
+            wires.append((bx, by, *places["S"]))
+        else:
+            side = 1 if bx > x else -1
+            wires += [(bx, by, bx + 10 * side, by), (bx + 10 * side, by, bx + 10 * side, by - 50),
+                      (bx + 10 * side, by - 50, bx + 50 * side, by - 50)]
+            labels.append((bx + 50 * side, by - 50, nets["B"], 1 if side > 0 else 0))
+    for net, x, top, bottom in plan["links"]:
+        wires.append((x, top, x, bottom))
+        rails[(net, top)].add(x)
+        rails[(net, bottom)].add(x)
+
+    # refuse two nets on one line
+    for (net, y), xs in rails.items():
+        for (other, other_y), other_xs in rails.items():
+            if other_y == y and other != net and min(xs) <= max(other_xs) and min(other_xs) <= max(xs):
+                raise SystemExit(f"{table}: rails {net} and {other} overlap at y={y}")
+
+    # join the rails, label those that leave and name the others once
+    pieces = defaultdict(int)
+    for net in [net for net, _ in rails] + [label[2] for label in labels]:
+        pieces[net] += 1
+    for net, *_ in plan["links"]:
+        pieces[net] -= 1
+    port_names = {port for port, _ in ports}
+    for (net, y), xs in sorted(rails.items(), key=lambda item: (item[0][1], min(item[1]))):
+        xs = sorted(xs)
+        if net in port_names or pieces[net] > 1:
+            end = xs[-1] + 60 if net in plan["right"] else xs[0] - 60
+            labels.append((end, y, net, 1 if net in plan["right"] else 0))
+            xs = sorted(xs + [end])
+        elif net not in [name[2] for name in names]:
+            names.append(((xs[0] + xs[1]) // 2 if len(xs) > 1 else xs[0], y, net))
+        wires += [(left, y, right, y) for left, right in zip(xs, xs[1:])]
+
+    # units no group claims, labelled on every pin
+    for index, (kind, name, fields, reason) in enumerate(spare):
+        x, y = -1900 + index * 200, 1000
+        lines.append(f"C {{{SYMBOLS[kind][0]}}} {x} {y} 0 0 {{{attributes(kind, name, fields)}}}")
+        for pin, net in pins(kind, fields).items():
+            dx, dy = SYMBOLS[kind][2][pin]
+            labels.append((x + dx, y + dy, net, 1 if dx >= 0 and pin != "G" else 0))
+        if reason:
+            lines.append(f"T {{{reason}}} {x - 60} {y + 60} 0 0 0.2 0.2 {{}}")
+
+    # reasons of each group
+    for index, units in enumerate(groups.values()):
+        reasons = [reason for _, reason in units if reason]
+        reasons = [reason for reason in dict.fromkeys(reasons)
+                   if not any(other != reason and other.startswith(reason) for other in reasons)]
+        span = units[0][0] if len(units) == 1 else f"{units[0][0]} to {units[-1][0]}"
+        lines.append(f"T {{{span}: {'; '.join(reasons)}}} -1800 {-800 + index * 30} 0 0 0.25 0.25 {{}}")
+
+    lines += [f"N {x1} {y1} {x2} {y2} {{}}" for x1, y1, x2, y2 in wires]
+    lines += [f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{index + 1} lab={net}}}"
+              for index, (x, y, net, flip) in enumerate(labels)]
+    lines += [f"C {{lab_wire.sym}} {x} {y} 0 0 {{name=n{index + 1} lab={net}}}" for index, (x, y, net) in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def sheet(table):
+    title, ports, devices = read(table)
+    plan = PLACEMENTS.get(table.stem)
+    if plan:
+        return placed_sheet(table, title, ports, devices, plan)
+    return grid_sheet(table, title, ports, devices)
 
 
 def main():

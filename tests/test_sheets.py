@@ -1,5 +1,6 @@
-"""Schematics typed out from device tables"""
+"""Schematics typed out from device tables and drawn by hand"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,65 @@ import xschem_sheet  # noqa: E402
 
 TABLES = sorted((ROOT / "xschem").glob("*.txt"))
 
+# hand-drawn sheets: ports, transistors, fixed parts and compensation parts.
+# Compensation sizes are left free, as they are tuned on the sheet itself.
+MOS_OUTPUT = {
+    "XM11": "OUT D VSS VSS sg13_hv_nmos w=380u l=0.5u ng=38",
+    "XM12a": "OUT VBO VDD VDD sg13_hv_pmos w=90u l=2u ng=9",
+    "XM12b": "OUT VBO VDD VDD sg13_hv_pmos w=90u l=2u ng=9",
+    "XMPF": "F VBO VDD VDD sg13_hv_pmos w=1u l=2u ng=1",
+    "XMS": "F D VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1",
+    "XM13": "VDD F OUT VSS sg13_hv_nmos w=4u l=1u ng=1",
+}
+MOS_BIAS = {
+    "XMN0": "IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMN1": "VBT1 IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMN2": "VBT2 IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMN3": "VBI IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMN4": "VBO IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMP1": "VBT1 VBT1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMP2": "VBT2 VBT2 VDD VDD sg13_hv_pmos w=2u l=4u ng=1",
+    "XMP3a": "VBI VBI VDD VDD sg13_hv_pmos w=4u l=20u ng=1",
+    "XMP3b": "VBI VBI VDD VDD sg13_hv_pmos w=4u l=20u ng=1",
+    "XMP4": "VBO VBO VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMPCa": "VBC VBI VDD VDD sg13_hv_pmos w=4u l=20u ng=1",
+    "XMPCb": "VBC VBI VDD VDD sg13_hv_pmos w=4u l=20u ng=1",
+    "XMCRa": "VBC VBC CS VSS sg13_hv_nmos w=5u l=1u ng=1",
+    "XMCRb": "VBC VBC CS VSS sg13_hv_nmos w=5u l=1u ng=1",
+    "XMIM": "IMON VBT1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+}
+STRING = ["CS", "R1", "R2", "R3", "R4", "R5", "R6", "R7", "VSS"]
+HAND_SHEETS = {
+    "errnull_output": (
+        "VDD VSS B D OUT VBO",
+        MOS_OUTPUT,
+        {
+            "Cw1": "OUT VSS 30f", "Cw2": "D VSS 10f", "Cw3": "F VSS 3f", "Cw4": "N1 VSS 5f",
+        },
+        {"XCc2": "OUT D cap_cmim", "XCc1": "OUT N1 cap_cmim", "XRc1": "N1 B VSS rppd"},
+    ),
+    "errnull_bias": (
+        "VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON",
+        MOS_BIAS,
+        {
+            **{f"XRC{index + 1}": f"{STRING[index]} {STRING[index + 1]} VSS rppd w=2u l=43.2u" for index in range(8)},
+            "Cw1": "VBT1 VSS 20f", "Cw2": "VBT2 VSS 10f", "Cw3": "VBI VSS 10f", "Cw4": "VBO VSS 10f",
+            "Cw5": "VBC VSS 10f", "Cw6": "CS VSS 3f", "Cw7": "IBIAS VSS 5f",
+        },
+        {},
+    ),
+}
+
+
+def netlist(sheet, folder):
+    """Netlist a sheet with xschem the way the Makefile does."""
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
+    (folder / ".xschem").mkdir(exist_ok=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "-o", str(folder),
+                    "--tcl", "set undo_type memory; set top_is_subckt 1", str(sheet)],
+                   check=True, env={**os.environ, "HOME": str(folder)})
+    return (folder / (sheet.stem + ".spice")).read_text()
+
 
 @pytest.mark.parametrize("table", TABLES, ids=[table.stem for table in TABLES])
 def test_committed_schematic_matches_its_table(table, tmp_path):
@@ -20,6 +80,40 @@ def test_committed_schematic_matches_its_table(table, tmp_path):
     fresh = tmp_path / (table.stem + ".sch")
     subprocess.run([sys.executable, str(ROOT / "scripts/xschem_sheet.py"), str(table), str(fresh)], check=True)
     assert fresh.read_text() == (ROOT / "xschem" / (table.stem + ".sch")).read_text()
+
+
+@pytest.mark.parametrize("cell", sorted(HAND_SHEETS))
+def test_hand_drawn_sheet_netlists_to_its_devices(cell, tmp_path):
+    print(f"netlisting {cell}.sch")
+    ports, transistors, fixed, compensation = HAND_SHEETS[cell]
+    lines = netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path).splitlines()
+    assert f".subckt {cell} {ports}" in lines
+    devices = {line.split()[0]: line.split()[1:] for line in lines if line[:1] in "XC"}
+    assert sorted(devices) == sorted([*transistors, *fixed, *compensation])
+
+    for name, expected in transistors.items():
+        print(f"checking {name}")
+        words = devices[name]
+        assert " ".join(words[:8]) == expected and words[8] == "m=1"
+        fingers = int(expected.split("ng=")[1])
+        width = xschem_sheet.microns(expected.split("w=")[1].split()[0])
+        junctions = dict(word.split("=") for word in words[9:])
+        source, drain, source_perimeter, drain_perimeter = xschem_sheet.junctions(width, fingers)
+        assert junctions == {"as": f"{source:.4g}p", "ad": f"{drain:.4g}p",
+                             "ps": f"{source_perimeter:.4g}u", "pd": f"{drain_perimeter:.4g}u"}
+    for name, expected in fixed.items():
+        assert " ".join(devices[name][:len(expected.split())]) == expected
+    for name, expected in compensation.items():
+        assert " ".join(devices[name][:len(expected.split())]) == expected
+
+
+def test_placed_sheet_takes_wire_lines(tmp_path):
+    table = tmp_path / "errnull_core.txt"
+    table.write_text((ROOT / "xschem/errnull_core.txt").read_text() + "wire Cw1 A VSS 40f ; array drain\n")
+    print("typing the core with a wire line")
+    text = xschem_sheet.sheet(table)
+    assert "{name=Cw1 value=40f m=1}" in text
+    assert "Typed out by scripts/xschem_sheet.py from errnull_core.txt" in text
 
 
 def test_single_finger_junctions():

@@ -4,428 +4,575 @@ K {}
 V {}
 S {}
 E {}
-T {errnull_core, composite input stage} 0 -240 0 0 0.6 0.6 {}
-T {Typed out by scripts/xschem_sheet.py from errnull_core.txt} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 60 0 0 {name=p3 lab=INP}
-C {ipin.sym} -300 90 0 0 {name=p4 lab=INN}
-C {opin.sym} -300 120 0 0 {name=p5 lab=B}
-C {opin.sym} -300 150 0 0 {name=p6 lab=D}
-C {ipin.sym} -300 180 0 0 {name=p7 lab=VBT1}
-C {ipin.sym} -300 210 0 0 {name=p8 lab=VBT2}
-C {ipin.sym} -300 240 0 0 {name=p9 lab=VBC}
-C {ipin.sym} -300 270 0 0 {name=p10 lab=VBI}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M9a l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {errnull_core, composite input stage} -1900 -1040 0 0 0.6 0.6 {}
+T {Typed out by scripts/xschem_sheet.py from errnull_core.txt} -1900 -1000 0 0 0.3 0.3 {}
+C {iopin.sym} -2200 -800 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -2200 -770 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -2200 -740 0 0 {name=p3 lab=INP}
+C {ipin.sym} -2200 -710 0 0 {name=p4 lab=INN}
+C {opin.sym} -2200 -680 0 0 {name=p5 lab=B}
+C {opin.sym} -2200 -650 0 0 {name=p6 lab=D}
+C {ipin.sym} -2200 -620 0 0 {name=p7 lab=VBT1}
+C {ipin.sym} -2200 -590 0 0 {name=p8 lab=VBT2}
+C {ipin.sym} -2200 -560 0 0 {name=p9 lab=VBC}
+C {ipin.sym} -2200 -530 0 0 {name=p10 lab=VBI}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 0 0 0 {name=M9a l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=T1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBT1}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail unit, 10 uA at 0.4 V overdrive} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M9b l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 0 0 0 {name=M9b l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 30 0 1 {name=l5 lab=T1}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=VBT1}
-C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
-T {tail unit} 300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M9c l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=M9c l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 740 30 0 1 {name=l9 lab=T1}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=VBT1}
-C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VDD}
-T {tail unit} 660 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 0 0 0 {name=M9d l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M9d l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=T1}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=VBT1}
-C {lab_pin.sym} 1100 -30 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VDD}
-T {tail unit, 40 uA in all for gm1} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=M9Ca l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 200 0 0 {name=M9Ca l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=S1}
-C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=VBT2}
-C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=T1}
-C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=VDD}
-T {tail cascode for CMRR} 1380 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M9Cb l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 200 0 0 {name=M9Cb l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1820 30 0 1 {name=l21 lab=S1}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=VBT2}
-C {lab_pin.sym} 1820 -30 0 1 {name=l23 lab=T1}
-C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VDD}
-T {tail cascode} 1740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M9Cc l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=M9Cc l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=S1}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=VBT2}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=T1}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDD}
-T {tail cascode} -60 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=M9Cd l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M9Cd l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 290 0 1 {name=l29 lab=S1}
-C {lab_pin.sym} 340 260 0 0 {name=l30 lab=VBT2}
-C {lab_pin.sym} 380 230 0 1 {name=l31 lab=T1}
-C {lab_pin.sym} 380 260 0 1 {name=l32 lab=VDD}
-T {tail cascode} 300 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 260 0 0 {name=M1a l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 400 0 0 {name=M1a l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 740 290 0 1 {name=l33 lab=A}
-C {lab_pin.sym} 700 260 0 0 {name=l34 lab=INN}
-C {lab_pin.sym} 740 230 0 1 {name=l35 lab=S1}
-C {lab_pin.sym} 740 260 0 1 {name=l36 lab=VDD}
-T {pair unit, 60 um2 for offset and 1/f noise} 660 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 260 0 0 {name=M1b l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1700 400 0 0 {name=M1b l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1100 290 0 1 {name=l37 lab=A}
-C {lab_pin.sym} 1060 260 0 0 {name=l38 lab=INN}
-C {lab_pin.sym} 1100 230 0 1 {name=l39 lab=S1}
-C {lab_pin.sym} 1100 260 0 1 {name=l40 lab=VDD}
-T {pair unit} 1020 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 260 0 0 {name=M1c l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1500 400 0 0 {name=M1c l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1460 290 0 1 {name=l41 lab=A}
-C {lab_pin.sym} 1420 260 0 0 {name=l42 lab=INN}
-C {lab_pin.sym} 1460 230 0 1 {name=l43 lab=S1}
-C {lab_pin.sym} 1460 260 0 1 {name=l44 lab=VDD}
-T {pair unit} 1380 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 260 0 0 {name=M1d l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 400 0 0 {name=M1d l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1820 290 0 1 {name=l45 lab=A}
-C {lab_pin.sym} 1780 260 0 0 {name=l46 lab=INN}
-C {lab_pin.sym} 1820 230 0 1 {name=l47 lab=S1}
-C {lab_pin.sym} 1820 260 0 1 {name=l48 lab=VDD}
-T {pair unit} 1740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M1e l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 400 0 0 {name=M1e l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 20 550 0 1 {name=l49 lab=A}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=INN}
-C {lab_pin.sym} 20 490 0 1 {name=l51 lab=S1}
-C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDD}
-T {pair unit} -60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 520 0 0 {name=M1f l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 400 0 0 {name=M1f l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 380 550 0 1 {name=l53 lab=A}
-C {lab_pin.sym} 340 520 0 0 {name=l54 lab=INN}
-C {lab_pin.sym} 380 490 0 1 {name=l55 lab=S1}
-C {lab_pin.sym} 380 520 0 1 {name=l56 lab=VDD}
-T {pair unit} 300 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 520 0 0 {name=M1g l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 400 0 0 {name=M1g l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 740 550 0 1 {name=l57 lab=A}
-C {lab_pin.sym} 700 520 0 0 {name=l58 lab=INN}
-C {lab_pin.sym} 740 490 0 1 {name=l59 lab=S1}
-C {lab_pin.sym} 740 520 0 1 {name=l60 lab=VDD}
-T {pair unit} 660 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 520 0 0 {name=M1h l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 400 0 0 {name=M1h l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1100 550 0 1 {name=l61 lab=A}
-C {lab_pin.sym} 1060 520 0 0 {name=l62 lab=INN}
-C {lab_pin.sym} 1100 490 0 1 {name=l63 lab=S1}
-C {lab_pin.sym} 1100 520 0 1 {name=l64 lab=VDD}
-T {pair unit, 480 um2 per side} 1020 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=M2a l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 400 0 1 {name=M2a l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1460 550 0 1 {name=l65 lab=B}
-C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=INP}
-C {lab_pin.sym} 1460 490 0 1 {name=l67 lab=S1}
-C {lab_pin.sym} 1460 520 0 1 {name=l68 lab=VDD}
-T {pair unit} 1380 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M2b l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 400 0 1 {name=M2b l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1820 550 0 1 {name=l69 lab=B}
-C {lab_pin.sym} 1780 520 0 0 {name=l70 lab=INP}
-C {lab_pin.sym} 1820 490 0 1 {name=l71 lab=S1}
-C {lab_pin.sym} 1820 520 0 1 {name=l72 lab=VDD}
-T {pair unit} 1740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M2c l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 1 {name=M2c l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 20 810 0 1 {name=l73 lab=B}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=INP}
-C {lab_pin.sym} 20 750 0 1 {name=l75 lab=S1}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=VDD}
-T {pair unit} -60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 780 0 0 {name=M2d l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 1 {name=M2d l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 380 810 0 1 {name=l77 lab=B}
-C {lab_pin.sym} 340 780 0 0 {name=l78 lab=INP}
-C {lab_pin.sym} 380 750 0 1 {name=l79 lab=S1}
-C {lab_pin.sym} 380 780 0 1 {name=l80 lab=VDD}
-T {pair unit} 300 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 780 0 0 {name=M2e l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 400 0 1 {name=M2e l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 740 810 0 1 {name=l81 lab=B}
-C {lab_pin.sym} 700 780 0 0 {name=l82 lab=INP}
-C {lab_pin.sym} 740 750 0 1 {name=l83 lab=S1}
-C {lab_pin.sym} 740 780 0 1 {name=l84 lab=VDD}
-T {pair unit} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 780 0 0 {name=M2f l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 1 {name=M2f l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1100 810 0 1 {name=l85 lab=B}
-C {lab_pin.sym} 1060 780 0 0 {name=l86 lab=INP}
-C {lab_pin.sym} 1100 750 0 1 {name=l87 lab=S1}
-C {lab_pin.sym} 1100 780 0 1 {name=l88 lab=VDD}
-T {pair unit} 1020 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 780 0 0 {name=M2g l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 400 0 1 {name=M2g l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1460 810 0 1 {name=l89 lab=B}
-C {lab_pin.sym} 1420 780 0 0 {name=l90 lab=INP}
-C {lab_pin.sym} 1460 750 0 1 {name=l91 lab=S1}
-C {lab_pin.sym} 1460 780 0 1 {name=l92 lab=VDD}
-T {pair unit} 1380 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 780 0 0 {name=M2h l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 1 {name=M2h l=1.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1820 810 0 1 {name=l93 lab=B}
-C {lab_pin.sym} 1780 780 0 0 {name=l94 lab=INP}
-C {lab_pin.sym} 1820 750 0 1 {name=l95 lab=S1}
-C {lab_pin.sym} 1820 780 0 1 {name=l96 lab=VDD}
-T {pair unit} 1740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M3a l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=12.96p ad=10.26p ps=74.88u pd=56.28u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1900 600 0 0 {name=M3a l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=A}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=G}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VSS}
-T {load unit, 0.22 V overdrive keeps VDS at A saturated} -60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1040 0 0 {name=M3b l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1700 600 0 0 {name=M3b l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 1010 0 1 {name=l101 lab=A}
-C {lab_pin.sym} 340 1040 0 0 {name=l102 lab=G}
-C {lab_pin.sym} 380 1070 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 380 1040 0 1 {name=l104 lab=VSS}
-T {load unit} 300 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1040 0 0 {name=M3c l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1500 600 0 0 {name=M3c l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 740 1010 0 1 {name=l105 lab=A}
-C {lab_pin.sym} 700 1040 0 0 {name=l106 lab=G}
-C {lab_pin.sym} 740 1070 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 740 1040 0 1 {name=l108 lab=VSS}
-T {load unit} 660 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1040 0 0 {name=M3d l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 600 0 0 {name=M3d l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1100 1010 0 1 {name=l109 lab=A}
-C {lab_pin.sym} 1060 1040 0 0 {name=l110 lab=G}
-C {lab_pin.sym} 1100 1070 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1100 1040 0 1 {name=l112 lab=VSS}
-T {load unit} 1020 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1040 0 0 {name=M3e l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 600 0 0 {name=M3e l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1460 1010 0 1 {name=l113 lab=A}
-C {lab_pin.sym} 1420 1040 0 0 {name=l114 lab=G}
-C {lab_pin.sym} 1460 1070 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1460 1040 0 1 {name=l116 lab=VSS}
-T {load unit} 1380 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1040 0 0 {name=M3f l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 600 0 0 {name=M3f l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1820 1010 0 1 {name=l117 lab=A}
-C {lab_pin.sym} 1780 1040 0 0 {name=l118 lab=G}
-C {lab_pin.sym} 1820 1070 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1820 1040 0 1 {name=l120 lab=VSS}
-T {load unit} 1740 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=M3g l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 600 0 0 {name=M3g l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=A}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=G}
-C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=VSS}
-T {load unit} -60 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1300 0 0 {name=M3h l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 600 0 0 {name=M3h l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 1270 0 1 {name=l125 lab=A}
-C {lab_pin.sym} 340 1300 0 0 {name=l126 lab=G}
-C {lab_pin.sym} 380 1330 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 380 1300 0 1 {name=l128 lab=VSS}
-T {load unit, 640 um2 per side} 300 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1300 0 0 {name=M4a l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 600 0 1 {name=M4a l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 740 1270 0 1 {name=l129 lab=B}
-C {lab_pin.sym} 700 1300 0 0 {name=l130 lab=G}
-C {lab_pin.sym} 740 1330 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 740 1300 0 1 {name=l132 lab=VSS}
-T {load unit} 660 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1300 0 0 {name=M4b l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 600 0 1 {name=M4b l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1100 1270 0 1 {name=l133 lab=B}
-C {lab_pin.sym} 1060 1300 0 0 {name=l134 lab=G}
-C {lab_pin.sym} 1100 1330 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1100 1300 0 1 {name=l136 lab=VSS}
-T {load unit} 1020 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1300 0 0 {name=M4c l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 1 {name=M4c l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1460 1270 0 1 {name=l137 lab=B}
-C {lab_pin.sym} 1420 1300 0 0 {name=l138 lab=G}
-C {lab_pin.sym} 1460 1330 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1460 1300 0 1 {name=l140 lab=VSS}
-T {load unit} 1380 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1300 0 0 {name=M4d l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 1 {name=M4d l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1820 1270 0 1 {name=l141 lab=B}
-C {lab_pin.sym} 1780 1300 0 0 {name=l142 lab=G}
-C {lab_pin.sym} 1820 1330 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1820 1300 0 1 {name=l144 lab=VSS}
-T {load unit} 1740 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=M4e l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 600 0 1 {name=M4e l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=B}
-C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=G}
-C {lab_pin.sym} 20 1590 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=VSS}
-T {load unit} -60 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1560 0 0 {name=M4f l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 1 {name=M4f l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 1530 0 1 {name=l149 lab=B}
-C {lab_pin.sym} 340 1560 0 0 {name=l150 lab=G}
-C {lab_pin.sym} 380 1590 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 380 1560 0 1 {name=l152 lab=VSS}
-T {load unit} 300 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1560 0 0 {name=M4g l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 1 {name=M4g l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 740 1530 0 1 {name=l153 lab=B}
-C {lab_pin.sym} 700 1560 0 0 {name=l154 lab=G}
-C {lab_pin.sym} 740 1590 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 740 1560 0 1 {name=l156 lab=VSS}
-T {load unit} 660 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1560 0 0 {name=M4h l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 1 {name=M4h l=12u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1100 1530 0 1 {name=l157 lab=B}
-C {lab_pin.sym} 1060 1560 0 0 {name=l158 lab=G}
-C {lab_pin.sym} 1100 1590 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1100 1560 0 1 {name=l160 lab=VSS}
-T {load unit} 1020 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1560 0 0 {name=MC l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 600 2 1 {name=MC l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1460 1530 0 1 {name=l161 lab=G}
-C {lab_pin.sym} 1420 1560 0 0 {name=l162 lab=VBC}
-C {lab_pin.sym} 1460 1590 0 1 {name=l163 lab=A}
-C {lab_pin.sym} 1460 1560 0 1 {name=l164 lab=VSS}
-T {clamp, 5 uA in weak inversion, gm above 2 gm3 CA/CG} 1380 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1560 0 0 {name=MIG l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2140 0 0 0 {name=MIG l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 1820 1590 0 1 {name=l165 lab=G}
-C {lab_pin.sym} 1780 1560 0 0 {name=l166 lab=VBI}
-C {lab_pin.sym} 1820 1530 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 1820 1560 0 1 {name=l168 lab=VDD}
-T {clamp current into G, 1 V overdrive for matching} 1740 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MIB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 0 0 1 {name=MIB l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 1850 0 1 {name=l169 lab=B}
-C {lab_pin.sym} -20 1820 0 0 {name=l170 lab=VBI}
-C {lab_pin.sym} 20 1790 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 20 1820 0 1 {name=l172 lab=VDD}
-T {matched clamp current into B} -60 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1820 0 0 {name=M10 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} 3200 -20 0 0 {name=RF1 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 60 0 0 {name=RF2 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3200 260 0 0 {name=CF model=cap_cmim w=36u l=36u spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2680 0 0 0 {name=M10 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 380 1850 0 1 {name=l173 lab=S2}
-C {lab_pin.sym} 340 1820 0 0 {name=l174 lab=VBT1}
-C {lab_pin.sym} 380 1790 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 380 1820 0 1 {name=l176 lab=VDD}
-T {second tail, 10 uA} 300 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1820 0 0 {name=M5 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 200 0 1 {name=M5 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {lab_pin.sym} 740 1850 0 1 {name=l177 lab=D}
-C {lab_pin.sym} 700 1820 0 0 {name=l178 lab=A}
-C {lab_pin.sym} 740 1790 0 1 {name=l179 lab=S2}
-C {lab_pin.sym} 740 1820 0 1 {name=l180 lab=VDD}
-T {second pair, gate on A} 660 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1820 0 0 {name=M6 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 200 0 0 {name=M6 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {lab_pin.sym} 1100 1850 0 1 {name=l181 lab=E}
-C {lab_pin.sym} 1060 1820 0 0 {name=l182 lab=B}
-C {lab_pin.sym} 1100 1790 0 1 {name=l183 lab=S2}
-C {lab_pin.sym} 1100 1820 0 1 {name=l184 lab=VDD}
-T {second pair, gate on B} 1020 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1820 0 0 {name=M7 l=0.5u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 600 0 0 {name=M7 l=0.5u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.536p ad=1.976p ps=22.16u pd=11.16u}
-C {lab_pin.sym} 1460 1790 0 1 {name=l185 lab=D}
-C {lab_pin.sym} 1420 1820 0 0 {name=l186 lab=E}
-C {lab_pin.sym} 1460 1850 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 1460 1820 0 1 {name=l188 lab=VSS}
-T {output of the mirror, density of M11} 1380 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1820 0 0 {name=M8 l=0.5u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 600 0 1 {name=M8 l=0.5u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.536p ad=1.976p ps=22.16u pd=11.16u}
-C {lab_pin.sym} 1820 1790 0 1 {name=l189 lab=E}
-C {lab_pin.sym} 1780 1820 0 0 {name=l190 lab=E}
-C {lab_pin.sym} 1820 1850 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 1820 1820 0 1 {name=l192 lab=VSS}
-T {mirror diode, 5 uA at the density of M11} 1740 1880 0 0 0.2 0.2 {}
-C {capa.sym} 0 2080 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 0 2050 0 1 {name=l193 lab=T1}
-C {lab_pin.sym} 0 2110 0 1 {name=l194 lab=VSS}
-T {tail wiring} -60 2140 0 0 0.2 0.2 {}
-C {capa.sym} 360 2080 0 0 {name=Cw2 value=40f m=1}
-C {lab_pin.sym} 360 2050 0 1 {name=l195 lab=S1}
-C {lab_pin.sym} 360 2110 0 1 {name=l196 lab=VSS}
-T {pair source across the array} 300 2140 0 0 0.2 0.2 {}
-C {capa.sym} 720 2080 0 0 {name=Cw3 value=40f m=1}
-C {lab_pin.sym} 720 2050 0 1 {name=l197 lab=A}
-C {lab_pin.sym} 720 2110 0 1 {name=l198 lab=VSS}
-T {array drain, long} 660 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1080 2080 0 0 {name=Cw4 value=40f m=1}
-C {lab_pin.sym} 1080 2050 0 1 {name=l199 lab=B}
-C {lab_pin.sym} 1080 2110 0 1 {name=l200 lab=VSS}
-T {array drain, long} 1020 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2080 0 0 {name=Cw5 value=30f m=1}
-C {lab_pin.sym} 1440 2050 0 1 {name=l201 lab=G}
-C {lab_pin.sym} 1440 2110 0 1 {name=l202 lab=VSS}
-T {load gates across the array} 1380 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2080 0 0 {name=Cw6 value=5f m=1}
-C {lab_pin.sym} 1800 2050 0 1 {name=l203 lab=S2}
-C {lab_pin.sym} 1800 2110 0 1 {name=l204 lab=VSS}
-C {capa.sym} 0 2340 0 0 {name=Cw7 value=10f m=1}
-C {lab_pin.sym} 0 2310 0 1 {name=l205 lab=D}
-C {lab_pin.sym} 0 2370 0 1 {name=l206 lab=VSS}
-C {capa.sym} 360 2340 0 0 {name=Cw8 value=5f m=1}
-C {lab_pin.sym} 360 2310 0 1 {name=l207 lab=E}
-C {lab_pin.sym} 360 2370 0 1 {name=l208 lab=VSS}
+T {M9a to M9d: tail unit, 10 uA at 0.4 V overdrive; tail unit, 40 uA in all for gm1} -1800 -800 0 0 0.25 0.25 {}
+T {M9Ca to M9Cd: tail cascode for CMRR} -1800 -770 0 0 0.25 0.25 {}
+T {M1a to M1h: pair unit, 81 um2 for offset and 1/f noise; pair unit, 648 um2 per side} -1800 -740 0 0 0.25 0.25 {}
+T {M2a to M2h: pair unit} -1800 -710 0 0 0.25 0.25 {}
+T {M3a to M3h: load unit, L 12 cuts its flicker at the input, A at 0.45 V keeps it saturated; load unit, 960 um2 per side} -1800 -680 0 0 0.25 0.25 {}
+T {M4a to M4h: load unit} -1800 -650 0 0 0.25 0.25 {}
+T {MC: clamp, 5 uA in weak inversion, gm above 2 gm3 CA/CG} -1800 -620 0 0 0.25 0.25 {}
+T {MIG: clamp current into G, L 20 for low gm, so little noise into G} -1800 -590 0 0 0.25 0.25 {}
+T {MIB: matched clamp current into B} -1800 -560 0 0 0.25 0.25 {}
+T {RF1: 50 kOhm half of the filter} -1800 -530 0 0 0.25 0.25 {}
+T {RF2: 100 kOhm in all, corner near 0.8 MHz} -1800 -500 0 0 0.25 0.25 {}
+T {CF: 2 pF} -1800 -470 0 0 0.25 0.25 {}
+T {M10: second tail, 10 uA} -1800 -440 0 0 0.25 0.25 {}
+T {M5: second pair, gate on A through the filter} -1800 -410 0 0 0.25 0.25 {}
+T {M6: second pair, gate on B} -1800 -380 0 0 0.25 0.25 {}
+T {M7: output of the mirror, density of M11} -1800 -350 0 0 0.25 0.25 {}
+T {M8: mirror diode, 5 uA at the density of M11} -1800 -320 0 0 0.25 0.25 {}
+N -280 -30 -280 -120 {}
+N -320 0 -320 55 {}
+N -280 30 -280 100 {}
+N -280 0 -280 -30 {}
+N -80 -30 -80 -120 {}
+N -120 0 -120 55 {}
+N -80 30 -80 100 {}
+N -80 0 -80 -30 {}
+N 120 -30 120 -120 {}
+N 80 0 80 55 {}
+N 120 30 120 100 {}
+N 120 0 120 -30 {}
+N 320 -30 320 -120 {}
+N 280 0 280 55 {}
+N 320 30 320 100 {}
+N 320 0 320 -30 {}
+N -280 170 -280 100 {}
+N -320 200 -320 255 {}
+N -280 230 -280 300 {}
+N -280 200 -270 200 {}
+N -270 200 -270 150 {}
+N -270 150 -230 150 {}
+N -80 170 -80 100 {}
+N -120 200 -120 255 {}
+N -80 230 -80 300 {}
+N -80 200 -70 200 {}
+N -70 200 -70 150 {}
+N -70 150 -30 150 {}
+N 120 170 120 100 {}
+N 80 200 80 255 {}
+N 120 230 120 300 {}
+N 120 200 130 200 {}
+N 130 200 130 150 {}
+N 130 150 170 150 {}
+N 320 170 320 100 {}
+N 280 200 280 255 {}
+N 320 230 320 300 {}
+N 320 200 330 200 {}
+N 330 200 330 150 {}
+N 330 150 370 150 {}
+N -1880 370 -1880 300 {}
+N -1920 400 -1920 455 {}
+N -1880 430 -1880 500 {}
+N -1880 400 -1870 400 {}
+N -1870 400 -1870 350 {}
+N -1870 350 -1830 350 {}
+N -1680 370 -1680 300 {}
+N -1720 400 -1720 455 {}
+N -1680 430 -1680 500 {}
+N -1680 400 -1670 400 {}
+N -1670 400 -1670 350 {}
+N -1670 350 -1630 350 {}
+N -1480 370 -1480 300 {}
+N -1520 400 -1520 455 {}
+N -1480 430 -1480 500 {}
+N -1480 400 -1470 400 {}
+N -1470 400 -1470 350 {}
+N -1470 350 -1430 350 {}
+N -1280 370 -1280 300 {}
+N -1320 400 -1320 455 {}
+N -1280 430 -1280 500 {}
+N -1280 400 -1270 400 {}
+N -1270 400 -1270 350 {}
+N -1270 350 -1230 350 {}
+N -1080 370 -1080 300 {}
+N -1120 400 -1120 455 {}
+N -1080 430 -1080 500 {}
+N -1080 400 -1070 400 {}
+N -1070 400 -1070 350 {}
+N -1070 350 -1030 350 {}
+N -880 370 -880 300 {}
+N -920 400 -920 455 {}
+N -880 430 -880 500 {}
+N -880 400 -870 400 {}
+N -870 400 -870 350 {}
+N -870 350 -830 350 {}
+N -680 370 -680 300 {}
+N -720 400 -720 455 {}
+N -680 430 -680 500 {}
+N -680 400 -670 400 {}
+N -670 400 -670 350 {}
+N -670 350 -630 350 {}
+N -480 370 -480 300 {}
+N -520 400 -520 455 {}
+N -480 430 -480 500 {}
+N -480 400 -470 400 {}
+N -470 400 -470 350 {}
+N -470 350 -430 350 {}
+N 1880 370 1880 300 {}
+N 1920 400 1920 455 {}
+N 1880 430 1880 500 {}
+N 1880 400 1870 400 {}
+N 1870 400 1870 350 {}
+N 1870 350 1830 350 {}
+N 1680 370 1680 300 {}
+N 1720 400 1720 455 {}
+N 1680 430 1680 500 {}
+N 1680 400 1670 400 {}
+N 1670 400 1670 350 {}
+N 1670 350 1630 350 {}
+N 1480 370 1480 300 {}
+N 1520 400 1520 455 {}
+N 1480 430 1480 500 {}
+N 1480 400 1470 400 {}
+N 1470 400 1470 350 {}
+N 1470 350 1430 350 {}
+N 1280 370 1280 300 {}
+N 1320 400 1320 455 {}
+N 1280 430 1280 500 {}
+N 1280 400 1270 400 {}
+N 1270 400 1270 350 {}
+N 1270 350 1230 350 {}
+N 1080 370 1080 300 {}
+N 1120 400 1120 455 {}
+N 1080 430 1080 500 {}
+N 1080 400 1070 400 {}
+N 1070 400 1070 350 {}
+N 1070 350 1030 350 {}
+N 880 370 880 300 {}
+N 920 400 920 455 {}
+N 880 430 880 500 {}
+N 880 400 870 400 {}
+N 870 400 870 350 {}
+N 870 350 830 350 {}
+N 680 370 680 300 {}
+N 720 400 720 455 {}
+N 680 430 680 500 {}
+N 680 400 670 400 {}
+N 670 400 670 350 {}
+N 670 350 630 350 {}
+N 480 370 480 300 {}
+N 520 400 520 455 {}
+N 480 430 480 500 {}
+N 480 400 470 400 {}
+N 470 400 470 350 {}
+N 470 350 430 350 {}
+N -1880 570 -1880 500 {}
+N -1920 600 -1920 655 {}
+N -1880 630 -1880 720 {}
+N -1880 600 -1880 630 {}
+N -1680 570 -1680 500 {}
+N -1720 600 -1720 655 {}
+N -1680 630 -1680 720 {}
+N -1680 600 -1680 630 {}
+N -1480 570 -1480 500 {}
+N -1520 600 -1520 655 {}
+N -1480 630 -1480 720 {}
+N -1480 600 -1480 630 {}
+N -1280 570 -1280 500 {}
+N -1320 600 -1320 655 {}
+N -1280 630 -1280 720 {}
+N -1280 600 -1280 630 {}
+N -1080 570 -1080 500 {}
+N -1120 600 -1120 655 {}
+N -1080 630 -1080 720 {}
+N -1080 600 -1080 630 {}
+N -880 570 -880 500 {}
+N -920 600 -920 655 {}
+N -880 630 -880 720 {}
+N -880 600 -880 630 {}
+N -680 570 -680 500 {}
+N -720 600 -720 655 {}
+N -680 630 -680 720 {}
+N -680 600 -680 630 {}
+N -480 570 -480 500 {}
+N -520 600 -520 655 {}
+N -480 630 -480 720 {}
+N -480 600 -480 630 {}
+N 1880 570 1880 500 {}
+N 1920 600 1920 655 {}
+N 1880 630 1880 720 {}
+N 1880 600 1880 630 {}
+N 1680 570 1680 500 {}
+N 1720 600 1720 655 {}
+N 1680 630 1680 720 {}
+N 1680 600 1680 630 {}
+N 1480 570 1480 500 {}
+N 1520 600 1520 655 {}
+N 1480 630 1480 720 {}
+N 1480 600 1480 630 {}
+N 1280 570 1280 500 {}
+N 1320 600 1320 655 {}
+N 1280 630 1280 720 {}
+N 1280 600 1280 630 {}
+N 1080 570 1080 500 {}
+N 1120 600 1120 655 {}
+N 1080 630 1080 720 {}
+N 1080 600 1080 630 {}
+N 880 570 880 500 {}
+N 920 600 920 655 {}
+N 880 630 880 720 {}
+N 880 600 880 630 {}
+N 680 570 680 500 {}
+N 720 600 720 655 {}
+N 680 630 680 720 {}
+N 680 600 680 630 {}
+N 480 570 480 500 {}
+N 520 600 520 655 {}
+N 480 630 480 720 {}
+N 480 600 480 630 {}
+N -80 570 -80 500 {}
+N -80 630 -80 655 {}
+N -80 600 -70 600 {}
+N -70 600 -70 550 {}
+N -70 550 -30 550 {}
+N -2120 -30 -2120 -120 {}
+N -2120 30 -2120 655 {}
+N -2120 0 -2120 -30 {}
+N 2120 -30 2120 -120 {}
+N 2120 30 2120 500 {}
+N 2120 0 2120 -30 {}
+N 3200 10 3200 20 {}
+N 3200 30 3200 20 {}
+N 3200 90 3200 200 {}
+N 3200 230 3200 200 {}
+N 3200 290 3200 720 {}
+N 2700 -30 2700 -120 {}
+N 2660 0 2660 55 {}
+N 2700 30 2700 100 {}
+N 2700 0 2700 -30 {}
+N 2840 170 2840 100 {}
+N 2840 230 2840 500 {}
+N 2840 200 2830 200 {}
+N 2830 200 2830 150 {}
+N 2830 150 2790 150 {}
+N 2560 170 2560 100 {}
+N 2560 230 2560 500 {}
+N 2560 200 2570 200 {}
+N 2570 200 2570 150 {}
+N 2570 150 2610 150 {}
+N 2840 570 2840 500 {}
+N 2840 630 2840 720 {}
+N 2840 600 2840 630 {}
+N 2560 570 2560 500 {}
+N 2560 630 2560 720 {}
+N 2560 600 2560 630 {}
+N 2700 500 2700 600 {}
+N -2180 -120 -2120 -120 {}
+N -2120 -120 -280 -120 {}
+N -280 -120 -80 -120 {}
+N -80 -120 120 -120 {}
+N 120 -120 320 -120 {}
+N 320 -120 2120 -120 {}
+N 2120 -120 2700 -120 {}
+N -380 55 -320 55 {}
+N -320 55 -120 55 {}
+N -120 55 80 55 {}
+N 80 55 280 55 {}
+N 280 55 2660 55 {}
+N -280 100 -80 100 {}
+N -80 100 120 100 {}
+N 120 100 320 100 {}
+N 2560 100 2700 100 {}
+N 2700 100 2840 100 {}
+N 2880 200 3200 200 {}
+N -380 255 -320 255 {}
+N -320 255 -120 255 {}
+N -120 255 80 255 {}
+N 80 255 280 255 {}
+N -1880 300 -1680 300 {}
+N -1680 300 -1480 300 {}
+N -1480 300 -1280 300 {}
+N -1280 300 -1080 300 {}
+N -1080 300 -880 300 {}
+N -880 300 -680 300 {}
+N -680 300 -480 300 {}
+N -480 300 -280 300 {}
+N -280 300 -80 300 {}
+N -80 300 120 300 {}
+N 120 300 320 300 {}
+N 320 300 480 300 {}
+N 480 300 680 300 {}
+N 680 300 880 300 {}
+N 880 300 1080 300 {}
+N 1080 300 1280 300 {}
+N 1280 300 1480 300 {}
+N 1480 300 1680 300 {}
+N 1680 300 1880 300 {}
+N -1980 455 -1920 455 {}
+N -1920 455 -1720 455 {}
+N -1720 455 -1520 455 {}
+N -1520 455 -1320 455 {}
+N -1320 455 -1120 455 {}
+N -1120 455 -920 455 {}
+N -920 455 -720 455 {}
+N -720 455 -520 455 {}
+N 520 455 720 455 {}
+N 720 455 920 455 {}
+N 920 455 1120 455 {}
+N 1120 455 1320 455 {}
+N 1320 455 1520 455 {}
+N 1520 455 1720 455 {}
+N 1720 455 1920 455 {}
+N 1920 455 1980 455 {}
+N -1880 500 -1680 500 {}
+N -1680 500 -1480 500 {}
+N -1480 500 -1280 500 {}
+N -1280 500 -1080 500 {}
+N -1080 500 -880 500 {}
+N -880 500 -680 500 {}
+N -680 500 -480 500 {}
+N -480 500 -80 500 {}
+N -80 500 -20 500 {}
+N 480 500 680 500 {}
+N 680 500 880 500 {}
+N 880 500 1080 500 {}
+N 1080 500 1280 500 {}
+N 1280 500 1480 500 {}
+N 1480 500 1680 500 {}
+N 1680 500 1880 500 {}
+N 1880 500 2120 500 {}
+N 2120 500 2180 500 {}
+N 2560 500 2700 500 {}
+N 2840 500 2900 500 {}
+N 2600 600 2700 600 {}
+N 2700 600 2800 600 {}
+N -2120 655 -1920 655 {}
+N -1920 655 -1720 655 {}
+N -1720 655 -1520 655 {}
+N -1520 655 -1320 655 {}
+N -1320 655 -1120 655 {}
+N -1120 655 -920 655 {}
+N -920 655 -720 655 {}
+N -720 655 -520 655 {}
+N -520 655 -80 655 {}
+N -80 655 520 655 {}
+N 520 655 720 655 {}
+N 720 655 920 655 {}
+N 920 655 1120 655 {}
+N 1120 655 1320 655 {}
+N 1320 655 1520 655 {}
+N 1520 655 1720 655 {}
+N 1720 655 1920 655 {}
+N -1940 720 -1880 720 {}
+N -1880 720 -1680 720 {}
+N -1680 720 -1480 720 {}
+N -1480 720 -1280 720 {}
+N -1280 720 -1080 720 {}
+N -1080 720 -880 720 {}
+N -880 720 -680 720 {}
+N -680 720 -480 720 {}
+N -480 720 480 720 {}
+N 480 720 680 720 {}
+N 680 720 880 720 {}
+N 880 720 1080 720 {}
+N 1080 720 1280 720 {}
+N 1280 720 1480 720 {}
+N 1480 720 1680 720 {}
+N 1680 720 1880 720 {}
+N 1880 720 2560 720 {}
+N 2560 720 2840 720 {}
+N 2840 720 3200 720 {}
+C {lab_pin.sym} -230 150 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -30 150 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 170 150 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 370 150 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} -1830 350 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} -1630 350 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} -1430 350 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -1230 350 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} -1030 350 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} -830 350 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} -630 350 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} -430 350 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 1830 350 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 1630 350 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 1430 350 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 1230 350 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 1030 350 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 830 350 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 630 350 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 430 350 0 0 {name=l20 lab=VDD}
+C {lab_pin.sym} -120 600 0 0 {name=l21 lab=VBC}
+C {lab_pin.sym} -30 550 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} -2160 0 0 0 {name=l23 lab=VBI}
+C {lab_pin.sym} 2160 0 0 1 {name=l24 lab=VBI}
+C {lab_pin.sym} 3200 -50 0 0 {name=l25 lab=A}
+C {lab_pin.sym} 2790 150 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 2520 200 0 0 {name=l27 lab=B}
+C {lab_pin.sym} 2610 150 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} -2180 -120 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} -380 55 0 0 {name=l30 lab=VBT1}
+C {lab_pin.sym} -380 255 0 0 {name=l31 lab=VBT2}
+C {lab_pin.sym} -1980 455 0 0 {name=l32 lab=INN}
+C {lab_pin.sym} 1980 455 0 1 {name=l33 lab=INP}
+C {lab_pin.sym} -20 500 0 1 {name=l34 lab=A}
+C {lab_pin.sym} 2180 500 0 1 {name=l35 lab=B}
+C {lab_pin.sym} 2900 500 0 1 {name=l36 lab=D}
+C {lab_pin.sym} -1940 720 0 0 {name=l37 lab=VSS}
+C {lab_wire.sym} 3200 20 0 0 {name=n1 lab=AF1}
+C {lab_wire.sym} -180 100 0 0 {name=n2 lab=T1}
+C {lab_wire.sym} 2630 100 0 0 {name=n3 lab=S2}
+C {lab_wire.sym} 3040 200 0 0 {name=n4 lab=AF}
+C {lab_wire.sym} -1780 300 0 0 {name=n5 lab=S1}
+C {lab_wire.sym} 2630 500 0 0 {name=n6 lab=E}
+C {lab_wire.sym} -2020 655 0 0 {name=n7 lab=G}

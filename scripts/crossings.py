@@ -1,0 +1,342 @@
+"""errnull crossing runs"""
+
+import math
+import re
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/errnull_crossings.toml"
+DOC = "doc/crossings.rst"
+OUT = "build/crossings"
+PARALLEL = 2
+
+CROSSING_CORNERS = ["ff_hot_lowvdd", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_wcs_hot_lowvdd", "ss_bcs_cold"]
+POWER_UP_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot"]
+COMMON_MODE_CORNERS = ["ss_cold", "ff_hot"]
+COMMON_MODES = ["0", "0.3"]
+
+# Variants of a bench print the figures of the bench that they are made from.
+BASE_BENCH = {"channel_vdd_first": "channel", "channel_no_vddd": "channel"}
+
+FIGURES = {
+    "openloop": ["gain_db", "pm_deg", "ugb_mhz", "pm_offset_mode_deg",
+                 "vds_margin_m1", "vds_margin_m2", "vds_margin_m3", "vds_margin_m4"],
+    "offset": ["vos_abs_uv"],
+    "channel": ["error_pct_fs"],
+    "channel_vdd_first": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
+    "channel_no_vddd": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
+    "testmode": ["pad_error_uv", "cmrr_mode_error_mv", "imon_ua"],
+}
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclass
+class Limit:
+    source: str
+    low: float | None = None
+    high: float | None = None
+    strict: bool = False
+    unit: str = ""
+
+    def text(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}{unit}"
+        if self.low is not None:
+            return f"{'above' if self.strict else 'at least'} {self.low:g}{unit}"
+        return f"{'below' if self.strict else 'at most'} {self.high:g}{unit}"
+
+    def holds(self, value):
+        if value is None or not math.isfinite(value):
+            return False
+        if self.low is not None and (value <= self.low if self.strict else value < self.low):
+            return False
+        if self.high is not None and (value >= self.high if self.strict else value > self.high):
+            return False
+        return True
+
+
+# Bars of the project's own, where the specification has no row for the figure. Every
+# mode control must stay within 0.3 V of its normal-mode rail, below any sg13_hv threshold.
+PROJECT_LIMITS = {
+    **{f"openloop.vds_margin_m{index}": Limit("headroom, the project's", low=0.0, strict=True, unit="V")
+       for index in range(1, 5)},
+    "channel.en_max_v": Limit("normal mode, the project's", high=0.3, unit="V"),
+    "channel.en_b_drop_v": Limit("normal mode, the project's", high=0.3, unit="V"),
+}
+
+
+@dataclass
+class Run:
+    corner: str
+    bench: str
+    at: str = ""
+    figures: dict = field(default_factory=dict)
+    results: list = field(default_factory=list)
+    error: str = ""
+    netlists: str = ""
+    seconds: float = 0.0
+
+    @property
+    def label(self):
+        suffix = "." + self.at.replace("=", "_") if self.at else ""
+        return f"{self.corner}.{self.bench}{suffix}"
+
+    def command(self):
+        words = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner,
+                 "--samples", "0", "-j", "1", "--out", f"{OUT}/{self.label}"]
+        if self.at:
+            words += ["--at", self.at]
+        return words
+
+    def misses(self):
+        return sum(1 for result in self.results if not result[3])
+
+
+def crossing_runs():
+    runs = [Run(corner, bench) for corner in CROSSING_CORNERS for bench in ("testmode", "channel", "openloop", "offset")]
+    runs += [Run(corner, bench) for corner in POWER_UP_CORNERS for bench in ("channel_vdd_first", "channel_no_vddd")]
+    runs += [Run(corner, bench, f"vcm={vcm}") for corner in COMMON_MODE_CORNERS
+             for bench in ("openloop", "offset") for vcm in COMMON_MODES]
+    return runs
+
+
+def load_config(path, root=ROOT):
+    # follow the include chain
+    specs, corners = [], []
+    pending = [path]
+    while pending:
+        name = pending.pop(0)
+        try:
+            data = tomllib.loads((root / name).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"{name}: {error}") from error
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+        specs += data.get("spec", [])
+        corners += data.get("corner", [])
+    return specs, corners
+
+
+def limit_for(figure, specs):
+    bench, name = figure.split(".", 1)
+    key = f"{BASE_BENCH.get(bench, bench)}.{name}"
+    if key in PROJECT_LIMITS:
+        return PROJECT_LIMITS[key]
+
+    rows = [spec for spec in specs if spec.get("figure") == key and not spec.get("stretch")]
+    if not rows:
+        raise CrossingError(f"no limit for {figure}")
+    lows = [row["min"] for row in rows if "min" in row]
+    highs = [row["max"] for row in rows if "max" in row]
+    return Limit(", ".join(row["name"] for row in rows),
+                 low=max(lows) if lows else None, high=min(highs) if highs else None,
+                 unit=rows[0].get("unit", ""))
+
+
+def parse_figures(output, bench, corner):
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?P<at>(?: [^:]*)?): (?P<items>.*)$")
+    lines = [match for match in map(pattern.match, output.splitlines())
+             if match and "mismatch" not in match["at"]]
+    if len(lines) != 1:
+        raise CrossingError(f"{len(lines)} figure lines for {bench} at {corner}, expected 1")
+
+    figures = {}
+    for item in lines[0]["items"].split(", "):
+        name, equals, text = item.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"unreadable figure '{item}'") from None
+        if not equals or not name.strip() or not math.isfinite(value):
+            raise CrossingError(f"unreadable figure '{item}'")
+        figures[name.strip()] = value
+    return figures
+
+
+def judge(run, specs):
+    # Figures that are expected but missing count as misses.
+    run.results = []
+    for name in FIGURES[run.bench]:
+        limit = limit_for(f"{run.bench}.{name}", specs)
+        value = run.figures.get(name)
+        run.results.append((name, value, limit, limit.holds(value)))
+
+
+def simulate(run, specs, total, counter):
+    logs = ROOT / OUT / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    print(f"start {run.label}: {shlex.join(run.command())}", flush=True)
+    start = time.monotonic()
+    process = subprocess.run(run.command(), cwd=ROOT, capture_output=True, text=True)
+    run.seconds = time.monotonic() - start
+    (logs / f"{run.label}.log").write_text(process.stdout + process.stderr)
+
+    # judge the printed figures
+    try:
+        run.figures = parse_figures(process.stdout, run.bench, run.corner)
+    except CrossingError as error:
+        run.error = f"{error}; signoff sim exited {process.returncode}, log in {OUT}/logs/{run.label}.log"
+    judge(run, specs)
+    notes = re.search(r"Not a sign-off\. (.*?); runs in", process.stdout)
+    run.netlists = notes[1] if notes else "not reported"
+
+    counter.append(run)
+    verdict = "pass" if run.misses() == 0 else f"{run.misses()} miss(es)"
+    print(f"done  {run.label} [{len(counter)}/{total}] in {run.seconds:.0f} s: {verdict}", flush=True)
+    return run
+
+
+def check_netlists():
+    data = tomllib.loads((ROOT / "signoff/errnull.toml").read_text())
+    pattern = data["library"]["schematic"]
+    wanted = [pattern.format(cell=cell) for cell in data["library"]["cells"]] + ["build/errnull_decoder.spice"]
+    missing = [name for name in wanted if not (ROOT / name).is_file()]
+    if missing:
+        raise CrossingError(f"missing {', '.join(missing)}; run 'make netlists decoder' first")
+
+
+def table(rows, header):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def corner_rows(corners, names):
+    rows = []
+    for corner in corners:
+        if corner["name"] not in names:
+            continue
+        passives = corner.get("res", "typical")
+        if corner.get("cap", "typical") != passives:
+            passives += f" (cap {corner.get('cap', 'typical')})"
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V",
+                     f"{corner.get('params', {}).get('vdd_core', 0):g} V", f"{corner['temp']:g} C", passives])
+    return rows
+
+
+def figure_text(value):
+    return "missing" if value is None else f"{value:.5g}"
+
+
+def write_doc(runs, corners, minutes):
+    used = {run.corner for run in runs}
+    misses = sum(run.misses() for run in runs)
+    lines = [
+        f".. Generated by scripts/crossings.py from the runs below. Edit the script, not this file.",
+        "",
+        "Crossing runs",
+        "=============",
+        "",
+        "The sign-off corners hold the supply and temperature ends together (ss at 3.0 V and -40 C, ff at "
+        "3.6 V and 125 C). The specification's ranges also allow crossings of them, and each block's "
+        "shortest bench runs once at every crossing before the corners count as closed. These runs stay "
+        "outside CI. You start them from the project's root with ``make crossings`` (or "
+        "``python3 scripts/crossings.py``) after ``make netlists decoder``.",
+        "",
+        f"The script runs {len(runs)} simulations, two at a time with one ngspice thread each, and each in "
+        f"its own folder under ``{OUT}``. The last run took {minutes:.0f} minutes. It rewrites this file and "
+        "exits non-zero when any figure misses its limit or any run fails.",
+        "",
+        "Corners",
+        "-------",
+        "",
+        "The crossing corners are added to the sign-off configuration in "
+        "``crossings/errnull_crossings.toml``. Every corner at 3.0 V takes the 1.2 V core supply at its "
+        "low end as well, so that the level shifters see their weakest input. Fast transistors against "
+        "slow passives are taken hot, and slow transistors against fast passives cold, both at 3.0 V, "
+        "because the headroom of the input pair and of the output stage is least there.",
+        "",
+        *table(corner_rows(corners, used), ["Corner", "Process", "VDD", "VDDD", "Temperature", "Res and cap"]),
+        "Benches",
+        "-------",
+        "",
+        "The amplifier (core, output stage and bias) is covered by ``openloop`` (gain, unity-gain "
+        "bandwidth, both phase margins and the headroom of M1 to M4) and by ``offset`` (offset without "
+        "mismatch). The network, the decoder, the level shifters and the mux in normal mode are covered "
+        "by ``channel``. The mux in its test modes is covered by ``testmode``, run once at every crossing "
+        "corner without mismatch (``--samples 0``), so its figures are those of the nominal die.",
+        "",
+        "Two variants of the channel bench check power-up. In ``channel_vdd_first``, VDDD ramps 20 us "
+        "after VDD, and reset is released at 40 us. In ``channel_no_vddd``, VDDD stays at 0 V and the "
+        "tester holds every access pin low. Both must give normal mode (every EN control low and every "
+        "EN_B control at VDD from 10 us on) and OUT = VREF + 10 Vsense. The amplifier benches also run "
+        "with the inputs at 0 V and at 0.3 V common mode (``--at vcm=...``) at ss_cold and ff_hot.",
+        "",
+        "Limits are the specification's rows of the same figure. The headroom margins must be above 0 V, "
+        "and the mode controls must stay within 0.3 V of their normal-mode rail. These two bars are the "
+        "project's own.",
+        "",
+        "Summary",
+        "-------",
+        "",
+        f"{misses} figure(s) missed." if misses else "Every figure met its limit.",
+        "",
+        *table([[run.corner, run.bench, run.at or "-", f"{run.seconds:.0f} s",
+                 "pass" if run.misses() == 0 else f"**{run.misses()} miss(es)**"] for run in runs],
+               ["Corner", "Bench", "Setting", "Time", "Result"]),
+        "Runs",
+        "----",
+        "",
+    ]
+
+    for run in runs:
+        title = f"{run.bench} at {run.corner}" + (f", {run.at}" if run.at else "")
+        lines += [title, "~" * len(title), "", "::", "", "   " + shlex.join(run.command()), "",
+                  f"Netlists: {run.netlists}.", ""]
+        if run.error:
+            lines += [f"The run failed and counts as a miss: {run.error}.", ""]
+        rows = [[run.corner, run.bench, name, figure_text(value), f"{limit.text()} ({limit.source})",
+                 "pass" if holds else "**miss**"] for name, value, limit, holds in run.results]
+        lines += table(rows, ["Corner", "Bench", "Figure", "Value", "Limit", "Result"])
+
+    (ROOT / DOC).write_text("\n".join(lines))
+
+
+def main():
+    try:
+        check_netlists()
+        specs, corners = load_config(CONFIG)
+        for bench, names in FIGURES.items():
+            for name in names:
+                limit_for(f"{bench}.{name}", specs)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 2
+
+    # run, two at a time
+    runs = crossing_runs()
+    print(f"crossings: {len(runs)} runs, {PARALLEL} at a time", flush=True)
+    start = time.monotonic()
+    finished = []
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        list(pool.map(lambda run: simulate(run, specs, len(runs), finished), runs))
+    minutes = (time.monotonic() - start) / 60
+
+    # report every miss
+    write_doc(runs, corners, minutes)
+    misses = [(run, result) for run in runs for result in run.results if not result[3]]
+    for run, (name, value, limit, _) in misses:
+        print(f"miss {run.label}: {name} = {figure_text(value)}, limit {limit.text()}")
+    for run in runs:
+        if run.error:
+            print(f"failed {run.label}: {run.error}")
+    failed = len(misses)
+    print(f"crossings: {failed} miss(es) in {minutes:.1f} min, written to {DOC}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+"""Crossing-run figures and limits"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts/crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+OUTPUT = """\
+openloop ss_cold vcm=0.0 mismatch: gain_db=99.1..101.2(sigma 0.4)
+openloop ss_cold vcm=0.0: vds_margin_m1=0.70049, gain_db=105.59, pm_deg=-81.43
+row dc_gain, met on the schematic: 105.59 dB (at least 90) at ss_cold vcm=0.0
+"""
+
+
+# printed figures
+
+def test_figures_are_read_from_the_nominal_line():
+    figures = crossings.parse_figures(OUTPUT, "openloop", "ss_cold")
+    assert figures == {"vds_margin_m1": 0.70049, "gain_db": 105.59, "pm_deg": -81.43}
+
+
+def test_figures_of_another_corner_are_not_read():
+    with pytest.raises(crossings.CrossingError, match="0 figure lines"):
+        crossings.parse_figures(OUTPUT, "openloop", "ss_bcs_cold")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(crossings.CrossingError, match="unreadable"):
+        crossings.parse_figures("offset tt: vos_abs_uv=12..4", "offset", "tt")
+
+
+def test_two_figure_lines_fail():
+    with pytest.raises(crossings.CrossingError, match="2 figure lines"):
+        crossings.parse_figures("offset tt: vos_abs_uv=1\noffset tt: vos_abs_uv=2\n", "offset", "tt")
+
+
+# limits
+
+@pytest.mark.parametrize("limit, value, holds", [
+    (crossings.Limit("row", low=90), 90.0, True),
+    (crossings.Limit("row", low=90), 89.9, False),
+    (crossings.Limit("row", high=1.0), 1.01, False),
+    (crossings.Limit("row", high=1.0), -0.5, True),
+    (crossings.Limit("row", low=0.0, strict=True), 0.0, False),
+    (crossings.Limit("row", low=0.0, strict=True), 0.001, True),
+    (crossings.Limit("row", low=0.0, strict=True), -0.001, False),
+    (crossings.Limit("row", low=9, high=11), 8.9, False),
+    (crossings.Limit("row", low=9, high=11), 11.1, False),
+    (crossings.Limit("row", low=9, high=11), 10.0, True),
+    (crossings.Limit("row", high=1.0), math.nan, False),
+    (crossings.Limit("row", high=1.0), None, False),
+])
+def test_limit(limit, value, holds):
+    assert limit.holds(value) == holds
+
+
+def test_limits_come_from_the_specification_rows():
+    specs, _ = crossings.load_config(crossings.CONFIG)
+    assert crossings.limit_for("openloop.gain_db", specs).low == 90
+    assert crossings.limit_for("offset.vos_abs_uv", specs).high == 200
+    assert crossings.limit_for("channel_no_vddd.error_pct_fs", specs).high == 1.0
+    assert crossings.limit_for("openloop.vds_margin_m3", specs).strict
+
+
+def test_figure_without_a_row_fails():
+    specs, _ = crossings.load_config(crossings.CONFIG)
+    with pytest.raises(crossings.CrossingError, match="no limit"):
+        crossings.limit_for("openloop.pm_clamp_deg", specs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tighter_row_is_taken(order):
+    rows = [{"name": "loose", "figure": "offset.vos_abs_uv", "max": 300},
+            {"name": "tight", "figure": "offset.vos_abs_uv", "max": 200},
+            {"name": "stretch", "figure": "offset.vos_abs_uv", "max": 5, "stretch": True}]
+    assert crossings.limit_for("offset.vos_abs_uv", rows[::order]).high == 200
+
+
+def test_missing_figure_is_a_miss():
+    specs, _ = crossings.load_config(crossings.CONFIG)
+    run = crossings.Run("sf_cold", "offset")
+    crossings.judge(run, specs)
+    assert run.misses() == 1
+    assert run.results[0][1] is None

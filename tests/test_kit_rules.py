@@ -1,0 +1,123 @@
+"""Kit-rule script"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+CASES = ROOT / "tests/cases/kit_rules_cases.py"
+SCRIPT = ROOT / "scripts/kit_rules.py"
+
+
+def draw(name, folder):
+    # Draw with the script's own interpreter, so a missing klayout module fails here.
+    path = folder / f"{name}.gds"
+    subprocess.run([PYTHON_EXE, str(CASES), name, str(path)], check=True)
+    return path
+
+
+def check(path):
+    result = subprocess.run([PYTHON_EXE, str(SCRIPT), str(path)], capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def figure(output, rule, pattern):
+    match = re.search(rf"^{re.escape(rule)}: {pattern}", output, re.MULTILINE)
+    assert match, f"no {rule} figure in the output"
+    return float(match[1])
+
+
+def farthest(output):
+    return figure(output, "LU.b", r"farthest N\+ point ([\d.]+) um")
+
+
+def closest(output, rule):
+    return figure(output, rule, r"closest space ([\d.]+) um")
+
+
+# latch-up
+
+def test_tie_at_19_um_passes(tmp_path):
+    result = check(draw("lu_pass", tmp_path))
+    assert result.returncode == 0
+    assert farthest(result.stdout) == pytest.approx(19.0, abs=0.05)
+
+
+def test_tie_at_21_um_fails(tmp_path):
+    result = check(draw("lu_fail", tmp_path))
+    assert result.returncode == 1
+    assert farthest(result.stdout) == pytest.approx(21.0, abs=0.05)
+    assert "LU.b violation" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["lu_worst", "lu_worst_reversed"])
+def test_farthest_n_plus_area_is_taken(tmp_path, name):
+    result = check(draw(name, tmp_path))
+    assert result.returncode == 0
+    assert farthest(result.stdout) == pytest.approx(19.0, abs=0.05)
+
+
+def test_n_plus_without_any_tie_fails(tmp_path):
+    result = check(draw("lu_no_tie", tmp_path))
+    assert result.returncode == 1
+    assert "LU.b violation" in result.stdout
+
+
+# wide-metal spacing
+
+@pytest.mark.parametrize("name, rule, space, code", [
+    ("m1_pass", "M1.e", 0.23, 0),
+    ("m1_fail", "M1.e", 0.21, 1),
+    ("m2_pass", "M2.e", 0.25, 0),
+    ("m2_fail", "M2.e", 0.23, 1),
+    ("m2_wide_pass", "M2.f", 0.61, 0),
+    ("m2_wide_fail", "M2.f", 0.59, 1),
+    ("tm2_pass", "TM2.bR", 5.1, 0),
+    ("tm2_fail", "TM2.bR", 4.9, 1),
+])
+def test_space_beside_wide_line(tmp_path, name, rule, space, code):
+    result = check(draw(name, tmp_path))
+    assert result.returncode == code
+    assert closest(result.stdout, rule) == pytest.approx(space, abs=0.001)
+    assert (f"{rule} violation" in result.stdout) == bool(code)
+
+
+def test_run_under_1_um_passes(tmp_path):
+    result = check(draw("m1_short_run", tmp_path))
+    assert result.returncode == 0
+    assert "M1.e: no neighbour" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["m1_worst", "m1_worst_reversed"])
+def test_closest_neighbour_is_taken(tmp_path, name):
+    result = check(draw(name, tmp_path))
+    assert result.returncode == 1
+    assert closest(result.stdout, "M1.e") == pytest.approx(0.21, abs=0.001)
+    assert result.stdout.count("M1.e violation") == 1
+
+
+# unusable input
+
+def test_missing_file_fails(tmp_path):
+    result = check(tmp_path / "absent.gds")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a layout\n")
+    result = check(path)
+    assert result.returncode == 2
+    assert "unreadable" in result.stderr
+
+
+def test_empty_layout_fails(tmp_path):
+    result = check(draw("empty", tmp_path))
+    assert result.returncode == 2
+    assert "empty" in result.stderr
