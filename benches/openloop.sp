@@ -84,16 +84,15 @@ set wr_vecnames
 
 * operating point and headroom
 op
-let vds_margin_m1 = abs(@n.xamp1.xcore.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xamp1.xcore.xm1a.nsg13_hv_pmos[vdss])
-let vds_margin_m2 = abs(@n.xamp1.xcore.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xamp1.xcore.xm2a.nsg13_hv_pmos[vdss])
-let vds_margin_m3 = @n.xamp1.xcore.xm3a.nsg13_hv_nmos[vds] - @n.xamp1.xcore.xm3a.nsg13_hv_nmos[vdss]
-let vds_margin_m4 = @n.xamp1.xcore.xm4a.nsg13_hv_nmos[vds] - @n.xamp1.xcore.xm4a.nsg13_hv_nmos[vdss]
+* node voltages: the drawn core renumbers its devices, so headroom is read off nets
+let vsd_pair = v(xamp1.xcore.s1) - v(xamp1.xcore.a)
+let node_g = v(xamp1.xcore.g)
 let vout_normal = v(out1)
 let vout_offset_mode = v(out2)
 let vin_offset_mode = v(inp2)
 let node_a = v(xamp1.xcore.a)
 let node_b = v(xamp1.b)
-print vds_margin_m1 vds_margin_m2 vds_margin_m3 vds_margin_m4 vout_normal vout_offset_mode vin_offset_mode node_a node_b
+print vsd_pair node_g vout_normal vout_offset_mode vin_offset_mode node_a node_b
 
 * loop gains: voltage and current return ratios at each break
 ac dec 40 0.01 100meg

@@ -1,0 +1,360 @@
+# errnull_core layout
+
+import os
+import sys
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "nBuLay": (32, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+WIRE = 0.5
+
+# Common centroid in common centroid: two cross-coupled quads, themselves cross-coupled
+QUAD = [[1, 2], [2, 1]]
+PATTERN = [[QUAD[r % 2][c % 2] if (r // 2 + c // 2) % 2 == 0 else 3 - QUAD[r % 2][c % 2]
+            for c in range(4)] for r in range(4)]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("errnull_core")
+print("errnull_core: placing devices")
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(layer, x1, x2, y, width=WIRE):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=WIRE):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(level, x, y):
+    square(f"Via{level}", x, y, 0.19)
+    square(METALS[level - 1], x, y, 0.4)
+    square(METALS[level], x, y, 0.4)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def label(layer, text, x, y, size=1.0):
+    pin = layout.layer(*PINS[layer])
+    top.shapes(pin).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    top.shapes(pin).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def place(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+class Mos:
+    """One kit PCell, placed by the lower left corner of its Activ"""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        self.l, self.ng, self.x, self.y = l, ng, x, y
+        self.pitch = l + 0.38
+        self.top = y + w / ng
+        self.right = x + ng * self.pitch + 0.3
+        place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
+
+    def strip(self, k):
+        return self.x + 0.15 + k * self.pitch
+
+    def finger(self, k):
+        return self.x + 0.34 + k * self.pitch + self.l / 2
+
+    def gate(self):
+        """Strap the fingers with poly and Metal1 under the Activ; returns the strap's y"""
+        y = self.y - 0.43
+        rect("GatPoly", self.x + 0.34, self.y - 0.68, self.finger(self.ng - 1) + self.l / 2, self.y - 0.18)
+        for k in range(self.ng):
+            square("Cont", self.finger(k), y, 0.16)
+        rect("Metal1", self.finger(0) - 0.15, y - 0.15, self.finger(self.ng - 1) + 0.15, y + 0.15)
+        return y
+
+    def tie(self, strips, y):
+        for k in strips:
+            via(1, self.strip(k), y)
+
+    def extend(self, strips, y):
+        for k in strips:
+            vwire("Metal1", self.strip(k), self.top if y > self.top else self.y, y, 0.16)
+
+
+def tap(kind, x1, y1, x2, y2):
+    place(kind, x1, y1, w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u")
+
+
+def bridge(kind, x1, y1, x2, y2):
+    """Join two tap PCells across a gap that keeps their contact arrays apart"""
+    rect("Activ", x1, y1, x2, y2)
+    rect("Metal1", x1 + 0.13, y1, x2 - 0.13, y2)
+    if kind == "ptap1":
+        rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    else:
+        rect("nBuLay", x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
+
+
+def tap_grid(kind, columns, bottom, top_, extra=()):
+    """Tap strips under and over an array, a tap column at each boundary, bridged at the joints"""
+    left, right = columns[0] - 0.5, columns[-1] + 0.5
+    for y in (bottom, top_):
+        tap(kind, left, y, right, y + 1)
+    for x in columns:
+        tap(kind, x - 0.5, bottom + 1.3, x + 0.5, top_ - 0.3)
+        bridge(kind, x - 0.5, bottom + 0.5, x + 0.5, bottom + 1.8)
+        bridge(kind, x - 0.5, top_ - 0.8, x + 0.5, top_ + 0.5)
+
+
+# Trunks on Metal3, A and INN left, B and INP right, mirrored
+X_A, X_IN, X_S1, X_G, X_BIAS, X_FILTER = 46.0, 47.5, 49.0, 50.5, 52.0, 55.0
+
+# Input pair, 6 x 6 with a dummy ring, tap columns between units
+PAIR_PITCH_X, PAIR_PITCH_Y, PAIR_Y0 = 14.18, 11.8, 115.7
+pair_taps = [(j - 3) * PAIR_PITCH_X for j in range(7)]
+pair_rows = [PAIR_Y0 + r * PAIR_PITCH_Y for r in range(6)]
+for r, y in enumerate(pair_rows):
+    inn_y, inp_y = y - 0.43, y - 1.4
+    a_y, s_y, b_y = y + 1.5, y + 4.985, y + 8.47
+    if r >= 1:
+        hwire("Metal2", -X_IN, (1.5 * PAIR_PITCH_X) + 5.79, inn_y)
+        hwire("Metal2", -(1.5 * PAIR_PITCH_X) - 5.79, X_IN, inp_y)
+        via(2, -X_IN, inn_y)
+        via(2, X_IN, inp_y)
+    if 1 <= r <= 4:
+        hwire("Metal2", -X_A, (1.5 * PAIR_PITCH_X) + 5.79, a_y)
+        hwire("Metal2", -(1.5 * PAIR_PITCH_X) - 5.79, X_A, b_y)
+        hwire("Metal2", -X_S1, X_S1, s_y)
+        for x, y_ in ((-X_A, a_y), (X_A, b_y), (-X_S1, s_y), (X_S1, s_y)):
+            via(2, x, y_)
+    for c in range(6):
+        unit = Mos("pmosHV", 54, 1.5, 6, (c - 2.5) * PAIR_PITCH_X - 5.79, y)
+        gate_y = unit.gate()
+        if 1 <= r <= 4 and 1 <= c <= 4:
+            side = PATTERN[r - 1][c - 1]
+            unit.tie([0, 2, 4, 6], s_y)
+            unit.tie([1, 3, 5], a_y if side == 1 else b_y)
+            # Take the gate to its track, INN on the strap, INP below it
+            x = unit.finger(2)
+            if side == 1:
+                via(1, x, inn_y)
+            else:
+                vwire("Metal1", x, gate_y, inp_y, 0.3)
+                via(1, x, inp_y)
+        else:
+            # Tie a dummy's gate, drain and source to the tap column on its left
+            rect("Metal1", pair_taps[c], gate_y - 0.15, unit.finger(0), gate_y + 0.15)
+            unit.extend(range(7), unit.top + 0.58)
+            rect("Metal1", pair_taps[c], unit.top + 0.28, unit.strip(6) + 0.08, unit.top + 0.58)
+pair_bottom, pair_top = PAIR_Y0 - 1.9, pair_rows[-1] + 9.9
+tap_grid("ntap1", pair_taps, pair_bottom, pair_top)
+
+# Tail and its cascodes over the pair, sources up to the top n-tap strip
+TAIL_Y0 = 187.5
+tail_vbt1, tail_vbt2 = TAIL_Y0 - 0.43, TAIL_Y0 - 1.4
+tail_t1, tail_s1 = TAIL_Y0 + 3, TAIL_Y0 + 7
+top_strip = TAIL_Y0 + 10.8
+tail = [Mos("pmosHV", 10, 2, 1, -14.92 + i * 3.88, TAIL_Y0) for i in range(8)]
+hwire("Metal2", tail[0].strip(1), tail[-1].strip(1), tail_t1)
+hwire("Metal2", -X_S1, X_S1, tail_s1)
+hwire("Metal2", -X_BIAS, tail[-1].finger(0) + 0.3, tail_vbt1)
+hwire("Metal2", tail[2].finger(0) - 0.3, tail[5].finger(0) + 0.3, tail_vbt2)
+for x in (-X_S1, X_S1):
+    via(2, x, tail_s1)
+via(2, -X_BIAS, tail_vbt1)
+for i, unit in enumerate(tail):
+    gate_y = unit.gate()
+    if i in (0, 1, 6, 7):
+        unit.extend([0], top_strip + 0.5)
+        unit.tie([1], tail_t1)
+        via(1, unit.finger(0), tail_vbt1)
+    else:
+        unit.tie([0], tail_t1)
+        unit.tie([1], tail_s1)
+        vwire("Metal1", unit.finger(0), gate_y, tail_vbt2, 0.3)
+        via(1, unit.finger(0), tail_vbt2)
+
+# Top n-tap strip, joined to the pair's outer tap columns
+tap("ntap1", pair_taps[0] - 0.5, top_strip, pair_taps[-1] + 0.5, top_strip + 1)
+for x in (pair_taps[0], pair_taps[-1]):
+    tap("ntap1", x - 0.5, pair_top + 1.3, x + 0.5, top_strip - 0.3)
+    bridge("ntap1", x - 0.5, pair_top + 0.5, x + 0.5, pair_top + 1.8)
+    bridge("ntap1", x - 0.5, top_strip - 0.8, x + 0.5, top_strip + 0.5)
+rect("NWell", pair_taps[0] - 1.12, pair_bottom - 0.62, pair_taps[-1] + 1.12, top_strip + 1.7)
+
+# Mirror loads, 6 x 6 with a dummy ring, p-tap columns between units
+LOAD_PITCH_X, LOAD_PITCH_Y, LOAD_Y0 = 14.68, 12.0, 40.5
+load_taps = [(j - 3) * LOAD_PITCH_X for j in range(7)]
+load_rows = [LOAD_Y0 + r * LOAD_PITCH_Y for r in range(6)]
+for r, y in enumerate(load_rows):
+    g_y, a_y, b_y = y - 0.43, y + 2.5, y + 8.64
+    if r >= 1:
+        hwire("Metal2", -X_G, X_G, g_y)
+        via(2, -X_G, g_y)
+        via(2, X_G, g_y)
+    if 1 <= r <= 4:
+        hwire("Metal2", -X_A, (1.5 * LOAD_PITCH_X) + 6.34, a_y)
+        hwire("Metal2", -(1.5 * LOAD_PITCH_X) - 6.34, X_A, b_y)
+        via(2, -X_A, a_y)
+        via(2, X_A, b_y)
+    for c in range(6):
+        unit = Mos("nmosHV", 10, 12, 1, (c - 2.5) * LOAD_PITCH_X - 6.34, y)
+        gate_y = unit.gate()
+        rect("Metal1", load_taps[c], y, unit.strip(0) + 0.08, unit.top)
+        if 1 <= r <= 4 and 1 <= c <= 4:
+            side = PATTERN[r - 1][c - 1]
+            unit.tie([1], a_y if side == 1 else b_y)
+            via(1, unit.finger(0), g_y)
+        else:
+            # Tie a dummy's gate to the tap on its left and its drain to the one on its right
+            rect("Metal1", load_taps[c], gate_y - 0.15, unit.finger(0), gate_y + 0.15)
+            rect("Metal1", unit.strip(1) - 0.08, y, load_taps[c + 1], unit.top)
+load_bottom, load_top = LOAD_Y0 - 2.0, load_rows[-1] + 10.8
+tap_grid("ptap1", load_taps, load_bottom, load_top)
+label("Metal1", "VSS", 0, load_bottom + 0.5, 0.6)
+
+# Clamp and second-stage NMOS under the loads, sources up to the p-tap strip
+N_Y0 = 32.5
+clamp = Mos("nmosHV", 5, 1, 1, -20.0, N_Y0)
+m7 = Mos("nmosHV", 10.4, 0.5, 2, -4.16, N_Y0)
+m8 = Mos("nmosHV", 10.4, 0.5, 2, 2.10, N_Y0)
+clamp_gate = clamp.gate()
+label("Metal1", "VBC", clamp.finger(0), clamp_gate, 0.3)
+for device in (m7, m8):
+    device.gate()
+    device.extend([0, 2], load_bottom + 0.5)
+rect("Metal1", m7.finger(0) - 0.15, m7.y - 0.58, m8.finger(1) + 0.15, m7.y - 0.28)
+vwire("Metal1", m8.strip(1), m8.y - 0.3, m8.y + 0.1, 0.16)
+
+# Second-stage PMOS and clamp currents in their own n-well, n-tap strip between the rows
+P1_Y0, P2_Y0, STRIP_Y = 9.2, 2.0, 7.0
+m5 = Mos("pmosHV", 20, 2, 2, -5.66, P1_Y0)
+m6 = Mos("pmosHV", 20, 2, 2, 0.6, P1_Y0)
+m10 = Mos("pmosHV", 10, 2, 1, 12.0, P1_Y0)
+mig = Mos("pmosHV", 4, 20, 1, -21.28, P2_Y0)
+mib = Mos("pmosHV", 4, 20, 1, 0.6, P2_Y0)
+for device in (m5, m6, m10, mig, mib):
+    device.gate()
+m10.extend([0], STRIP_Y + 0.5)
+mig.extend([0], STRIP_Y + 0.5)
+mib.extend([0], STRIP_Y + 0.5)
+tap("ntap1", -21.28, STRIP_Y, 21.28, STRIP_Y + 1)
+rect("NWell", -21.95, P2_Y0 - 0.7, 21.95, m5.top + 0.7)
+rect("Metal1", mig.finger(0) - 0.15, P2_Y0 - 0.58, mib.finger(0) + 0.15, P2_Y0 - 0.28)
+label("Metal1", "VBI", 0, P2_Y0 - 0.43, 0.3)
+
+# Join S2 over the second pair and its tail
+s2_y = P1_Y0 + 8
+hwire("Metal2", m5.strip(0), m10.strip(1), s2_y)
+m5.tie([0, 2], s2_y)
+m6.tie([0, 2], s2_y)
+m10.tie([1], s2_y)
+
+# Run D and E straight up from the second pair to M7 and M8
+for upper, lower in ((m7, m5), (m8, m6)):
+    x = lower.strip(1)
+    stack(x, lower.y + 3, 1, 3)
+    stack(x, upper.y + 2.6, 1, 3)
+    vwire("Metal3", x, lower.y + 3, upper.y + 2.6)
+label("Metal3", "D", m5.strip(1), 24.0, 0.4)
+
+# Channel on Metal4 between the NMOS and PMOS rows
+G_Y, AB_Y, VBT1_Y, AF_Y = 30.0, 28.6, 27.2, 25.8
+hwire("Metal4", -X_G, X_G, G_Y)
+hwire("Metal4", -X_FILTER, clamp.strip(0), AB_Y)
+hwire("Metal4", m6.finger(1), X_A, AB_Y)
+hwire("Metal4", -X_FILTER - 2, 0, AF_Y)
+hwire("Metal4", -X_BIAS, m10.finger(0), VBT1_Y)
+for x, y_from, y_to in (
+        (m5.finger(0), m5.y - 0.43, AF_Y), (m6.finger(1), m6.y - 0.43, AB_Y),
+        (m10.finger(0), m10.y - 0.43, VBT1_Y), (mig.strip(1), mig.y + 2, G_Y), (mib.strip(1), mib.y + 2, AB_Y),
+        (clamp.strip(0), clamp.y + 2.5, AB_Y), (clamp.strip(1), clamp.y + 2.5, G_Y)):
+    stack(x, y_from, 1, 3)
+    vwire("Metal3", x, y_from, y_to)
+    via(3, x, y_to)
+
+# Filter from A into M5: two rppd strips outside the left trunks
+FILTER_Y0 = 31.0
+for x in (-X_FILTER, -X_FILTER - 2):
+    place("rppd", x - 0.25, FILTER_Y0, w="0.5u", l="100u", b=0)
+hwire("Metal1", -X_FILTER - 2.2, -X_FILTER + 0.2, FILTER_Y0 + 100.28, 0.3)
+for x, y in ((-X_FILTER, AB_Y), (-X_FILTER - 2, AF_Y)):
+    vwire("Metal1", x, FILTER_Y0 - 0.28, y, 0.4)
+    stack(x, y, 1, 4)
+
+# Filter capacitor over the centre of the loads, plates to AF and VSS
+place("cmim", -18.0, 57.4, w="36u", l="36u")
+hwire("Metal5", load_taps[1], -18.0, 74.6, 1.0)
+stack(load_taps[1], 74.6, 1, 5)
+vwire("TopMetal1", 0, AF_Y - 1.3, 60.0, 2.0)
+square("TopVia1", 0, AF_Y - 1.3, 0.42)
+square("Metal5", 0, AF_Y - 1.3, 0.7)
+vwire("Metal5", 0, AF_Y - 1.3, AF_Y, 0.7)
+via(4, 0, AF_Y)
+
+# Trunks from the arrays to the channel and the tail
+trunks = (
+    (-X_A, AB_Y, pair_rows[4] + 8.47), (X_A, AB_Y, pair_rows[4] + 8.47),
+    (-X_IN, pair_rows[1] - 0.43, pair_rows[5] - 0.43), (X_IN, pair_rows[1] - 1.4, pair_rows[5] - 1.4),
+    (-X_S1, pair_rows[1] + 4.985, tail_s1), (X_S1, pair_rows[1] + 4.985, tail_s1),
+    (-X_G, G_Y, load_rows[5] - 0.43), (X_G, G_Y, load_rows[5] - 0.43),
+    (-X_BIAS, VBT1_Y, tail_vbt1), (X_BIAS, STRIP_Y + 0.5, top_strip + 0.5))
+for x, y1, y2 in trunks:
+    vwire("Metal3", x, y1, y2)
+for x, y in ((-X_A, AB_Y), (X_A, AB_Y), (-X_G, G_Y), (X_G, G_Y), (-X_BIAS, VBT1_Y)):
+    via(3, x, y)
+
+# Bring VDD from the top strip down to the lower n-well
+for y in (STRIP_Y + 0.5, top_strip + 0.5):
+    hwire("Metal1", 20.0, X_BIAS + 0.3, y, 0.6)
+    stack(X_BIAS, y, 1, 3)
+label("Metal3", "VDD", X_BIAS, 100.0, 0.4)
+label("Metal3", "INN", -X_IN, pair_rows[3], 0.4)
+label("Metal3", "INP", X_IN, pair_rows[3], 0.4)
+label("Metal3", "B", X_A, 60.0, 0.4)
+label("Metal3", "VBT1", -X_BIAS, 100.0, 0.4)
+label("Metal2", "VBT2", 0, tail_vbt2, 0.4)
+
+# Cover every device with thick gate oxide
+box = top.bbox().to_dtype(layout.dbu)
+rect("ThickGateOx", box.left - 1, box.bottom - 1, box.right + 1, box.top + 1)
+
+layout.write(sys.argv[1])
+print(f"errnull_core: {box.width():.1f} x {box.height():.1f} um written to {sys.argv[1]}")
+
+# Render a picture for the documents when a second path is given
+if len(sys.argv) > 2:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.load_layer_props(os.path.dirname(KIT) + "/tech/sg13g2.lyp")
+    view.max_hier()
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (50, 0), (67, 0), (126, 0), (128, 0)}
+    for props in view.each_layer():
+        props.visible = (props.source_layer, props.source_datatype) in shown
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 560, 1000)
+    print(f"errnull_core: picture written to {sys.argv[2]}")
