@@ -18,14 +18,28 @@ tail 40 uA, M11 went to W/L = 500 for gm11 near 2 mS, and Cc1 to 90 x 90 um. The
 
 Loop gain flat near 0 dB
 ------------------------
-With Rc1 at 10 kOhm the zero of Rc1 and Cc1 sat near 1 MHz and held the loop gain between -2 and -4 dB from 3
-to 10 MHz, so the crossing jumped with small changes and the gain margin was 9 dB. Rc1 is 2 kOhm.
+Measured by double injection, the unity-gain loop sat on a plateau of 0.56 to 0.77 from 3 to 9 MHz at ff_hot,
+so the gain margin was about 6 dB and the crossing moved with small changes. Rc1 was first blamed and cut from
+10 to 2 kOhm, which did not remove it. The cause is node A, which drove M5 directly: above the clamp loop's
+crossover (gm(MC)/C(G)) A no longer follows the mirror, and the pair's signal current reaches M5 at a level of
+about I1/(2 IC) beside the Miller path, with no roll-off. A filter of 100 kOhm of rppd and 2 pF of cmim (RF1,
+RF2, CF) now takes A to M5 at DC only, with its corner near 0.8 MHz. Cc1 became 130 x 130 um, Cc2 30 x 30 um and
+Rc1 1 kOhm. The openloop bench then gave 74.6 degrees, 2.63 MHz and 8.9 dB of gain margin at ff_hot (schematic),
+and the plateau is gone.
+
+Gain margin under 10 dB at ff_hot
+---------------------------------
+With the filter in place the output pole limited the gain margin at ff_hot to about 6 dB. M12 now sets 180 uA
+in the output stage and M11 is 380/0.5 um in 38 fingers, which moves the output pole up: 8.9 dB of gain margin
+at ff_hot, 10.4 dB at tt and 11.4 dB at ss_cold on the extracted core (openloop, gm_db).
 
 Load headroom at ff_hot
 -----------------------
 With A at 0.35 V (35 kOhm in the clamp reference) M3 and M4 kept only 0.06 V of VDS - VDSsat at ff_hot, where
-the bcs rppd corner also lowers A. The reference is 40 kOhm, A sits at 0.40 V at tt and 0.37 V at ff_hot, and
-the margin is 0.107 V there (openloop, m3 and m4).
+the bcs rppd corner also lowers A. With the loads at L = 12 um (the noise repair) their VDSsat rose too. The
+reference is now 45 kOhm: A sits at 0.447 V at tt, 0.411 V at ff_hot and 0.484 V at ss_cold (openloop,
+node_a, extracted core), and M3 kept 0.115 V of VDS - VDSsat at ff_hot in the last run that could still probe
+it by name (openloop, ff_hot, schematic).
 
 Offset-mode loop gain with the wrong sign
 -----------------------------------------
@@ -53,8 +67,24 @@ A 2 um wide rppd of 67 um is 8.7 kOhm at res_typ. The 10 kOhm unit is 77.1 um (9
 
 Noise above 40 nV/rtHz
 ----------------------
-The channel gives 48 nV/rtHz at 1 kHz and the amplifier alone 39 nV/rtHz (noise, tt). The row is a stretch row
-and stays listed as missed.
+The channel gave 48.2 nV/rtHz at 1 kHz and the amplifier alone 39.1 nV/rtHz (noise, tt, schematic). The noise
+bench now prints the five largest input-referred contributions at 1 kHz: the pair M1 and M2 at 23.6 nV/rtHz
+each, the load mirror at 18.1 and the network's input resistors R1P and R1N at 13.4 each. Both leading causes
+lie in the core; the clamp currents MIG and MIB (4/20 um) were not among the five. The pair units
+became 54/1.5 um in 6 fingers (648 um2 per side, from 480) and the load units 10/12 um (960 um2 per side, from
+640), with A raised to 0.45 V to keep the loads saturated. The channel then gave 39.93 nV/rtHz and the
+amplifier 30.36; the pair is 20.0 nV/rtHz per side, R1P and R1N 13.4 each and M4 12.0 (noise, tt, schematic).
+On the extracted core the channel gives 39.93 nV/rtHz again (noise, tt); there the pair's units carry the
+extraction's device numbers, so the bench lists them one by one (4.2 nV/rtHz each) and the network resistors
+lead. The pair is still the largest part in sum; the network's 10 kOhm input resistors are set by the gain
+and the input range.
+
+Headroom probes lost on the extraction
+--------------------------------------
+The openloop bench printed VDS - VDSsat of M1 to M4 from device probes such as
+@n.xamp1.xcore.xm1a.nsg13_hv_pmos[vds]. The extracted core renumbers its devices, so ngspice stopped with 'no
+such device'. The bench now prints node voltages (node_a, node_g and vsd_pair, the pair's source to drain), and
+a device out of saturation shows as lost gain in dc_gain at every corner and crossing.
 
 Kit flip-flops under default solver settings
 --------------------------------------------

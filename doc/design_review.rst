@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was read against the specification in independent passes, each working concrete cases through it
-(headroom, range, stability and start-up at the worst corner, the logic's sequences, run times), and every
-finding below was fixed in the plan before design started. A second reading of the plan added the cases C1 to
-C3. This table keeps each finding with its fix and the bench or run that covers it. Figures quoted here come from
-the runs named in the last column.
+(headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
+R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
+review of the first landed design added F1 to F6, fixed in the design. This table keeps each finding with its
+fix and the bench or run that covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,8 @@ the runs named in the last column.
      - serious
      - Common-gate clamp MC on A, its gate at VGS + 0.40 V from an rppd reference, and a matched clamp current
        into B.
-     - openloop bench prints VDS - VDSsat of M1 to M4 at every corner (m1 to m4); sf and fs crossing runs
-       (not run yet, listed as pending)
+     - openloop bench prints node_a and vsd_pair at every corner, and a device out of saturation shows in
+       row dc_gain; sf and fs crossing runs (Crossing runs)
    * - R4
      - The follower clamp's local loop had 25 to 48 degrees of margin and fed signal around Cc1.
      - serious
@@ -44,10 +44,10 @@ the runs named in the last column.
    * - R5
      - Input noise at 1 kHz came out near 76 nV/rtHz with small input devices.
      - serious
-     - 480 um2 of pair and 640 um2 of load per side, rppd units 2 um wide.
-     - noise bench, row noise_1khz (stretch, still missed, listed as pending); the same bench shows that one
-       rppd unit makes thermal noise (12.87 nV/rtHz for 10 kOhm at rest) and flicker noise with current
-       (13.34 nV/rtHz at 10 uA)
+     - 648 um2 of pair and 960 um2 of load per side (first 480 and 640, see F2), rppd units 2 um wide.
+     - noise bench, row noise_1khz (stretch, 39.93 nV/rtHz at tt on the extracted core); the same bench shows
+       that one rppd unit makes thermal noise (12.87 nV/rtHz for 10 kOhm at rest) and flicker noise with
+       current (13.34 nV/rtHz at 10 uA)
    * - R6
      - The 9.9 uA that the VREF half of the network pushes out of SENSE_P drops 0.5 mV across a 50 Ohm force
        path.
@@ -58,7 +58,8 @@ the runs named in the last column.
      - A cross-coupled level shifter keeps whatever state the supply ramp leaves.
      - minor
      - Ratioed single-ended shifter: an input at 0 V, also with VDDD absent, selects normal mode.
-     - channel and supply benches ramp both supplies; the VDD-before-VDDD crossing run is pending
+     - channel and supply benches ramp both supplies; crossing runs channel_vdd_first and channel_no_vddd
+       (Crossing runs)
    * - R8
      - Random flops at power-up select a test mode in 15 of 16 states.
      - minor
@@ -95,7 +96,7 @@ the runs named in the last column.
    * - R14
      - M11 is not saturated at 0.109 V and 125 C.
      - minor
-     - The first two stages keep the gain, gm11 is about 2 mS at 120 uA.
+     - The first two stages keep the gain; M11 is 380/0.5 um at 180 uA (see F4).
      - openloop bench, offset-mode loop at every corner
    * - R15
      - Slew near 1.3 V/us.
@@ -131,7 +132,56 @@ the runs named in the last column.
      - These rows use errnull_amp with the LVS-matched extracted netlist of errnull_core, mismatch included,
        once the core is drawn; the bench then fails if that netlist is absent. Until then they run on the
        schematic and say so.
-     - listed as pending (extracted core)
+     - signoff/errnull.toml gives errnull_core its layout key, so every row simulates the LVS-matched
+       extraction; signoff/errnull_core.toml holds core_offset_sigma on it
+   * - F1
+     - The core, output and bias sheets showed a grid of devices with a label on every pin, so the signal could
+       not be followed from INP and INN to D.
+     - minor
+     - errnull_output and errnull_bias are drawn by hand as wired sheets, VDD at the top and the signal from
+       left to right, with the reason for each size beside its device. The core's sheet is typed out by
+       scripts/xschem_sheet.py with tail, pair, loads, clamp, filter and second stage in their places and A and
+       B mirrored; every unit stays its own device.
+     - tests/test_sheets.py netlists each sheet and compares devices, sizes and nets with the table; each
+       sheet was rendered with xschem --svg and the picture was read
+   * - F2
+     - Noise at 1 kHz was 48.2 nV/rtHz for the channel and 39.1 for the amplifier (tt), and the bench did not
+       say which devices made it.
+     - serious
+     - The noise bench prints the five largest input-referred contributions. The pair and the load mirror led;
+       the pair units became 54/1.5 um (648 um2 per side) and the loads 10/12 um (960 um2 per side), with A at
+       0.45 V.
+     - noise bench: 39.93 nV/rtHz for the channel at tt, schematic and extracted core (Design notes, Noise
+       above 40 nV/rtHz)
+   * - F3
+     - Drift was taken from the two end temperatures, so an offset that bows between them reads as flat.
+     - minor
+     - The drift bench sweeps six temperatures from -40 C to 125 C and takes (max - min) / 165 C.
+     - tests/test_measure.py: a bowed curve whose end-point drift is zero gives a box drift above zero; row
+       offset_drift_stretch
+   * - F4
+     - The unity-gain bandwidth had 0.49 MHz of margin at ff_hot on the schematic, before extraction added
+       capacitance on A, B, G and S1.
+     - serious
+     - The core is drawn and every row runs on its extraction. The filter from A to M5 and the larger output
+       stage (M11 380/0.5 um at 180 uA) leave 2.65 MHz at ff_hot on the extraction.
+     - openloop bench at each corner, schematic and extracted, in the README's results table; rows
+       unity_gain_bandwidth and phase_margin
+   * - F5
+     - On a machine without scipy, pytest and matplotlib, make sim stopped in a post script and make test found
+       no pytest.
+     - serious
+     - requirements.txt lists the Python packages; make sim and make test install them first with pip, and
+       .ci/run calls the same make requirements.
+     - .ci/run on a clean clone with an empty HOME
+   * - F6
+     - The offset-mode loop was broken by a voltage at OUT, a low-impedance node, which read 58.9 degrees where
+       the true loop gave 58.3 and hid a plateau of 0.56 to 0.77 from 3 to 9 MHz.
+     - serious
+     - Both loops are measured by double injection (voltage and current at the same break, Middlebrook), and
+       the bench prints the gain margin beside each phase margin, with the voltage-only figure beside it.
+     - openloop bench (pm_deg, gm_db, pm_offset_mode_deg, gm_offset_mode_db); tests/test_measure.py checks the
+       combination on a loop with a known answer
 
 Mode controls
 -------------

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/errnull_crossings.toml"
 DOC = "doc/crossings.rst"
 OUT = "build/crossings"
-PARALLEL = 2
+PARALLEL = 4
 
 CROSSING_CORNERS = ["ff_hot_lowvdd", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_wcs_hot_lowvdd", "ss_bcs_cold"]
 POWER_UP_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot"]
@@ -26,8 +26,8 @@ COMMON_MODES = ["0", "0.3"]
 BASE_BENCH = {"channel_vdd_first": "channel", "channel_no_vddd": "channel"}
 
 FIGURES = {
-    "openloop": ["gain_db", "pm_deg", "ugb_mhz", "pm_offset_mode_deg",
-                 "vds_margin_m1", "vds_margin_m2", "vds_margin_m3", "vds_margin_m4"],
+    "openloop": ["gain_db", "pm_deg", "ugb_mhz", "pm_offset_mode_deg", "gm_db", "gm_offset_mode_db",
+                 "pm_clamp_deg"],
     "offset": ["vos_abs_uv"],
     "channel": ["error_pct_fs"],
     "channel_vdd_first": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
@@ -66,11 +66,13 @@ class Limit:
         return True
 
 
-# Bars of the project's own, where the specification has no row for the figure. Every
-# mode control must stay within 0.3 V of its normal-mode rail, below any sg13_hv threshold.
+# Bars of the project's own, where the specification has no row for the figure. Both loops
+# keep 6 dB of gain margin and the clamp loop 45 degrees. Every mode control must stay
+# within 0.3 V of its normal-mode rail, below any sg13_hv threshold.
 PROJECT_LIMITS = {
-    **{f"openloop.vds_margin_m{index}": Limit("headroom, the project's", low=0.0, strict=True, unit="V")
-       for index in range(1, 5)},
+    "openloop.gm_db": Limit("gain margin, the project's", low=6.0, unit="dB"),
+    "openloop.gm_offset_mode_db": Limit("gain margin, the project's", low=6.0, unit="dB"),
+    "openloop.pm_clamp_deg": Limit("clamp loop, the project's", low=45.0, unit="deg"),
     "channel.en_max_v": Limit("normal mode, the project's", high=0.3, unit="V"),
     "channel.en_b_drop_v": Limit("normal mode, the project's", high=0.3, unit="V"),
 }
@@ -246,7 +248,7 @@ def write_doc(runs, corners, minutes):
         "outside CI. You start them from the project's root with ``make crossings`` (or "
         "``python3 scripts/crossings.py``) after ``make netlists decoder``.",
         "",
-        f"The script runs {len(runs)} simulations, two at a time with one ngspice thread each, and each in "
+        f"The script runs {len(runs)} simulations, {PARALLEL} at a time with one ngspice thread each, and each in "
         f"its own folder under ``{OUT}``. The last run took {minutes:.0f} minutes. It rewrites this file and "
         "exits non-zero when any figure misses its limit or any run fails.",
         "",
@@ -264,8 +266,9 @@ def write_doc(runs, corners, minutes):
         "-------",
         "",
         "The amplifier (core, output stage and bias) is covered by ``openloop`` (gain, unity-gain "
-        "bandwidth, both phase margins and the headroom of M1 to M4) and by ``offset`` (offset without "
-        "mismatch). The network, the decoder, the level shifters and the mux in normal mode are covered "
+        "bandwidth, the phase and gain margins of both loops and the clamp loop's phase margin) and by "
+        "``offset`` (offset without mismatch). A transistor of the core that leaves saturation shows as "
+        "lost gain, since the drawn core's devices can't be probed by name. The network, the decoder, the level shifters and the mux in normal mode are covered "
         "by ``channel``. The mux in its test modes is covered by ``testmode``, run once at every crossing "
         "corner without mismatch (``--samples 0``), so its figures are those of the nominal die.",
         "",
@@ -275,9 +278,9 @@ def write_doc(runs, corners, minutes):
         "EN_B control at VDD from 10 us on) and OUT = VREF + 10 Vsense. The amplifier benches also run "
         "with the inputs at 0 V and at 0.3 V common mode (``--at vcm=...``) at ss_cold and ff_hot.",
         "",
-        "Limits are the specification's rows of the same figure. The headroom margins must be above 0 V, "
-        "and the mode controls must stay within 0.3 V of their normal-mode rail. These two bars are the "
-        "project's own.",
+        "Limits are the specification's rows of the same figure. Both loops must keep 6 dB of gain "
+        "margin, the clamp loop 45 degrees of phase margin, and the mode controls must stay within 0.3 V "
+        "of their normal-mode rail. These bars are the project's own.",
         "",
         "Summary",
         "-------",

@@ -13,7 +13,7 @@ SPEC.loader.exec_module(crossings)
 
 OUTPUT = """\
 openloop ss_cold vcm=0.0 mismatch: gain_db=99.1..101.2(sigma 0.4)
-openloop ss_cold vcm=0.0: vds_margin_m1=0.70049, gain_db=105.59, pm_deg=-81.43
+openloop ss_cold vcm=0.0: vsd_pair=0.70049, gain_db=105.59, pm_deg=-81.43
 row dc_gain, met on the schematic: 105.59 dB (at least 90) at ss_cold vcm=0.0
 """
 
@@ -22,7 +22,7 @@ row dc_gain, met on the schematic: 105.59 dB (at least 90) at ss_cold vcm=0.0
 
 def test_figures_are_read_from_the_nominal_line():
     figures = crossings.parse_figures(OUTPUT, "openloop", "ss_cold")
-    assert figures == {"vds_margin_m1": 0.70049, "gain_db": 105.59, "pm_deg": -81.43}
+    assert figures == {"vsd_pair": 0.70049, "gain_db": 105.59, "pm_deg": -81.43}
 
 
 def test_figures_of_another_corner_are_not_read():
@@ -65,13 +65,13 @@ def test_limits_come_from_the_specification_rows():
     assert crossings.limit_for("openloop.gain_db", specs).low == 90
     assert crossings.limit_for("offset.vos_abs_uv", specs).high == 200
     assert crossings.limit_for("channel_no_vddd.error_pct_fs", specs).high == 1.0
-    assert crossings.limit_for("openloop.vds_margin_m3", specs).strict
+    assert crossings.limit_for("openloop.gm_db", specs).low == 6.0
 
 
 def test_figure_without_a_row_fails():
     specs, _ = crossings.load_config(crossings.CONFIG)
     with pytest.raises(crossings.CrossingError, match="no limit"):
-        crossings.limit_for("openloop.pm_clamp_deg", specs)
+        crossings.limit_for("openloop.vsd_pair", specs)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -42,6 +42,18 @@ MOS_BIAS = {
     "XMIM": "IMON VBT1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
 }
 STRING = ["CS", "R1", "R2", "R3", "R4", "R5", "R6", "R7", "VSS"]
+MOS_LEVEL_SHIFTER = {
+    "XM1": "MIDDLE VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1",
+    "XM2": "X VSS MIDDLE VDD sg13_hv_pmos w=0.3u l=10u ng=1",
+    "XM3": "X IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1",
+    "XM4": "XN X VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1",
+    "XM5": "XN X VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1",
+    "XM6": "EN_B XN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1",
+    "XM7": "EN_B XN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1",
+    "XM8": "EN EN_B VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1",
+    "XM9": "EN EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1",
+}
+PULLDOWN = ["PIN", "TAP1", "TAP2", "TAP3", "TAP4", "VSS"]
 HAND_SHEETS = {
     "errnull_output": (
         "VDD VSS B D OUT VBO",
@@ -58,6 +70,22 @@ HAND_SHEETS = {
             **{f"XRC{index + 1}": f"{STRING[index]} {STRING[index + 1]} VSS rppd w=2u l=43.2u" for index in range(8)},
             "Cw1": "VBT1 VSS 20f", "Cw2": "VBT2 VSS 10f", "Cw3": "VBI VSS 10f", "Cw4": "VBO VSS 10f",
             "Cw5": "VBC VSS 10f", "Cw6": "CS VSS 3f", "Cw7": "IBIAS VSS 5f",
+        },
+        {},
+    ),
+    "errnull_lvlshift": (
+        "VDD VSS IN EN EN_B",
+        MOS_LEVEL_SHIFTER,
+        {"Cw1": "X VSS 3f", "Cw2": "MIDDLE VSS 2f", "Cw3": "XN VSS 3f"},
+        {},
+    ),
+    "errnull_pulldown": (
+        "PIN VSS",
+        {},
+        {
+            **{f"XR{index + 1}": f"{PULLDOWN[index]} {PULLDOWN[index + 1]} VSS rppd w=0.5u l=78.5u m=1 b=0"
+               for index in range(5)},
+            **{f"Cw{index}": f"TAP{index} VSS 2f" for index in range(1, 5)},
         },
         {},
     ),

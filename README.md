@@ -51,9 +51,36 @@ built yet, are listed in `signoff/pending`.
 | logic_bench, logic_reset | decoder bench and reset test | 0 failures | not built | - |
 | logic_setup_slack, logic_hold_slack, logic_route | decoder flow | no negative slack, no violation | not built | - |
 
+## Drawn core
+
+errnull_core, the composite input stage, is drawn by `layout/errnull_core.py` from the kit's PCells and is
+109.8 by 198.7 um. The pair's 16 units (54/1.5 um in 6 fingers) form a 4 by 4 common centroid in common
+centroid: each quad of two M1 and two M2 units is a common centroid of its own, and the two kinds of quad sit
+crosswise (rows M1 M2 M2 M1, M2 M1 M1 M2, M2 M1 M1 M2, M1 M2 M2 M1). Every unit has the same orientation, a ring
+of 20 dummies surrounds the array, and the pair shares one n-well with a grid of n-taps at VDD. The tail units sit
+in a row above, symmetric about the pair. The loads M3 and M4 (10/12 um) repeat the pattern with dummies inside a
+p-tap grid at VSS. The clamp, the clamp currents MIG and MIB, the second pair M5 and M6 and its mirror M7 and M8
+lie below. A and B run on mirrored tracks of the same layers and length. The filter's rppd strips lie to the
+left, and its 2 pF cmim covers the centre of the load array.
+
+![errnull_core layout](doc/errnull_core_layout.png)
+
+```
+make layout                              # writes build/gds/errnull_core.gds
+signoff run signoff/errnull_core.toml    # kit DRC, LVS and the core's own row on the extraction
+make rules                               # LU.b and wide-metal spacing, the project's own script
+```
+
+`signoff run signoff/errnull_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and
+core_offset_sigma of 327.8 uV against at most 1500 uV (sigma of 30 fixed seeds at tt, extracted core). A
+planted routing slip (one M1 unit's gate taken to INP, `tests/faults/layout_pair_gate_on_inp.patch`) is caught
+by LVS. `make rules` finds the farthest N+ point 6.84 um from a substrate tie (LU.b allows 20 um) and no space
+beside a wide line under its rule on Metal1 to Metal5 (the core has no TopMetal2).
+
 ## Getting started
 
-You need the machine's EDA tools (ngspice, xschem, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`)
+You need the machine's EDA tools (ngspice, xschem, Yosys with read_slang, KLayout with its Python module in
+`$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`)
 and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
 the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
@@ -71,15 +98,17 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics; most are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
+| `xschem/` | leaf cells as xschem schematics; errnull_output, errnull_bias, errnull_lvlshift and errnull_pulldown are drawn by hand, and errnull_core, errnull_network and errnull_mux are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
 | `spice/` | errnull_amp and errnull_channel, the hand-written levels above the leaf cells |
+| `layout/` | `errnull_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes `build/gds/errnull_core.gds`) |
 | `rtl/` | the test-access decoder |
-| `scripts/` | decoder synthesis (`synth_decoder.tcl`), gate netlist to SPICE, schematic typing |
+| `scripts/` | decoder synthesis, gate netlist to SPICE, schematic typing, the kit-rule check (`make rules`) and the crossing runs (`make crossings`) |
 | `benches/` | ngspice decks, one per bench, and the bench loads |
+| `crossings/` | the configuration of the crossing corners and the power-up variants of the channel bench, outside CI |
 | `errnull/` | measurements that the benches' post scripts run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and the planted faults |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, the planted faults and the test cases |
+| `doc/` | the design review, the design notes, the crossing runs and the layout picture |
 
 ## Blocks
 
@@ -87,7 +116,7 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 |---|---|---|
 | errnull_channel | SPICE | VDD VSS VDDD SENSE_P SENSE_N VREF IBIAS OUT ATEST TCK TDI TLD RST_N |
 | errnull_amp | SPICE | VDD VSS INP INN OUT IBIAS IMON |
-| errnull_core | xschem | VDD VSS INP INN B D VBT1 VBT2 VBC VBI |
+| errnull_core | xschem, drawn | VDD VSS INP INN B D VBT1 VBT2 VBC VBI |
 | errnull_output | xschem | VDD VSS B D OUT VBO |
 | errnull_bias | xschem | VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON |
 | errnull_network | xschem | SENSE_P SENSE_N VREF OUT NETP NETN VSS |
