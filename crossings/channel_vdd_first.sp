@@ -4,6 +4,9 @@
 .include ../benches/loads.spice
 
 .param vref=1.2 rshunt=10m
+* tie every node to ground through 1 TOhm: without it the operating point at ss_cold
+* converges only by ngspice's transient fallback
+.option rshunt=1e12
 
 * VDD, reference current and VREF ramp first, VDDD from 20 us to 30 us
 VDD vdd 0 pwl(0 0 10u {vdd})
