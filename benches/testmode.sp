@@ -4,10 +4,9 @@
 .include loads.spice
 
 .param vref=1.2 vforce=0.109
-.option reltol=1e-5 vntol=1e-9 trtol=20
-* tie every node to ground through 1 TOhm: without it the run at ss, -40 C and bcs
-* passives stops at a TCK edge with 'timestep too small'
-.option rshunt=1e12
+* trtol 7 and every node tied to ground through 1 TOhm: with trtol 20 alone the runs at
+* sf and at ss with bcs passives, both at -40 C, stop at a TCK edge with 'timestep too small'
+.option reltol=1e-5 vntol=1e-9 trtol=7 rshunt=1e12
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u {vdd})

@@ -58,7 +58,8 @@ Test-mode transient too slow
 ----------------------------
 At reltol 1e-6 one testmode run took 6 minutes of CPU. At 1e-4 a TCK edge stopped the run with 'timestep too
 small', and so did trtol 50. At reltol 1e-5 and trtol 20, with 1 pF pads on the logic pins and a 92 us run,
-one run takes about 160 s and the pad error matches the 1e-4 run to 0.1 uV. Nearly 90% of the time is spent
+one run takes about 160 s and the pad error matches the 1e-4 run to 0.1 uV. The bench later moved to trtol 7 (see
+Test-mode transient at cold crossings). Nearly 90% of the time is spent
 loading device equations, most of them the decoder's transistors.
 
 rppd unit length
@@ -93,3 +94,19 @@ the wrong clock edge, and other settings stopped with 'timestep too small' a few
 That run was fixed with method=gear maxord=1 trtol=1. The channel benches toggle no clock, and the testmode deck
 (gear, reltol 1e-5, trtol 20) loads the offset, CMRR and bias frames correctly at every corner, which its three
 rows would show if a frame were lost.
+
+Operating point by the transient fallback
+-----------------------------------------
+At ss_cold the operating points of the openloop and channel benches converged only by ngspice's transient
+fallback (gmin and source stepping failed, with singular-matrix warnings on the bias node of one amplifier
+copy), and at ss with bcs passives the openloop bench failed outright. With every node tied to ground through
+1 TOhm (.option rshunt=1e12) both converge directly. The figures at ss_cold are unchanged apart from the clamp
+loop's phase margin, which read 79.2 degrees from the fallback's operating point and 77.5 from the direct one
+(openloop, ss_cold, extracted core).
+
+Test-mode transient at cold crossings
+-------------------------------------
+At trtol 20 the testmode run stopped at a TCK edge with 'timestep too small' (trouble with node tck) at ss
+with bcs passives and at sf, both at -40 C and 3.0 V. The 1 TOhm ties cured the first but not the second,
+and gmin 1e-11 did not help. At trtol 7 the runs at sf_cold, sf_hot, fs_cold and ss_bcs_cold all finish, with
+pad errors of 0.92 to 1.07 uV (testmode, no mismatch).

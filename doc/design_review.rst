@@ -80,7 +80,8 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
      - Default RELTOL is coarser than 50 uV on 0.1 V nodes.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the offset and drift decks. The testmode transient runs at reltol 1e-5
-       and trtol 20, which gave the same pad error to 0.1 uV as runs at reltol 1e-4 and at trtol 7 (tt, seed 1).
+       and trtol 7; trtol 20 had given the same pad error to 0.1 uV at tt (seed 1) but stopped at two
+       crossing corners (Design notes, Test-mode transient at cold crossings).
      - offset, drift and testmode benches
    * - R12
      - CMRR mode put the inputs up to 0.38 V and measures resistor matching.

@@ -25,31 +25,49 @@ transistor netlist runs in every channel bench.
 
 ## Results
 
-Figures from `signoff run signoff/errnull.toml` on the schematic netlists (no block is drawn yet). Each row
-holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and parts not
-built yet, are listed in `signoff/pending`.
+Figures from `signoff run signoff/errnull.toml` in `.ci/run`. Every row simulates the LVS-matched extraction of
+the drawn errnull_core with the other blocks from their schematics, mismatch included where a row has samples.
+Each row holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and
+parts not built yet, are listed in `signoff/pending`.
 
 | row | what | limit | worst | corner |
 |---|---|---|---|---|
-| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0587 %FS | tt |
-| channel_corners | the same at every corner | at most 1 %FS | 0.0665 %FS | ff_hot |
-| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 426 uV | tt |
-| systematic_offset | offset with no mismatch | at most 200 uV | 9.9 uV | ff_hot |
-| dc_gain | open-loop DC gain | at least 90 dB | 103.1 dB | ff_hot |
-| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 67.3 deg | ff_hot |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.49 MHz | ff_hot |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 58.9 deg | ff_hot |
+| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0582 %FS | tt |
+| channel_corners | the same at every corner | at most 1 %FS | 0.0644 %FS | ff_hot |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 327.8 uV | tt |
+| systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot |
+| dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 73.8 deg | ss_cold |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.4 deg | ff_hot |
 | cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner |
-| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 6.5 uV | ff_hot |
-| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 235 uA | tt |
-| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 25 mV | 9.0 mV | ff_hot |
-| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.07 to 10.42 uA | ss_cold, ff_hot |
-| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.80 | ss_cold |
-| offset_drift_stretch | share of 15 seeds with drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
-| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 48.2 nV/rtHz, missed | tt |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.6 uV | ff_hot |
+| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.7 uA | tt |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 25 mV | 6.9 mV | ff_hot |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.43 uA | every corner |
+| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner |
+| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.93 nV/rtHz | tt |
 | model_settling | Verilog-A model against transistors | at most 15 % | not built | - |
 | logic_bench, logic_reset | decoder bench and reset test | 0 failures | not built | - |
 | logic_setup_slack, logic_hold_slack, logic_route | decoder flow | no negative slack, no violation | not built | - |
+
+The loops on the schematic core and on its extraction, from `signoff sim signoff/errnull.toml openloop --corner
+CORNER` with and without `--schematic` (gain margins beside the phase margins, both loops by double
+injection). Extraction moves the bandwidth by under 1.1% (up, at every
+corner) and the phase margins by under 0.6 degrees.
+
+| corner | netlist | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin |
+|---|---|---|---|---|---|---|
+| tt | schematic | 2.79 MHz | 74.3 deg | 10.4 dB | 72.4 deg | 10.7 dB |
+| tt | extracted | 2.80 MHz | 74.0 deg | 10.5 dB | 72.1 deg | 10.7 dB |
+| ss_cold | schematic | 3.00 MHz | 74.1 deg | 11.3 dB | 73.3 deg | 11.3 dB |
+| ss_cold | extracted | 3.02 MHz | 73.8 deg | 11.4 dB | 73.0 deg | 11.3 dB |
+| ff_hot | schematic | 2.63 MHz | 74.6 deg | 8.9 dB | 71.8 deg | 9.9 dB |
+| ff_hot | extracted | 2.65 MHz | 74.1 deg | 8.9 dB | 71.4 deg | 9.9 dB |
+
+The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
+VDD before VDDD, the inputs at 0 V and 0.3 V) are recorded in `doc/crossings.rst`.
 
 ## Drawn core
 
