@@ -71,14 +71,15 @@ Noise above 40 nV/rtHz
 The channel gave 48.2 nV/rtHz at 1 kHz and the amplifier alone 39.1 nV/rtHz (noise, tt, schematic). The noise
 bench now prints the five largest input-referred contributions at 1 kHz: the pair M1 and M2 at 23.6 nV/rtHz
 each, the load mirror at 18.1 and the network's input resistors R1P and R1N at 13.4 each. Both leading causes
-lie in the core; the clamp currents MIG and MIB (4/20 um) were not among the five. The pair units
+lie in the core. The clamp currents MIG and MIB (4/10 um then) were not among the five, and were still
+lengthened to 4/20 um, which lowers their gm and so the noise current they put into G and B. The pair units
 became 54/1.5 um in 6 fingers (648 um2 per side, from 480) and the load units 10/12 um (960 um2 per side, from
 640), with A raised to 0.45 V to keep the loads saturated. The channel then gave 39.93 nV/rtHz and the
 amplifier 30.36; the pair is 20.0 nV/rtHz per side, R1P and R1N 13.4 each and M4 12.0 (noise, tt, schematic).
 On the extracted core the channel gives 39.93 nV/rtHz again (noise, tt); there the pair's units carry the
-extraction's device numbers, so the bench lists them one by one (4.2 nV/rtHz each) and the network resistors
-lead. The pair is still the largest part in sum; the network's 10 kOhm input resistors are set by the gain
-and the input range.
+extraction's device numbers, so the bench lists them one by one (the largest at 4.2 nV/rtHz) and the network
+resistors come first. Summed over its units the pair is still the largest part (schematic run above), and the
+network's 10 kOhm input resistors are set by the gain and the input range.
 
 Headroom probes lost on the extraction
 --------------------------------------

@@ -270,7 +270,9 @@ def write_doc(runs, corners, minutes):
         "``offset`` (offset without mismatch). A transistor of the core that leaves saturation shows as "
         "lost gain, since the drawn core's devices can't be probed by name. The network, the decoder, the level shifters and the mux in normal mode are covered "
         "by ``channel``. The mux in its test modes is covered by ``testmode``, run once at every crossing "
-        "corner without mismatch (``--samples 0``), so its figures are those of the nominal die.",
+        "corner without mismatch (``--samples 0``), so its figures are those of the nominal die. Every run "
+        "simulates the extraction of the drawn errnull_core, and the netlists line under each run names the "
+        "blocks that ran from their schematics.",
         "",
         "Two variants of the channel bench check power-up. In ``channel_vdd_first``, VDDD ramps 20 us "
         "after VDD, and reset is released at 40 us. In ``channel_no_vddd``, VDDD stays at 0 V and the "

@@ -78,7 +78,8 @@ crosswise (rows M1 M2 M2 M1, M2 M1 M1 M2, M2 M1 M1 M2, M1 M2 M2 M1). Every unit 
 of 20 dummies surrounds the array, and the pair shares one n-well with a grid of n-taps at VDD. The tail units sit
 in a row above, symmetric about the pair. The loads M3 and M4 (10/12 um) repeat the pattern with dummies inside a
 p-tap grid at VSS. The clamp, the clamp currents MIG and MIB, the second pair M5 and M6 and its mirror M7 and M8
-lie below. A and B run on mirrored tracks of the same layers and length. The filter's rppd strips lie to the
+lie below. A and B leave the arrays on mirrored Metal2 tracks and Metal3 trunks of the same length, and part only
+below the loads, where A goes to the clamp and the filter and B to M6 and MIB. The filter's rppd strips lie to the
 left, and its 2 pF cmim covers the centre of the load array.
 
 ![errnull_core layout](doc/errnull_core_layout.png)
