@@ -131,7 +131,7 @@ def middlebrook(voltage_ratio, current_ratio):
 
 
 def gain_margin_db(frequency, loop):
-    """Margin below 1 of |loop| where its phase first falls through -180 deg after the crossover."""
+    """Margin below 1 of |loop| at the first frequency where its phase falls through -180 deg."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     magnitude = 20 * np.log10(np.abs(loop))
