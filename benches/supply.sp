@@ -35,6 +35,9 @@ Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_chan
 Xadc out 0 errnull_adc
 CATEST atest 0 2p
 
+* save what the measures read
+.save i(VDD) i(VDDD) v(out)
+
 .control
 tran 10n 60u 0 100n
 meas tran ivdd avg i(VDD) from=40u to=60u

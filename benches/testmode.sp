@@ -79,6 +79,9 @@ VHOLD hold_b 0 1.0
 Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_channel
 Xadc out 0 errnull_adc
 
+* save what the measures read
+.save v(meter_a) v(meter_n) v(xdut.inn) v(xdut.inp) v(out) v(vref) i(VAMMETER)
+
 .control
 tran 10n 92u 0 100n
 

@@ -39,6 +39,10 @@ Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_chan
 Xadc out 0 errnull_adc
 CATEST atest 0 2p
 
+* save what the measures read
+.save v(shunt) v(out) v(vrefs) v(vdd) v(xdut.off) v(xdut.short) v(xdut.atst) v(xdut.bias)
++ v(xdut.off_b) v(xdut.short_b) v(xdut.atst_b) v(xdut.bias_b)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,8 +32,8 @@ parts not built yet, are listed in `signoff/pending`.
 
 | row | what | limit | worst | corner |
 |---|---|---|---|---|
-| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0582 %FS | tt |
-| channel_corners | the same at every corner | at most 1 %FS | 0.0644 %FS | ff_hot |
+| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt |
+| channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot |
 | offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 327.8 uV | tt |
 | systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot |
 | dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot |
