@@ -31,7 +31,7 @@ Gain margin under 10 dB at ff_hot
 ---------------------------------
 With the filter in place the output pole limited the gain margin at ff_hot to about 6 dB. M12 now sets 180 uA
 in the output stage and M11 is 380/0.5 um in 38 fingers, which moves the output pole up: 8.9 dB of gain margin
-at ff_hot, 10.4 dB at tt and 11.4 dB at ss_cold on the extracted core (openloop, gm_db).
+at ff_hot, 10.5 dB at tt and 11.4 dB at ss_cold on the extracted core (openloop, gm_db).
 
 Load headroom at ff_hot
 -----------------------
