@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification in independent passes, each working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
 R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
-review of the first landed design added F1 to F6, fixed in the design. This table keeps each finding with its
+reviews of the landed design added F1 to F9, fixed in the design. This table keeps each finding with its
 fix and the bench or run that covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -183,6 +183,17 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
        the bench prints the gain margin beside each phase margin, with the voltage-only figure beside it.
      - openloop bench (pm_deg, gm_db, pm_offset_mode_deg, gm_offset_mode_db); tests/test_measure.py checks the
        combination on a loop with a known answer
+   * - F9
+     - In offset mode OUT follows the forced input, so the shift of the pad reading between two common modes is
+       the common-mode term plus the change of V(OUT)/A. Worked through on the schematic at ff_hot, the reading
+       moved 8.4 uV between 0.05 V and 0.3 V (an apparent 89.5 dB, most of it below 0.1 V where M11 nears
+       triode) while the true common-mode shift was 0.42 uV (116 dB), so a screen at 0.05 V judged gain.
+     - serious
+     - The screen forces SENSE_P at 0.109 V, the offset reading itself, and at 0.3 V, and passes a shift of
+       at most 18.5 uV: 0.191 V times 1/85 dB plus 1/A at the lowest offset-mode gain (90.9 dB, ff_hot, OUT at
+       0.109 V), plus the 1 GOhm meter's loading through the 12 kOhm ATEST path at most.
+     - testmode bench (cm_shift_uv, cm_shift_amp_uv, cm_apparent_db), row offset_mode_cmrr_screen at every
+       corner on 5 seeds; the datasheet's offset-mode procedure
 
 Mode controls
 -------------
