@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists decoder layout sheets requirements sim test rules crossings signoff clean
 
-all: netlists decoder layout
+all: netlists decoder layout model
 
 netlists: $(NETLISTS)
 
@@ -35,8 +35,20 @@ build/errnull_decoder.v: rtl/errnull_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth_decoder.tcl
 
-build/errnull_decoder.spice: build/errnull_decoder.v scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< $@
+# decoder SPICE by OpenROAD's CDL writer, with the kit's pin order
+build/errnull_decoder.spice: build/errnull_decoder.v scripts/decoder_netlist.tcl
+	openroad -no_init -exit scripts/decoder_netlist.tcl
+
+.PHONY: logic flow
+
+# decoder bench, reset test and mode check, with the channel model
+logic: decoder netlists model
+	$(PYTHON) scripts/logic_sim.py
+
+# decoder through the kit's stock flow, and a picture of the routed block
+flow: decoder
+	$(PYTHON) scripts/logic_flow.py
+	$(PYTHON_EXE) scripts/decoder_png.py
 
 # drawn core from the kit's PCells
 build/gds/errnull_core.gds: layout/errnull_core.py
@@ -67,3 +79,22 @@ signoff: all
 
 clean:
 	rm -rf build
+
+.PHONY: curves records
+
+# datasheet curves, from runs of the benches at tt, ss_cold and ff_hot
+curves: requirements all
+	$(PYTHON) scripts/datasheet_curves.py
+
+# long records on the Verilog-A model, written to doc/model_records.rst
+records: requirements all
+	$(PYTHON) scripts/model_records.py
+
+.PHONY: model
+
+# channel model for ngspice's pre_osdi
+model: build/errnull_channel.osdi
+
+build/errnull_channel.osdi: model/errnull_channel.va
+	@mkdir -p build
+	openvaf $< -o $@

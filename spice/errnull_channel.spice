@@ -16,7 +16,7 @@ Xpull_tld TLD VSS errnull_pulldown
 Xpull_rst RST_N VSS errnull_pulldown
 
 * mode register on the core supply
-Xdecoder TCK TDI TLD RST_N TM_OFFSET TM_SHORT TM_ATEST TM_BIAS VDDD VSS errnull_decoder
+Xdecoder RST_N TCK TDI TLD TM_ATEST TM_BIAS TM_OFFSET TM_SHORT VDDD VSS errnull_decoder
 
 * controls to VDD levels
 Xshift_off VDD VSS TM_OFFSET OFF OFF_B errnull_lvlshift
