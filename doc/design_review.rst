@@ -183,6 +183,15 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
        the bench prints the gain margin beside each phase margin, with the voltage-only figure beside it.
      - openloop bench (pm_deg, gm_db, pm_offset_mode_deg, gm_offset_mode_db); tests/test_measure.py checks the
        combination on a loop with a known answer
+   * - F8
+     - The decoder's gate netlist reached the channel benches through a 400-line Verilog parser of the
+       project's own, with its own tokenizer, where a stock writer could serve.
+     - minor
+     - OpenROAD's write_cdl writes it from the synthesised gates against the kit's CDL, whose pin order equals
+       the kit's SPICE for every cell, after VDDD and VSS are added as ports (scripts/decoder_netlist.tcl).
+       Yosys write_spice was not used, because the kit's cell Verilog has no supply pins.
+     - channel and testmode benches on the new netlist; tests/test_logic_netlist.py; the logic bench and reset
+       test also run on the synthesised gates
    * - F9
      - In offset mode OUT follows the forced input, so the shift of the pad reading between two common modes is
        the common-mode term plus the change of V(OUT)/A. Worked through on the schematic at ff_hot, the reading
