@@ -87,7 +87,7 @@ curves: requirements all
 	$(PYTHON) scripts/datasheet_curves.py
 
 # long records on the Verilog-A model, written to doc/model_records.rst
-records: requirements all
+records: requirements all model
 	$(PYTHON) scripts/model_records.py
 
 .PHONY: model

@@ -62,5 +62,13 @@ print rppd_rest_1k_nv
 noise v(rppd2) IRPPD2 lin 1 1k 1k
 let rppd_10ua_1k_nv = onoise_spectrum*1e9
 print rppd_10ua_1k_nv
+
+* channel density against frequency, for the datasheet
+noise v(out) VSENSE dec 10 1 10meg
+* a swept noise run ends on its integrated plot, one after the densities
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
 .endc
 .end

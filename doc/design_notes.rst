@@ -111,3 +111,27 @@ At trtol 20 the testmode run stopped at a TCK edge with 'timestep too small' (tr
 with bcs passives and at sf, both at -40 C and 3.0 V. The 1 TOhm ties cured the first but not the second,
 and gmin 1e-11 did not help. At trtol 7 the runs at sf_cold, sf_hot, fs_cold and ss_bcs_cold all finish, with
 pad errors of 0.92 to 1.07 uV (testmode, no mismatch).
+
+Model step from an operating point
+----------------------------------
+The first step deck of the model bench started the transistor channel from a DC operating point with the
+supplies at their final values. The operating point came back as NaN on every node and the transient stopped
+with 'timestep too small' at the initial time point (model, tt). The deck now ramps VDD, VDDD, IBIAS and VREF
+from zero over 10 us, as the channel bench does, and the first step comes at 25 us, where OUT has been still
+since 15 us.
+
+Loop fit with one doublet
+-------------------------
+A model with a dominant pole, one pole-zero doublet and a pole pair missed the loop gain of errnull_amp by up to
+0.5 dB and 2 degrees between 100 kHz and 1 MHz, where the gain-of-10 loop crosses over (model, tt). The loop
+has a lagging doublet near 0.8 MHz, the corner of the filter from A to M5, and the fit needs a leading one near
+2 MHz as well. The model now has two doublets, and the fit holds within 0.12 dB and 0.53 degrees down to -15 dB
+(11.9 MHz).
+
+Slew read at the start of an edge
+---------------------------------
+An open-loop slew run gave 2.06 V/us rising from 0.3 to 0.8 V just after the output left the low rail, against
+1.56 V/us higher up (model, tt). In a closed-loop run at a gain of 8 each edge still starts with a fast jump of
+about 0.35 V through Rc1 and Cc1, so a rising window from 0.4 to 0.9 V read 1.46 V/us. The bench now takes the
+model's slews late in each edge, rising from 1.7 to 2.2 V and falling from 0.9 to 0.4 V (1.58 and 1.57 V/us at
+tt), and prints the two early windows beside them.

@@ -1,0 +1,154 @@
+// errnull channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST, OFF, SHORT, ATST, BIAS);
+    inout VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST, OFF, SHORT, ATST, BIAS;
+    electrical VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST, OFF, SHORT, ATST, BIAS;
+    electrical NETP, NETN, INP, INN, STAGE1, LAG1, LAG2, STATE, RATE, TAP, IMON;
+
+    // amplifier
+    parameter real a0 = 2e5 from (1:inf);
+    parameter real fp1 = 14 from (0:inf);
+    parameter real fpa = 1e6 from (0:inf);
+    parameter real fza = 1e6 from (0:inf);
+    parameter real fpb = 1e7 from (0:inf);
+    parameter real fzb = 1e7 from (0:inf);
+    parameter real fp2 = 5e6 from (0:inf);
+    parameter real q2 = 0.7 from (0:inf);
+    parameter real tz = 0 from (-1:1);
+    parameter real vos = 0;
+    parameter real vout_ref = 1.2;
+
+    // slew and swing
+    parameter real slew_up = 1.5e6 from (0:inf);
+    parameter real slew_down = 1.5e6 from (0:inf);
+    parameter real vout_low = 0.01 from [0:inf);
+    parameter real vout_drop = 0.05 from [0:inf);
+
+    // output stage
+    parameter real ro = 100 from (0:inf);
+    parameter real isource = 180e-6 from (0:inf);
+    parameter real iboost = 0 from [0:inf);
+    parameter real boost_drop = 1.3;
+    parameter real isink = 1e-3 from (0:inf);
+
+    // network, mux and bias
+    parameter real runit = 10e3 from (0:inf);
+    parameter real ratio_p = 10 from (0:inf);
+    parameter real ratio_n = 10 from (0:inf);
+    parameter real ron = 2e3 from (0:inf);
+    parameter real ratest = 10e3 from (0:inf);
+    parameter real imon = 10e-6 from [0:inf);
+    parameter real rbias = 90e3 from (0:inf);
+    parameter real iq = 200e-6 from [0:inf);
+
+    // fixed scales of the internal states
+    localparam real c1 = 1e-12;
+    localparam real gs = 1e-3;
+    localparam real soft = 0.005;
+    localparam real logic_width = 0.05;
+    localparam real boost_width = 0.05;
+    localparam real goff = 1e-12;
+
+    real gm1, r1, wpa, wpb, w2, vdoublet1, vdoublet2, isup, isdown, vd, i1, vlow, vhigh, over, under, clamp;
+    real vtarget, ilinear, ilimit, offset_on, short_on, atest_on, bias_on, vhalf;
+
+    // smooth max(x, 0)
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            if (x > 0)
+                softplus = x + width * ln(1 + exp(-x / width));
+            else
+                softplus = width * ln(1 + exp(x / width));
+        end
+    endfunction
+
+    // logic level to 0..1
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        begin
+            level = 0.5 * (1 + tanh((v - threshold) / width));
+        end
+    endfunction
+
+    analog begin
+        gm1 = 2 * `M_PI * a0 * fp1 * c1;
+        r1 = a0 / gm1;
+        wpa = 2 * `M_PI * fpa;
+        wpb = 2 * `M_PI * fpb;
+        w2 = 2 * `M_PI * fp2;
+        isup = slew_up * c1;
+        isdown = slew_down * c1;
+        vhalf = V(VDD, VSS) / 2;
+        vlow = vout_low;
+        vhigh = V(VDD, VSS) - vout_drop;
+
+        // mux controls
+        offset_on = level(V(OFF, VSS), vhalf, logic_width);
+        short_on = level(V(SHORT, VSS), vhalf, logic_width);
+        atest_on = level(V(ATST, VSS), vhalf, logic_width);
+        bias_on = level(V(BIAS, VSS), vhalf, logic_width);
+
+        // gain network
+        I(SENSE_P, NETP) <+ V(SENSE_P, NETP) / runit;
+        I(NETP, VREF) <+ V(NETP, VREF) / (ratio_p * runit);
+        I(SENSE_N, NETN) <+ V(SENSE_N, NETN) / runit;
+        I(NETN, OUT) <+ V(NETN, OUT) / (ratio_n * runit);
+
+        // input selection
+        I(NETP, INP) <+ V(NETP, INP) * ((1 - offset_on) / ron + goff);
+        I(SENSE_P, INP) <+ V(SENSE_P, INP) * (offset_on / ron + goff);
+        I(NETN, INN) <+ V(NETN, INN) * ((1 - offset_on) / ron + goff);
+        I(OUT, INN) <+ V(OUT, INN) * (offset_on / ron + goff);
+        I(SENSE_P, SENSE_N) <+ V(SENSE_P, SENSE_N) * (short_on / ron + goff);
+
+        // test output and bias monitor
+        I(ATEST, TAP) <+ V(ATEST, TAP) / ratest;
+        I(OUT, TAP) <+ V(OUT, TAP) * (atest_on / ron + goff);
+        I(IMON, TAP) <+ V(IMON, TAP) * (bias_on / ron + goff);
+        I(VDD, IMON) <+ imon * tanh(V(VDD, IMON) / 0.1);
+
+        // first stage, slew limited by direction
+        vd = V(INP, INN) + vos;
+        if (vd > 0)
+            i1 = isup * tanh(gm1 * vd / isup);
+        else
+            i1 = isdown * tanh(gm1 * vd / isdown);
+
+        // swing limit on the integrator, which keeps it from winding up
+        over = softplus(V(STAGE1, VSS) - vhigh, soft);
+        under = softplus(vlow - V(STAGE1, VSS), soft);
+        clamp = 100 * gm1 * (over - under);
+
+        // dominant pole
+        I(STAGE1, VSS) <+ c1 * ddt(V(STAGE1, VSS)) + (V(STAGE1, VSS) - vout_ref) / r1 - i1 + clamp;
+
+        // two pole-zero doublets
+        I(LAG1, VSS) <+ gs * (ddt(V(LAG1, VSS)) / wpa + V(LAG1, VSS) - V(STAGE1, VSS));
+        vdoublet1 = fpa / fza * V(STAGE1, VSS) + (1 - fpa / fza) * V(LAG1, VSS);
+        I(LAG2, VSS) <+ gs * (ddt(V(LAG2, VSS)) / wpb + V(LAG2, VSS) - vdoublet1);
+        vdoublet2 = fpb / fzb * vdoublet1 + (1 - fpb / fzb) * V(LAG2, VSS);
+
+        // second pole pair and zero
+        I(STATE, VSS) <+ gs * (ddt(V(STATE, VSS)) / w2 - V(RATE, VSS));
+        I(RATE, VSS) <+ gs * (ddt(V(RATE, VSS)) / w2 + V(RATE, VSS) / q2 + V(STATE, VSS) - vdoublet2);
+        vtarget = V(STATE, VSS) + tz * w2 * V(RATE, VSS);
+
+        // output stage, current limited by direction and level
+        ilinear = (vtarget - V(OUT, VSS)) / ro;
+        if (ilinear > 0) begin
+            ilimit = isource + iboost * level(V(VDD, OUT), boost_drop, boost_width);
+            I(OUT, VSS) <+ -ilimit * tanh(ilinear / ilimit);
+        end else
+            I(OUT, VSS) <+ -isink * tanh(ilinear / isink);
+
+        // supply and reference loads
+        I(VDD, VSS) <+ iq;
+        I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
+    end
+endmodule

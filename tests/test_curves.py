@@ -1,0 +1,245 @@
+"""Datasheet curve tests."""
+
+import csv
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from errnull import curves
+from errnull.tables import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = "* errnull_core, extracted by Magic\n.subckt errnull_core VDD VSS\n.ends\n"
+
+
+def fake_run(out, bench, corner, seed=None, netlist=EXTRACTED, files=None):
+    # signoff's layout: OUT/netlists, OUT/spec/BENCH/CORNER[_sample_SEED]
+    name = corner if seed is None else f"{corner}_sample_{seed}"
+    folder = out / "spec" / bench / name
+    folder.mkdir(parents=True, exist_ok=True)
+    library = "mos_tt_mismatch" if seed is not None else "mos_tt"
+    (folder / "run.sp").write_text(f"* run at {corner}\n.lib cornerMOShv.lib {library}\n"
+                                   f".option seed={seed or 1} reltol=1e-4\n")
+    (out / "netlists").mkdir(exist_ok=True)
+    if netlist:
+        (out / "netlists" / "errnull_core.spice").write_text(netlist)
+    for file, text in (files or {}).items():
+        (folder / file).write_text(text)
+    return folder
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("datasheet_curves", ROOT / "scripts" / "datasheet_curves.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# run folders
+
+def test_samples_in_seed_order(tmp_path):
+    for seed in (3, 1, 2, 10):
+        fake_run(tmp_path, "offset", "tt", seed, files={"run.log": f"vos_uv = {seed * 100}\n"})
+    fake_run(tmp_path, "offset", "tt", files={"run.log": "vos_uv = -5\n"})
+    seeded = curves.samples(tmp_path, "offset", 4)
+    assert [run.seed for run in seeded] == [1, 2, 3, 10]
+    assert [curves.figure(run.folder / "run.log", "vos_uv") for run in seeded] == [100, 200, 300, 1000]
+    assert curves.figure(curves.nominal(tmp_path, "offset", "tt").folder / "run.log", "vos_uv") == -5
+
+
+def test_samples_wrong_count(tmp_path):
+    for seed in (1, 2):
+        fake_run(tmp_path, "cmrr", "tt", seed)
+    with pytest.raises(MeasureError, match="2 distinct seeds of cmrr, 15 expected"):
+        curves.samples(tmp_path, "cmrr", 15)
+
+
+def test_samples_repeated_seed(tmp_path):
+    for seed in (1, 2):
+        folder = fake_run(tmp_path, "cmrr", "tt", seed)
+    (folder / "run.sp").write_text(".lib x mos_tt_mismatch\n.option seed=1\n")
+    with pytest.raises(MeasureError, match="1 distinct seeds"):
+        curves.samples(tmp_path, "cmrr", 2)
+
+
+def test_runs_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no runs of noise"):
+        curves.runs(tmp_path, "noise")
+    folder = fake_run(tmp_path, "noise", "tt")
+    (folder / "run.sp").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        curves.runs(tmp_path, "noise")
+
+
+def test_nominal_picks_the_corner(tmp_path):
+    fake_run(tmp_path, "openloop", "tt")
+    fake_run(tmp_path, "openloop", "ff_hot")
+    assert curves.nominal(tmp_path, "openloop", "ff_hot").folder.name == "ff_hot"
+    with pytest.raises(MeasureError, match="0 runs of openloop at ss_cold"):
+        curves.nominal(tmp_path, "openloop", "ss_cold")
+
+
+@pytest.mark.parametrize("files, kind", [
+    ({"errnull_core.spice": EXTRACTED}, "extracted core"),
+    ({"errnull_core.schematic.spice": "* errnull_core\n"}, "schematic"),
+], ids=["extracted", "schematic"])
+def test_netlist(tmp_path, files, kind):
+    (tmp_path / "netlists").mkdir()
+    for name, text in files.items():
+        (tmp_path / "netlists" / name).write_text(text)
+    assert curves.netlist(tmp_path) == kind
+
+
+@pytest.mark.parametrize("text", [None, "* errnull_core\n.subckt errnull_core\n"], ids=["missing", "unmarked"])
+def test_netlist_unknown(tmp_path, text):
+    (tmp_path / "netlists").mkdir()
+    if text:
+        (tmp_path / "netlists" / "errnull_core.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        curves.netlist(tmp_path)
+
+
+def test_printed_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: no ground\nvos_uv = 1.5e+02\nvout = 1.2\nvos_uv = -3.0e+01\ngain_db = abc\n"
+                   "Circuit: * offset\n")
+    assert curves.printed(log) == {"vos_uv": -30.0, "vout": 1.2}
+    with pytest.raises(MeasureError, match="no printed figure gain_db"):
+        curves.figure(log, "gain_db")
+    with pytest.raises(MeasureError, match="cannot read"):
+        curves.figure(tmp_path / "post.log", "vos_uv")
+
+
+# bench data
+
+def test_channel_points(tmp_path, write_table, channel_wave):
+    levels, offsets = [-0.1, 0.05, 0.0, -0.05, 0.1], [0, 2e-3, 0, 0, -4e-3]
+    wave = channel_wave(levels, offsets, gain=10.0)
+    path = write_table(tmp_path / "channel.dat", ["time", "out", "vsense", "vref"], np.column_stack(wave))
+    vsense, out, vref = curves.channel_points(path)
+    assert vsense == pytest.approx(levels, abs=1e-8)
+    assert out - vref - 10 * vsense == pytest.approx(offsets, abs=1e-7)
+
+
+def test_channel_points_missing_column(tmp_path, write_table, channel_wave):
+    time, out, vsense, _ = channel_wave([-0.1, 0.0, 0.1], [0] * 3, gain=10)
+    path = write_table(tmp_path / "channel.dat", ["time", "out", "vsense"], np.column_stack([time, out, vsense]))
+    with pytest.raises(MeasureError, match="no column vref"):
+        curves.channel_points(path)
+
+
+def test_loop_gain(tmp_path, write_table, two_pole):
+    frequency, loop, _, _ = two_pole()
+    voltage = loop * 1.01 + 0.01
+    current = loop * 101 + 100
+    columns = [frequency, voltage.real, voltage.imag, current.real, current.imag]
+    path = write_table(tmp_path / "openloop.dat", ["frequency", "voltage", "voltage", "current", "current"],
+                       np.column_stack(columns))
+    read_frequency, read_loop = curves.loop_gain(path)
+    assert read_frequency == pytest.approx(frequency)
+    assert np.allclose(read_loop, loop, rtol=1e-6)
+
+
+def test_loop_gain_real_column(tmp_path, write_table):
+    path = write_table(tmp_path / "openloop.dat", ["frequency", "voltage", "current", "current"],
+                       [[1, 2, 3, 4], [2, 2, 3, 4]])
+    with pytest.raises(MeasureError, match="column voltage is not complex"):
+        curves.loop_gain(path)
+
+
+def test_cmrr_levels(tmp_path, write_table):
+    ratio = 10 ** (np.array([88.0, 101.0, 95.0]) / 20) * np.exp(2.5j)
+    blocks = [[[100, value.real, value.imag]] for value in ratio]
+    path = write_table(tmp_path / "cmrr.dat", ["frequency", "ratio", "ratio"], *blocks)
+    assert curves.cmrr_levels(path) == pytest.approx([88, 101, 95], abs=1e-6)
+    with pytest.raises(MeasureError, match="3 common-mode points, 4 expected"):
+        curves.cmrr_levels(path, count=4)
+
+
+def test_noise_density(tmp_path, write_table):
+    frequency = np.logspace(0, 7, 71)
+    density = 40e-9 * np.sqrt(1 + 1e3 / frequency)
+    path = write_table(tmp_path / "noise.dat", ["frequency", "inoise_spectrum"], np.column_stack([frequency, density]))
+    read_frequency, read_density = curves.noise_density(path)
+    assert read_density[30] == pytest.approx(40e-9 * np.sqrt(2), rel=1e-7)
+
+
+@pytest.mark.parametrize("text, message", [
+    (" frequency inoise_spectrum\n 1 4e-8\n 10 0\n", "not positive"),
+    (" frequency inoise_spectrum\n 10 4e-8\n 1 4e-8\n", "increasing"),
+    (" frequency inoise_spectrum\n 1 4e-8\n 10 4e-8 5\n", "fields"),
+    (" frequency onoise_spectrum\n 1 4e-8\n 10 4e-8\n", "no column inoise_spectrum"),
+    ("", "empty"),
+])
+def test_noise_density_garbled(tmp_path, text, message):
+    path = tmp_path / "noise.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        curves.noise_density(path)
+
+
+def test_step_wave(tmp_path, write_table):
+    time = np.linspace(0, 10e-6, 11)
+    path = write_table(tmp_path / "step_model.dat", ["time", "v(out)"], np.column_stack([time, 1.2 + 0.1 * time]))
+    read_time, out = curves.step_wave(path)
+    assert out[-1] == pytest.approx(1.2 + 1e-6)
+    path = write_table(tmp_path / "step_model.dat", ["time", "v(out)", "v(inp)"], np.column_stack([time, time, time]))
+    with pytest.raises(MeasureError, match="3 columns"):
+        curves.step_wave(path)
+
+
+def test_configuration():
+    assert curves.configuration("channel") == curves.CONFIG
+    with pytest.raises(MeasureError, match="no bench nobench"):
+        curves.configuration("nobench")
+
+
+# whole script on fake runs
+
+def test_script_plots_noise(tmp_path, monkeypatch, write_table):
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    frequency = np.logspace(0, 7, 71)
+    density = 39.93e-9 * np.sqrt((1 + 1e3 / frequency) / 2)
+    fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
+    write_table(tmp_path / "noise_tt/spec/noise/tt/noise.dat", ["frequency", "inoise_spectrum"],
+                np.column_stack([frequency, density]))
+
+    assert script.main(["--plot-only", "noise"]) == 0
+    assert (tmp_path / "noise.png").stat().st_size > 5000
+    with open(tmp_path / "figures.csv", newline="") as file:
+        rows = {row["figure"]: row for row in csv.DictReader(file)}
+    assert float(rows["en_1k_nv"]["value"]) == pytest.approx(39.93, rel=1e-4)
+    assert rows["en_1k_nv"]["netlist"] == "extracted core"
+    assert float(rows["en_10hz_nv"]["value"]) == pytest.approx(39.93 * np.sqrt(50.5), rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, " frequency inoise_spectrum\n 1 4e-8\n 10 nan\n"], ids=["missing", "garbled"])
+def test_script_fails_without_data(tmp_path, monkeypatch, text, capsys):
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    files = {"run.log": "en_1k_nv = 3.9930e+01\n"}
+    if text is not None:
+        files["noise.dat"] = text
+    fake_run(tmp_path / "noise_tt", "noise", "tt", files=files)
+
+    assert script.main(["--plot-only", "noise"]) == 1
+    assert not (tmp_path / "noise.png").exists()
+    assert "failed: doc/noise.png" in capsys.readouterr().out
+
+
+def test_script_catches_a_misread_figure(tmp_path, monkeypatch, write_table):
+    # a density 2 times the printed one stops the plot
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    frequency = np.logspace(0, 7, 71)
+    fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
+    write_table(tmp_path / "noise_tt/spec/noise/tt/noise.dat", ["frequency", "inoise_spectrum"],
+                np.column_stack([frequency, np.full_like(frequency, 2 * 39.93e-9)]))
+    assert script.main(["--plot-only", "noise"]) == 1
+    assert not (tmp_path / "noise.png").exists()
