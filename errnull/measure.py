@@ -177,5 +177,6 @@ def noise_contributions(entries, count=5):
         key = ".".join(parts)
         power[key] = power.get(key, 0.0) + (values["onoise_" + name] / gain) ** 2
 
-    ranked = sorted(power.items(), key=lambda item: -item[1])[:count]
+    # name breaks ties, so equal units rank the same in every run
+    ranked = sorted(power.items(), key=lambda item: (-item[1], item[0]))[:count]
     return [(device, float(np.sqrt(value) * 1e9)) for device, value in ranked]
