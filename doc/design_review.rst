@@ -183,6 +183,17 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
        the bench prints the gain margin beside each phase margin, with the voltage-only figure beside it.
      - openloop bench (pm_deg, gm_db, pm_offset_mode_deg, gm_offset_mode_db); tests/test_measure.py checks the
        combination on a loop with a known answer
+   * - F7
+     - The slew boost M13 is an NMOS follower and can't conduct with OUT near the top of the range (at
+       OUT = 2.2 V its source sits too high for its gate), so a step towards the top might slew on M12's current
+       alone.
+     - minor
+     - The model's slew limits are fitted by direction and its pull-up limit by output level. The boost acts
+       below 2.20 V at tt, 1.86 V at ss_cold and 2.55 V at ff_hot. A step from 1.7 V to 2.2 V settles in 3.33,
+       3.17 and 3.61 us against 3.38, 3.24 and 3.65 us for 0.7 V to 1.7 V, because the first stage sets the
+       slew and M12 alone drives the ADC load faster, so the boost needed no change. The datasheet gives the
+       range.
+     - model bench at every corner (boost_top_v, t_settle_top_transistor_us), row model_settling
    * - F8
      - The decoder's gate netlist reached the channel benches through a 400-line Verilog parser of the
        project's own, with its own tokenizer, where a stock writer could serve.

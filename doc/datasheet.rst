@@ -1,0 +1,432 @@
+errnull datasheet
+=================
+
+errnull is a current-sense channel for the low-side shunt of a battery charger on IHP SG13G2. It amplifies the
+shunt voltage by 10 around a 1.2 V reference and drives the chip's ADC, so that
+OUT = VREF + 10 (SENSE_P − SENSE_N) over ±100 mV of shunt voltage. It has no trim. Its offset stays low because
+of a composite input stage: a PMOS pair drives an NMOS mirror, and a second PMOS pair clamps the two mirror drains
+at about 0.4 V and forces them to track, which removes the mirror's systematic offset and raises CMRR without
+common-mode feedback. A class-A output stage with nested Miller compensation and a slew-boost follower drives
+OUT. The gain of 10 is set by a difference network of matched rppd resistors (10 kΩ and 100 kΩ on each side).
+
+A serial test-access port on three tester pins and a reset selects four modes through a transmission-gate mux,
+so that you can read the offset, the CMRR and the bias current of every die on the tester.
+
+Every figure in this datasheet names the run that made it. "Extracted core" means that the run simulated the
+LVS-matched extraction of the drawn input stage (errnull_core) with the other blocks from their schematics, with
+the kit's mismatch models where a row has seeds. "Model" means the channel's Verilog-A model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - analog supply, 3.0 V to 3.6 V
+   * - VSS
+     - supply
+     - ground
+   * - VDDD
+     - supply
+     - decoder supply, 1.08 V to 1.32 V
+   * - SENSE_P
+     - analog in
+     - shunt, positive side (the grounded end of a low-side shunt goes to SENSE_N)
+   * - SENSE_N
+     - analog in
+     - shunt, negative side
+   * - VREF
+     - analog in
+     - 1.2 V reference, up to 100 Ω of source resistance
+   * - IBIAS
+     - analog in
+     - 10 µA reference current, driven into the pin
+   * - OUT
+     - analog out
+     - VREF + 10 (SENSE_P − SENSE_N), into the ADC (20 pF in parallel with 100 kΩ)
+   * - ATEST
+     - analog pad
+     - test pad: open in normal mode, OUT through 10 kΩ in offset and CMRR modes, the bias monitor in bias mode
+   * - TCK, TDI, TLD
+     - digital in
+     - test clock, data and load, VDDD levels, 200 kΩ pull-down each
+   * - RST_N
+     - digital in
+     - reset of the test-access port, active low, 200 kΩ pull-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - −40
+     - 27
+     - 125
+     - °C
+   * - Shunt voltage SENSE_P − SENSE_N
+     - −100
+     -
+     - 100
+     - mV
+   * - Sense pin voltage against VSS
+     - 0
+     -
+     - 0.3
+     - V
+   * - VREF
+     -
+     - 1.2
+     -
+     - V
+   * - IBIAS
+     -
+     - 10
+     -
+     - µA
+   * - Load on OUT
+     -
+     - 20 pF ∥ 100 kΩ
+     -
+     -
+
+The three sign-off corners are tt (3.3 V, 27 °C), ss_cold (slow MOS and passives, 3.0 V, −40 °C) and ff_hot (fast
+MOS and passives, 3.6 V, 125 °C). The crossings between them (sf, fs, fast and hot at 3.0 V, transistors against
+passives, power-up orders) are recorded in the crossing runs (Crossing runs).
+
+Electrical characteristics
+--------------------------
+
+The table is typed out by ``scripts/datasheet_table.py`` from the ``spec/values.csv`` files that signoff left
+after the runs named in its last column. Min and max are over the corners that the row names, typ is the tt
+figure. A row with seeds gives its statistic over the seeds (sigma, or the share of seeds that meet the bar) or,
+where every seed must hold, its worst seed.
+
+.. include:: electrical.rst
+
+Figures outside the sign-off rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 24
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Run
+   * - Amplifier CMRR at 100 Hz, median of seeds
+     - each seed's worst of 0, 0.15 and 0.3 V, 15 seeds
+     - 105.3 dB
+     - cmrr, tt, extracted core
+   * - Amplifier CMRR at 100 Hz, lowest seed
+     - as above
+     - 103.3 dB
+     - cmrr, tt, extracted core
+   * - Input offset, largest of 30 seeds
+     - magnitude
+     - 761.5 µV
+     - offset, tt, extracted core
+   * - Input noise density at 10 Hz
+     - at the sense pins
+     - 421 nV/√Hz
+     - noise, tt, extracted core
+   * - Input noise density at 100 kHz
+     - at the sense pins
+     - 24.8 nV/√Hz
+     - noise, tt, extracted core
+   * - Channel gain
+     - best fit over the five levels
+     - 10.0002
+     - channel, tt, extracted core
+   * - 1% settling, gain-of-10 step
+     - −50 mV to +50 mV, OUT 0.7 V to 1.7 V
+     - 3.24 to 3.65 µs
+     - model bench, every corner, extracted core
+   * - Slew rate, rising and falling
+     - closed loop, fitted for the model
+     - 1.43 to 1.73 V/µs
+     - model bench, every corner, extracted core
+   * - Open-loop output swing, highest
+     - ADC load
+     - 2.95 V at ss_cold
+     - model bench, every corner, extracted core
+
+The model bench is ``signoff sim signoff/errnull.toml model --corner CORNER``, and the other runs are the
+benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``).
+
+Typical curves
+--------------
+
+Each curve names its run. ``make curves`` reruns the benches and draws them again.
+
+.. image:: transfer.png
+   :alt: OUT and its error against the shunt voltage
+
+The channel's transfer on transistors at its five levels (channel bench, tt, extracted core). The error is
+about −0.06 %FS at every level, an output offset of −1.2 mV, most of which is the network's current through
+the 100 Ω of the VREF source.
+
+.. image:: openloop.png
+   :alt: loop gain and phase at three corners
+
+The unity-gain loop with the ADC and the network's load at the three corners (openloop bench, extracted core).
+
+.. image:: offset_histogram.png
+   :alt: offset of 30 seeds
+
+The input offset of the 30 fixed seeds (offset bench, tt, extracted core).
+
+.. image:: cmrr_spread.png
+   :alt: CMRR of 15 seeds
+
+The amplifier's CMRR at 100 Hz for each of 15 seeds (cmrr bench, tt, extracted core).
+
+.. image:: step.png
+   :alt: gain-of-10 step of transistors and model
+
+Three gain-of-10 steps on the transistors and on the Verilog-A model with the parameters fitted at the same
+corner (model bench, tt, extracted core).
+
+.. image:: noise.png
+   :alt: input noise density
+
+The input-referred noise density at the sense pins (noise bench, tt, extracted core). ngspice's .noise gives it.
+The decoder is idle during operation, so no clocked noise is folded in.
+
+.. image:: errnull_core_layout.png
+   :alt: layout of errnull_core
+
+The drawn input stage, 109.8 by 198.7 µm (``make layout``).
+
+Test-access port
+----------------
+
+The decoder shifts an 8-bit frame, MSB first, from TDI on each rising TCK edge while TLD is low, and loads it on
+a rising TCK edge while TLD is high. The upper six bits must be the key 100101, otherwise normal mode is loaded.
+The mode outputs are registered, so a mode changes only at the loading edge. RST_N low clears the frame and
+selects normal mode at once. With the tester pins open, the pull-downs hold RST_N low and the channel in normal
+mode, also while VDDD is absent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 7 12 14 12 14 31
+
+   * - Mode
+     - Code
+     - Frame
+     - INP, INN from
+     - SENSE_N to SENSE_P
+     - ATEST
+     - You
+   * - normal
+     - 00
+     - any other
+     - NETP, NETN
+     - open
+     - open
+     - run the product
+   * - offset
+     - 01
+     - 10010101
+     - SENSE_P, OUT
+     - shorted
+     - OUT through 10 kΩ
+     - force SENSE_P, read SENSE_N and ATEST
+   * - CMRR
+     - 10
+     - 10010110
+     - NETP, NETN
+     - shorted
+     - OUT through 10 kΩ
+     - force both sense pins, read ATEST
+   * - bias
+     - 11
+     - 10010111
+     - NETP, NETN
+     - open
+     - IMON through 10 kΩ
+     - hold ATEST at 1.0 V, read its current
+
+Timing
+~~~~~~
+
+The benches drive TCK at 1 MHz with 5 ns edges, change TDI 0.5 µs before each rising TCK edge, and raise TLD for
+one TCK period. Give the analog path 10 µs after the loading edge before you read a pad.
+
+The stock OpenROAD flow times the port with TCK at 1 MHz, 200 ns input and output delays and a 5% derate at
+the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners together. The worst setup slack is 795.8 ns and the
+worst hold slack 0.17 ns, with no routing violation (logic_flow bench, ``make flow``). The port was not timed
+at a faster clock.
+
+.. image:: errnull_decoder_layout.png
+   :alt: routed decoder
+
+Tester procedures
+-----------------
+
+Start every procedure the same way:
+
+1. Hold RST_N low (or leave it open) and TCK, TDI and TLD low.
+2. Apply VDD, VDDD, VREF and IBIAS, and wait 20 µs for the bias and the output to settle.
+3. Raise RST_N to VDDD.
+4. Shift the eight bits of the frame into TDI, MSB first, each on a rising TCK edge with TLD low.
+5. Raise TLD, give one rising TCK edge, and bring TLD and TCK low again.
+6. Wait 10 µs.
+
+To leave a test mode, load any frame without the key (00000000) or pull RST_N low.
+
+Normal mode
+~~~~~~~~~~~
+
+1. Leave RST_N low, or load 00000000.
+2. Force SENSE_P − SENSE_N at −100 mV, 0 V and +100 mV with SENSE_N at VSS, each through the shunt's source
+   impedance, and wait 10 µs at each level.
+3. Read OUT with the on-die ADC, or with a meter of at least 1 MΩ in parallel with the ADC.
+4. The error is OUT − (VREF + 10 Vsense). Reject a die whose error exceeds 20 mV (1 %FS of the 2 V span, the
+   channel row of the specification) at any level.
+
+Offset mode
+~~~~~~~~~~~
+
+Offset mode turns the amplifier into a unity-gain follower of SENSE_P and puts its output on ATEST. The on-die
+short ties SENSE_N to the follower's input, and the network's reference half draws 9.9 µA out of SENSE_P, so you
+must read the input at SENSE_N, which carries only Vos/110 kΩ, and never at the forced pin.
+
+1. Load 10010101.
+2. Force SENSE_P at 0.109 V (VREF/11) through the force line. Connect meters of at least 1 GΩ to SENSE_N and
+   ATEST, and nothing else.
+3. Wait 10 µs, then average each meter over at least 5 µs.
+4. The input offset is Vos = V(ATEST) − V(SENSE_N). The 1 GΩ meter draws V(ATEST)/1 GΩ through the 10 kΩ ATEST
+   path, so the reading is about 1.1 µV low. You can add V(ATEST) × 10 kΩ / R\ :sub:`meter` back, or leave it,
+   since it is well inside the limits below.
+5. Reject a die whose \|Vos\| exceeds 1.5 mV. At the noise gain of 11, 1.5 mV moves OUT by 16.5 mV, which leaves
+   3.5 mV of the 20 mV channel error for the network's gain error.
+
+The same connection screens the amplifier's CMRR:
+
+6. Force SENSE_P at 0.300 V, wait 10 µs, and read Vos again.
+7. The shift is \|Vos(0.300 V) − Vos(0.109 V)\|. Reject a die whose shift exceeds 18.5 µV (an apparent CMRR of
+   80.3 dB over the 0.191 V step).
+
+In unity gain OUT follows the forced input, so the shift holds the change of V(OUT)/A as well as the common-mode
+term. The limit is 0.191 V × (1/CMRR + 1/A) + 0.191 V × R\ :sub:`ATEST`/R\ :sub:`meter`, with CMRR at the
+specification's 85 dB (10.7 µV), A at the lowest offset-mode gain found (90.9 dB at ff_hot with OUT at 0.109 V on
+the extracted core, from the openloop bench with its operating point moved to 0.109 V and 0.3 V: 5.4 µV), and
+the meter's loading through at most 12 kΩ (2.3 µV). The gain term is smallest between 0.109 V and 0.3 V: below
+0.1 V the output device nears triode, the gain falls, and a screen that started at 0.05 V would judge gain instead
+of CMRR. The testmode bench runs exactly this sequence at every corner on 5 seeds (row offset_mode_cmrr_screen);
+without mismatch it read shifts of 2.72 µV at tt, 2.73 µV at ss_cold and 3.65 µV at ff_hot, of which 0.79, 0.58
+and 1.89 µV appear at the amplifier's own pins and the rest is the meters' loading
+(``signoff sim signoff/errnull.toml testmode --corner CORNER --samples 0``).
+
+CMRR mode
+~~~~~~~~~
+
+CMRR mode keeps the gain-of-10 network in the loop and shorts the sense pins together, so OUT shows VREF plus the
+channel's response to the common mode. Its common-mode rejection is set by the matching of the network's
+resistors.
+
+1. Load 10010110.
+2. Force SENSE_P and SENSE_N together from one source at 0 V. Both pins must be forced: with SENSE_N open, the
+   short carries the network's current and the reading is wrong.
+3. Wait 10 µs and read V(ATEST) with a meter of at least 1 GΩ.
+4. Force both pins at 0.2 V, wait 10 µs and read V(ATEST) again.
+5. Reject a die whose V(ATEST) differs from VREF by more than 25 mV at either level (about 5 sigma of 11 Vos).
+6. The channel CMRR is 20 log10(10 × 0.2 V / \|ΔV(ATEST)\|). The specification reports it and does not gate
+   it.
+
+The testmode bench checks step 5 at 0.109 V on the extracted core (row cmrr_mode_readout). The two-level drive
+of steps 2 to 4 was not run on transistors.
+
+Bias mode
+~~~~~~~~~
+
+Bias mode puts the bias block's 10 µA monitor mirror on ATEST, which checks the reference path and the mirrors
+that set every stage current.
+
+1. Load 10010111.
+2. Hold ATEST at 1.0 V with a source-measure unit.
+3. Wait 10 µs and read the current that flows into the unit.
+4. Reject a die whose current lies outside 9 µA to 11 µA (row bias_mode_current).
+
+Verilog-A model
+---------------
+
+``model/errnull_channel.va`` (module errnull_channel_model) is the channel as a Verilog-A model for system
+simulation and for records too long for transistors. It holds the amplifier as its DC gain, dominant pole,
+two pole-zero doublets, a pole pair and a zero, slew limits by direction, the output swing, the output stage's
+current limit with the slew boost's range, the offset as the parameter vos, the gain network about VREF, and the
+mux with the ATEST path of each mode. OpenVAF compiles it (``make model``), and ngspice loads it with
+``pre_osdi build/errnull_channel.osdi``. The model guide (Channel model) lists its ports, equations and
+parameters.
+
+The model bench fits the parameters to block runs of the transistors at each corner and then settles the same
+gain-of-10 step on both. Its 1% settling time agrees with the transistors' within the row model_settling in the
+table above. Use the parameter set of the corner that you model, from ``model_params.json`` in the bench's run
+folder. The model has no term for the transistors' weak nonlinearity inside the swing, so its transfer and
+spectrum records (Model records) show the linearity of the model with its loads, not a prediction for the
+silicon.
+
+Output stage and slew boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M12 sources about 183 µA into OUT at every corner, and M11 sinks. M13, an NMOS follower, adds pull-up current
+only while OUT is below about VDD − 1.1 V, because above that its source sits too high for its gate. The model
+bench forces the driver off and reads the boost's range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Boost current
+     - Boost acts below
+     - Slew, rising and falling
+     - 1% settling, 0.7 to 1.7 V
+     - 1% settling, 1.7 to 2.2 V
+   * - tt
+     - 321 µA
+     - 2.20 V
+     - 1.58, 1.57 V/µs
+     - 3.38 µs
+     - 3.33 µs
+   * - ss_cold
+     - 183 µA
+     - 1.86 V
+     - 1.43, 1.43 V/µs
+     - 3.24 µs
+     - 3.17 µs
+   * - ff_hot
+     - 406 µA
+     - 2.55 V
+     - 1.73, 1.69 V/µs
+     - 3.65 µs
+     - 3.61 µs
+
+At ss_cold the top of the range, 1.86 V to 2.2 V, is slewed by M12 alone. A step there settles no more slowly
+than one lower down, because the slew is set by the first stage's tail current into Cc1, and M12 alone drives
+the ADC load several times faster. During these steps M13 carries almost no current (28 fA at tt, 3.8 µA at
+ff_hot), so the boost is a reserve for heavier loads than the ADC. Figures from the model bench on the
+transistors with the extracted core.
