@@ -121,9 +121,10 @@ Electrical characteristics
 --------------------------
 
 The table is typed out by ``scripts/datasheet_table.py`` from the ``spec/values.csv`` files that signoff left
-after the runs named in its last column. Min and max are over the corners that the row names, typ is the tt
-figure. A row with seeds gives its statistic over the seeds (sigma, or the share of seeds that meet the bar) or,
-where every seed must hold, its worst seed.
+after the runs named in its last column. Min and max are over the corners that the row names, and typ is the
+tt figure. A row whose statistic is taken over the seeds (a sigma, or the share of seeds that meet a bar) gives
+that statistic. A row that every seed must meet gives the lowest and highest seed over its corners, with the
+median of the tt seeds as typ.
 
 .. include:: electrical.rst
 

@@ -135,3 +135,22 @@ An open-loop slew run gave 2.06 V/us rising from 0.3 to 0.8 V just after the out
 about 0.35 V through Rc1 and Cc1, so a rising window from 0.4 to 0.9 V read 1.46 V/us. The bench now takes the
 model's slews late in each edge, rising from 1.7 to 2.2 V and falling from 0.9 to 0.4 V (1.58 and 1.57 V/us at
 tt), and prints the two early windows beside them.
+
+Meter loading in the CMRR screen
+--------------------------------
+The first offset-mode screen run read a shift of 2.72 uV between 0.109 V and 0.3 V at tt while the amplifier's
+own pins moved by 0.79 uV (testmode, no mismatch). The 1 GOhm meter on ATEST draws V(ATEST)/1 GOhm through the
+10 kOhm ATEST path, which lowers the reading by 1.1 uV at 0.109 V and 3.0 uV at 0.3 V. The screen's limit
+carries this term for at most 12 kOhm, and the datasheet tells the tester how to add it back.
+
+Decoder flops merged by the flow's synthesis
+--------------------------------------------
+The stock flow's own synthesis merged TM_SHORT and TM_ATEST into one flop, since both load the same function,
+so the routed block no longer matched the gates that the channel benches simulate (logic_flow). The flow now
+places the project's synthesised netlist (SYNTH_NETLIST_FILES), which keeps the two flops.
+
+Decoder under d_cosim
+---------------------
+In the first mode deck Icarus time never advanced, and TCK passed through X on its way up, which Verilog counts
+as a second rising edge (logic_sim). The co-simulation wrapper now carries a timescale, and the input bridge has
+one threshold (in_low equal to in_high). The bridges put the first listed signal in the most significant bit.

@@ -1,6 +1,8 @@
 """Datasheet electrical table"""
 
 import csv
+import re
+import statistics
 import sys
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
@@ -57,7 +59,7 @@ def read_values(path):
             if len(record) != 5:
                 raise TableError(f"{path}:{number}: expected 5 fields, got {len(record)}")
             row, where, value, unit, netlist = record
-            corner = where.split(",")[0].strip()
+            corner = re.split(r"[ ,]", where.strip())[0]
             if corner not in CORNERS:
                 raise TableError(f"{path}:{number}: unknown corner in '{where}'")
             try:
@@ -74,7 +76,7 @@ def read_values(path):
 def spread(entry):
     numbers = [value for items in entry["where"].values() for value, _ in items]
     typical = [value for value, _ in entry["where"].get("tt", [])]
-    return min(numbers), (typical[0] if len(typical) == 1 else None), max(numbers)
+    return min(numbers), (statistics.median(typical) if typical else None), max(numbers)
 
 
 def format_number(value):

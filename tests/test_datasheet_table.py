@@ -70,3 +70,15 @@ def test_command_exits_non_zero_on_bad_input(tmp_path):
     )
     assert result.returncode == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_seeds_give_median_and_extremes(tmp_path):
+    path = write(tmp_path, "pad_agreement,tt sample 1,1.8,uV,x\npad_agreement,tt sample 2,3.9,uV,x\n"
+                           "pad_agreement,tt sample 3,2.9,uV,x\npad_agreement,ff_hot sample 2,4.6,uV,x\n"
+                           "pad_agreement,ss_cold sample 4,0.1,uV,x\n")
+    assert datasheet_table.spread(datasheet_table.read_values(path)["pad_agreement"]) == (0.1, 2.9, 4.6)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_values(write(tmp_path, "dc_gain,nokit_corner,100,dB,x\n"))

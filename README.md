@@ -21,11 +21,17 @@ TCK TDI TLD RST_N ── pull-downs ── decoder (VDDD) ── level shifters 
 
 Every analog device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on 3.0 V to 3.6 V from −40 °C
 to 125 °C. The decoder is SystemVerilog synthesised to sg13g2_stdcell on the 1.2 V core supply, and its
-transistor netlist runs in every channel bench.
+transistor netlist runs in every channel bench. A Verilog-A model of the channel, fitted to the transistors at
+each corner, serves system simulation and the records too long for transistors.
+
+The datasheet (`doc/datasheet.rst`) is the user guide for the integrator and the test engineer: pins, operating
+conditions, electrical characteristics with the run behind each figure, the main curves, and the tester
+procedure of each test mode.
 
 ## Results
 
-Figures from `signoff run signoff/errnull.toml` in `.ci/run`. Every row simulates the LVS-matched extraction of
+Figures from `signoff run signoff/errnull.toml` in the `.ci/run` of commit 42a9e5d, which ended
+SIGNOFF PASS for both configurations. Every row simulates the LVS-matched extraction of
 the drawn errnull_core with the other blocks from their schematics, mismatch included where a row has samples.
 Each row holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and
 parts not built yet, are listed in `signoff/pending`.
@@ -48,9 +54,13 @@ parts not built yet, are listed in `signoff/pending`.
 | cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner |
 | offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
 | noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.93 nV/rtHz | tt |
-| model_settling | Verilog-A model against transistors | at most 15 % | not built | - |
-| logic_bench, logic_reset | decoder bench and reset test | 0 failures | not built | - |
-| logic_setup_slack, logic_hold_slack, logic_route | decoder flow | no negative slack, no violation | not built | - |
+| offset_mode_cmrr_screen | offset-mode reading shift from 0.109 V to 0.3 V, 5 seeds | at most 18.5 uV | 4.16 uV | ff_hot |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.07 % | ss_cold |
+| logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - |
+| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - |
+| logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow |
+| logic_hold_slack | the same | at least 0 ns | 0.17 ns | fast |
+| logic_route | routing violations of the decoder | 0 | 0 | - |
 
 The loops on the schematic core and on its extraction, from `signoff sim signoff/errnull.toml openloop --corner
 CORNER` with and without `--schematic` (gain margins beside the phase margins, both loops by double
@@ -96,6 +106,18 @@ planted routing slip (one M1 unit's gate taken to INP, `tests/faults/layout_pair
 by LVS. `make rules` finds the farthest N+ point 6.84 um from a substrate tie (LU.b allows 20 um) and no space
 beside a wide line under its rule on Metal1 to Metal5 (the core has no TopMetal2).
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds,
+and must see caught by the check named here.
+
+| fault | slip | caught by |
+|---|---|---|
+| clamp_source_width | the clamp current source into B drawn and typed 16 um long instead of 20 um | systematic_offset, extracted core |
+| miller_cap_length | the outer Miller capacitor Cc1 typed 13 um long instead of 130 um | phase_margin |
+| layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
+| decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
+
 ## Getting started
 
 You need the machine's EDA tools (ngspice, xschem, Yosys with read_slang, KLayout with its Python module in
@@ -109,6 +131,20 @@ make sim     # builds the netlists and runs the channel bench at the typical cor
 make test    # builds and runs the tests (pytest)
 ```
 
+Further targets run what CI leaves out or what you need while you work:
+
+```
+make logic     # decoder bench, reset test and mode check with the channel model
+make flow      # decoder through the stock OpenROAD flow, and doc/errnull_decoder_layout.png
+make curves    # runs the benches behind the datasheet's curves and draws doc/*.png
+make records   # long records on the Verilog-A model, written to doc/model_records.rst
+make crossings # the crossing runs, written to doc/crossings.rst
+```
+
+`make decoder` writes `build/errnull_decoder.spice` from the synthesised gates with OpenROAD's `write_cdl`,
+in the kit's pin order, with VDDD and VSS added as ports. Yosys's `write_spice` does not fit, because the kit's
+cell Verilog has no supply pins.
+
 `make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does: it installs the packages, builds
 everything from source, runs the tests and `signoff run` on each configuration, and prints `signoff/pending`.
 While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
@@ -121,13 +157,15 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 | `spice/` | errnull_amp and errnull_channel, the hand-written levels above the leaf cells |
 | `layout/` | `errnull_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes `build/gds/errnull_core.gds`) |
 | `rtl/` | the test-access decoder |
-| `scripts/` | decoder synthesis, gate netlist to SPICE, schematic typing, the kit-rule check (`make rules`) and the crossing runs (`make crossings`) |
-| `benches/` | ngspice decks, one per bench, and the bench loads |
+| `model/` | the channel's Verilog-A model (`make model` compiles it with OpenVAF) |
+| `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
+| `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench, schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`) and table, and the model's records (`make records`) |
+| `benches/` | ngspice decks, one per bench, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
 | `crossings/` | the configuration of the crossing corners and the power-up variants of the channel bench, outside CI |
-| `errnull/` | measurements that the benches' post scripts run |
+| `errnull/` | measurements that the benches' post scripts, the model bench, the curves and the records run |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, the planted faults and the test cases |
-| `doc/` | the design review, the design notes, the crossing runs and the layout picture |
+| `doc/` | the datasheet, the model guide and records, the design review, the design notes, the crossing runs, and the curves and layout pictures |
 
 ## Blocks
 
@@ -143,6 +181,7 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 | errnull_lvlshift | xschem | VDD VSS IN EN EN_B |
 | errnull_pulldown | xschem | PIN VSS |
 | errnull_decoder | SystemVerilog | TCK TDI TLD RST_N TM_OFFSET TM_SHORT TM_ATEST TM_BIAS |
+| errnull_channel_model | Verilog-A | VDD VSS SENSE_P SENSE_N VREF IBIAS OUT ATEST OFF SHORT ATST BIAS |
 
 The network has a VSS port for the substrate under its rppd units. IBIAS is a 10 µA reference current that is
 driven into the pin, and VREF is a 1.2 V reference with up to 100 Ω of source resistance.
