@@ -80,6 +80,14 @@ signoff: all
 clean:
 	rm -rf build
 
+.PHONY: datasheet
+
+# electrical table of the datasheet, from the values of the last make signoff
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py doc/electrical.rst \
+		build/signoff/errnull/spec/values.csv "signoff run signoff/errnull.toml" \
+		build/signoff/errnull_core/spec/values.csv "signoff run signoff/errnull_core.toml"
+
 .PHONY: curves records
 
 # datasheet curves, from runs of the benches at tt, ss_cold and ff_hot

@@ -81,4 +81,4 @@ def test_seeds_give_median_and_extremes(tmp_path):
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(datasheet_table.TableError):
-        datasheet_table.read_values(write(tmp_path, "dc_gain,nokit_corner,100,dB,x\n"))
+        datasheet_table.read_values(write(tmp_path, "dc_gain,warm,100,dB,x\n"))
