@@ -42,8 +42,8 @@ build/errnull_decoder.spice: build/errnull_decoder.v scripts/decoder_netlist.tcl
 .PHONY: logic flow
 
 # decoder bench, reset test and mode check, with the channel model
-logic: decoder netlists model
-	$(PYTHON) scripts/logic_sim.py
+logic: requirements all
+	signoff sim signoff/errnull.toml logic_sim --corner tt
 
 # decoder through the kit's stock flow, and a picture of the routed block
 flow: decoder

@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 from scipy.optimize import least_squares
 
-from errnull.measure import loop_figures
+from errnull.measure import loop_figures, settled
 from errnull.tables import MeasureError
 
 # loop fit: dominant pole, two pole-zero doublets, a pole pair and a zero
@@ -46,12 +46,13 @@ def slew_rate(time, out, low, high, start, stop, rising):
 
 
 def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop], which the simulator's uneven steps don't bias."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"mean: fewer than 2 samples between {start:.4g} s and {stop:.4g} s")
-    return float(np.mean(values[inside]))
+    return float(settled(time, values, start, stop))
 
 
 def settling_time(time, out, edge, stop, hold=1e-6, tolerance=0.01, smallest=1e-3):

@@ -15,10 +15,9 @@ RTL = ROOT / "rtl" / "errnull_decoder.sv"
 GATES = ROOT / "build" / "errnull_decoder.v"
 MODEL = ROOT / "build" / "errnull_channel.osdi"
 KIT = "ihp-sg13g2"
-CELLS = ("errnull_lvlshift", "errnull_pulldown")
-KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TYPICAL_LIBS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-                ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt"))
+
+sys.path.insert(0, str(ROOT))
+from errnull.kit import KitError, spiceinit  # noqa: E402
 
 
 class SimulationError(Exception):
@@ -122,36 +121,17 @@ def kit_cell_sources():
 
 
 def write_spice_inputs(folder, model):
-    """Put the header, cell netlists and start-up file for ngspice into the run folder."""
-    pdk = Path(os.environ["PDK_ROOT"]) / KIT
-    header = folder / "header.spice"
-    cells = folder / "cells.spice"
-    given_header = os.environ.get("SIGNOFF_HEADER")
-    given_cells = os.environ.get("SIGNOFF_NETLIST")
-    if given_header and given_cells:
-        for given, local in ((given_header, header), (given_cells, cells)):
-            if Path(given).resolve() != local.resolve():
-                shutil.copyfile(given, local)
-    else:
-        # typical corner, as signoff's header gives it
-        lines = ["* tt"]
-        lines += [f".lib {pdk}/libs.tech/ngspice/models/{name} {section}" for name, section in TYPICAL_LIBS]
-        lines += [".option seed=1 reltol=1e-4 method=gear", ".temp 27", ".param vdd=3.3", ".param vdd_core=1.2"]
-        header.write_text("\n".join(lines) + "\n")
-        netlists = [ROOT / "build" / f"{cell}.spice" for cell in CELLS]
-        for path in netlists:
-            if not path.is_file():
-                raise SimulationError(f"missing cell netlist {path}; run make netlists")
-        cells.write_text("".join(path.read_text() for path in netlists))
-
-    # start-up file with the kit's and the model's compiled Verilog-A
-    osdi = [pdk / "libs.tech/ngspice/osdi" / name for name in KIT_OSDI] + [model]
-    for path in osdi:
-        if not path.is_file():
-            raise SimulationError(f"missing compiled model {path}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    """Put signoff's header and cell netlists and the kit's start-up file into the run folder."""
+    for name, local in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        given = os.environ.get(name, "").strip()
+        if not given or not Path(given).is_file():
+            raise SimulationError(f"{name} names no file; run the bench through signoff (make logic)")
+        if Path(given).resolve() != (folder / local).resolve():
+            shutil.copyfile(given, folder / local)
+    try:
+        spiceinit(folder, osdi=[model])
+    except KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def main():

@@ -13,6 +13,7 @@ ROOT = Path(os.environ.get("ROOT") or Path.cwd()).resolve()
 sys.path.insert(0, str(ROOT))
 
 from errnull import model  # noqa: E402
+from errnull.kit import KitError, spiceinit  # noqa: E402
 from errnull.measure import middlebrook  # noqa: E402
 from errnull.tables import MeasureError, read_summary, read_table  # noqa: E402
 
@@ -231,17 +232,6 @@ wrdata step_model.dat out
 .endc
 .end
 """)
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
 
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|no simulations run|timestep too small", re.IGNORECASE)
 
@@ -478,7 +468,7 @@ def run():
     if not stdcells.is_file():
         raise BenchError(f"no standard-cell netlist at {stdcells}")
     paths = {"header": environment("HEADER"), "netlist": environment("NETLIST"), "root": ROOT, "stdcells": stdcells}
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=pdk / "libs.tech/ngspice/osdi"))
+    spiceinit(folder, ["set norefvalue", "set numdgt=10"])
     osdi = compile_model(folder)
     progress(f"corner {corner}, {vdd:g} V, {temp:g} C")
 
@@ -509,7 +499,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, KitError, MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
