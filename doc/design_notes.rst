@@ -154,3 +154,9 @@ Decoder under d_cosim
 In the first mode deck Icarus time never advanced, and TCK passed through X on its way up, which Verilog counts
 as a second rising edge (logic_sim). The co-simulation wrapper now carries a timescale, and the input bridge has
 one threshold (in_low equal to in_high). The bridges put the first listed signal in the most significant bit.
+
+Mode deck stopped in the supply ramp
+------------------------------------
+Run outside signoff's header, the decoder's mode deck stopped during the supply ramp with 'timestep too small'
+(logic_sim, tt). The header's gear integration was missing. The deck now sets method=gear and reltol 1e-4
+itself, and scripts/logic_sim.py fails on an aborted transient.
