@@ -16,7 +16,11 @@ netlists: $(NETLISTS)
 
 decoder: build/errnull_decoder.spice
 
-layout: build/gds/errnull_core.gds
+# drawn leaves; a block joins DRAWN once its script exists
+DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py,$(wildcard layout/errnull_*.py)))
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(LAYOUTS)
 
 # schematics typed out from their device tables
 sheets: $(SHEETS:%=xschem/%.sch)
@@ -50,10 +54,10 @@ flow: decoder
 	$(PYTHON) scripts/logic_flow.py
 	$(PYTHON_EXE) scripts/decoder_png.py
 
-# drawn core from the kit's PCells
-build/gds/errnull_core.gds: layout/errnull_core.py
+# drawn leaves from the kit's PCells
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/errnull_core.py $@
+	$(PYTHON_EXE) $< $@
 
 # Python packages of the measurements and tests
 requirements:
@@ -67,7 +71,7 @@ test: requirements all
 
 # LU.b and wide-metal spacing, measured by the project's own script
 rules: layout
-	$(PYTHON_EXE) scripts/kit_rules.py build/gds/errnull_core.gds
+	@for gds in $(LAYOUTS); do echo "== kit rules $$gds"; $(PYTHON_EXE) scripts/kit_rules.py $$gds || exit 1; done
 
 # crossings beyond the corners of CI, recorded in doc/crossings.rst
 crossings: requirements all
