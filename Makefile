@@ -69,9 +69,14 @@ sim: requirements all
 test: requirements all
 	$(PYTHON) -m pytest -v tests
 
-# LU.b and wide-metal spacing, measured by the project's own script
-rules: layout
-	@for gds in $(LAYOUTS); do echo "== kit rules $$gds"; $(PYTHON_EXE) scripts/kit_rules.py $$gds || exit 1; done
+# LU.b, wide-metal spacing and matched pairs under MIM and TopMetal, by the project's own script
+PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B
+
+rules: $(DRAWN:%=rules-%)
+
+rules-%: build/gds/%.gds
+	@echo "== kit rules $<"
+	$(PYTHON_EXE) scripts/kit_rules.py $(PAIRS_$*) $<
 
 # crossings beyond the corners of CI, recorded in doc/crossings.rst
 crossings: requirements all

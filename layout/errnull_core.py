@@ -189,15 +189,19 @@ for x, y in ((-X_FILTER, AB_Y), (-X_FILTER - 2, AF_Y)):
     vwire("Metal1", x, FILTER_Y0 - 0.28, y, 0.4)
     stack(x, y, 1, 4)
 
-# Filter capacitor over the centre of the loads, plates to AF and VSS
-place("cmim", -18.0, 57.4, w="36u", l="36u")
-hwire("Metal5", load_taps[1], -18.0, 74.6, 1.0)
-stack(load_taps[1], 74.6, 1, 5)
-vwire("TopMetal1", 0, AF_Y - 1.3, 60.0, 2.0)
-square("TopVia1", 0, AF_Y - 1.3, 0.42)
-square("Metal5", 0, AF_Y - 1.3, 0.7)
-vwire("Metal5", 0, AF_Y - 1.3, AF_Y, 0.7)
-via(4, 0, AF_Y)
+# Filter capacitor left of the filter strips, plates to AF and VSS. A MIM plate shifts the
+# thresholds under it, which no model carries, so it stays off every matched array.
+CAP_X0, CAP_Y0, CAP_SIZE = -96.0, 31.0, 36.0
+cap_x = CAP_X0 + CAP_SIZE / 2
+place("cmim", CAP_X0, CAP_Y0, w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
+hwire("Metal5", load_taps[0], CAP_X0 + CAP_SIZE - 1.0, 60.0, 1.0)
+stack(load_taps[0], 60.0, 1, 5)
+hwire("Metal4", cap_x, -X_FILTER - 2, AF_Y)
+vwire("TopMetal1", cap_x, AF_Y - 1.3, CAP_Y0 + 3.0, 2.0)
+square("TopVia1", cap_x, AF_Y - 1.3, 0.42)
+square("Metal5", cap_x, AF_Y - 1.3, 0.7)
+vwire("Metal5", cap_x, AF_Y - 1.3, AF_Y, 0.7)
+via(4, cap_x, AF_Y)
 
 # Trunks from the arrays to the channel and the tail
 trunks = (

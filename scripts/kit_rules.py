@@ -1,4 +1,4 @@
-"""Kit rules LU.b and wide-metal spacing"""
+"""Kit rules LU.b and wide-metal spacing, and matched pairs under MIM and TopMetal"""
 
 import math
 import sys
@@ -11,6 +11,15 @@ PSD = (14, 0)
 NWELL = (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
+
+# conductors in stacking order, with the cut between each and the next
+CONDUCTORS = [("GatPoly", (5, 0)), ("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)),
+              ("Metal4", (50, 0)), ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
+CUTS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+GATPOLY = (5, 0)
+CONT = (6, 0)
+COVERS = {"MIM": (36, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+PAIR_TOLERANCE = 0.005
 
 TIE_REACH_UM = 20.0
 CIRCLE_POINTS = 256
@@ -126,9 +135,109 @@ def spacing(layout, top, rule, layer, width_um, run_um, space_um):
     return len(violations)
 
 
+class Nets:
+    """Nets of the flattened layout, named by the port labels on each metal's pin layer"""
+
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        level = {}
+        for name, (number, datatype) in CONDUCTORS:
+            level[name] = self.l2n.make_layer(layout.layer(number, datatype), name)
+            if name != "GatPoly":
+                labels = self.l2n.make_text_layer(layout.layer(number, 2), name + "_label")
+                self.l2n.connect(level[name], labels)
+        activ = self.l2n.make_layer(layout.layer(*ACTIV), "Activ")
+        poly = level["GatPoly"]
+        self.gate = activ & poly
+        self.diffusion = activ - poly
+        self.l2n.register(self.diffusion, "diffusion")
+        names = [name for name, _ in CONDUCTORS]
+        for (lower, upper), cut in zip(zip(names, names[1:]), CUTS):
+            via = self.l2n.make_layer(layout.layer(*cut), f"cut{cut[0]}")
+            self.l2n.connect(level[lower], via)
+            self.l2n.connect(via, level[upper])
+            if cut == CONT:
+                self.l2n.connect(self.diffusion, via)
+        for region in level.values():
+            self.l2n.connect(region)
+        self.l2n.connect(self.diffusion)
+        self.poly = poly
+        self.l2n.extract_netlist()
+        self.circuit = self.l2n.netlist().top_circuit()
+
+    def net(self, name):
+        net = self.circuit.net_by_name(name) if self.circuit else None
+        if net is None:
+            raise LayoutError(f"no net labelled {name}")
+        return net
+
+    def shapes(self, net, region):
+        return self.l2n.shapes_of_net(net, region, True)
+
+    def gates_of(self, name):
+        return self.gate & self.shapes(self.net(name), self.poly)
+
+    def gates_beside(self, name):
+        return self.gate.interacting(self.shapes(self.net(name), self.diffusion))
+
+    def mirror(self, name):
+        """Pairs of gates on one net, split by whether they touch the named net's diffusion"""
+        beside = self.gates_beside(name)
+        pairs = []
+        for net in self.circuit.each_net():
+            gates = self.gate & self.shapes(net, self.poly)
+            near, far = gates & beside, gates - beside
+            if not near.is_empty() and not far.is_empty():
+                pairs.append((f"gate net {net.expanded_name()}, not beside {name}", far,
+                              f"gate net {net.expanded_name()}, beside {name}", near))
+        if not pairs:
+            raise LayoutError(f"no gate net drives both {name} and another drain")
+        return pairs
+
+    def pairs(self, spec):
+        kind, _, names = spec.partition(":")
+        sides = names.split(",")
+        if kind == "mirror" and len(sides) == 1 and sides[0]:
+            return self.mirror(sides[0])
+        if kind in ("gates", "drains") and len(sides) == 2 and all(sides):
+            pick = self.gates_of if kind == "gates" else self.gates_beside
+            return [(f"{kind[:-1]} {sides[0]}", pick(sides[0]), f"{kind[:-1]} {sides[1]}", pick(sides[1]))]
+        raise LayoutError(f"pair '{spec}' is not gates:A,B, drains:A,B or mirror:NET")
+
+
+def area(region, dbu):
+    return region.area() * dbu * dbu
+
+
+def matched_pairs(layout, top, specs):
+    dbu = layout.dbu
+    covers = {name: region(layout, top, layer) for name, layer in COVERS.items()}
+    nets = Nets(layout, top)
+    violations = 0
+    for spec in specs:
+        for first_name, first, second_name, second in nets.pairs(spec):
+            gate_first, gate_second = area(first, dbu), area(second, dbu)
+            print(f"pair {spec}: {first_name} {gate_first:.2f} um2 of gate, {second_name} {gate_second:.2f} um2")
+            if gate_first == 0 or gate_second == 0:
+                raise LayoutError(f"pair {spec}: a side has no gate")
+            allowed = PAIR_TOLERANCE * min(gate_first, gate_second)
+            for cover, shapes in covers.items():
+                under_first, under_second = area(first & shapes, dbu), area(second & shapes, dbu)
+                unequal = abs(under_first - under_second) > allowed
+                verdict = f"violation, limit {allowed:.2f} um2 apart" if unequal else "pass"
+                print(f"pair {spec} under {cover}: {under_first:.2f} against {under_second:.2f} um2: {verdict}")
+                violations += unequal
+    return violations
+
+
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: kit_rules.py LAYOUT.gds", file=sys.stderr)
+    specs = []
+    while len(arguments) > 2 and arguments[0] == "--pair":
+        specs.append(arguments[1])
+        arguments = arguments[2:]
+    if len(arguments) != 1 or arguments[0].startswith("--"):
+        print("usage: kit_rules.py [--pair gates:A,B|drains:A,B|mirror:NET ...] LAYOUT.gds", file=sys.stderr)
         return 2
     try:
         layout, top = load(arguments[0])
@@ -141,6 +250,13 @@ def main(arguments):
     violations = latchup(layout, top)
     for rule in SPACING:
         violations += spacing(layout, top, *rule)
+
+    # compare matched pairs under MIM and TopMetal
+    try:
+        violations += matched_pairs(layout, top, specs)
+    except LayoutError as error:
+        print(f"kit_rules: {error}", file=sys.stderr)
+        return 2
 
     print(f"kit_rules: {violations} violation(s)")
     return 1 if violations else 0

@@ -20,8 +20,8 @@ def draw(name, folder):
     return path
 
 
-def check(path):
-    result = subprocess.run([PYTHON_EXE, str(SCRIPT), str(path)], capture_output=True, text=True)
+def check(path, *options):
+    result = subprocess.run([PYTHON_EXE, str(SCRIPT), *options, str(path)], capture_output=True, text=True)
     print(result.stdout + result.stderr)
     return result
 
@@ -99,6 +99,53 @@ def test_closest_neighbour_is_taken(tmp_path, name):
     assert result.returncode == 1
     assert closest(result.stdout, "M1.e") == pytest.approx(0.21, abs=0.001)
     assert result.stdout.count("M1.e violation") == 1
+
+
+# matched pairs under MIM and TopMetal
+
+def covers(output, cover):
+    match = re.search(rf"^pair gates:INN,INP under {cover}: ([\d.]+) against ([\d.]+) um2", output, re.MULTILINE)
+    assert match, f"no {cover} figure in the output"
+    return float(match[1]), float(match[2])
+
+
+def test_pair_under_one_plate_passes(tmp_path):
+    result = check(draw("mim_pass", tmp_path), "--pair", "gates:INN,INP")
+    assert result.returncode == 0
+    assert covers(result.stdout, "MIM") == pytest.approx((8.0, 8.0))
+
+
+@pytest.mark.parametrize("name, areas", [("mim_fail", (8.0, 4.0)), ("mim_fail_reversed", (4.0, 8.0))])
+def test_pair_half_under_a_plate_fails(tmp_path, name, areas):
+    result = check(draw(name, tmp_path), "--pair", "gates:INN,INP")
+    assert result.returncode == 1
+    assert covers(result.stdout, "MIM") == pytest.approx(areas)
+    assert "under MIM" in result.stdout and "violation" in result.stdout
+
+
+def test_pair_under_top_metal_fails(tmp_path):
+    result = check(draw("topmetal_fail", tmp_path), "--pair", "gates:INN,INP")
+    assert result.returncode == 1
+    assert covers(result.stdout, "TopMetal1") == pytest.approx((0.0, 2.0))
+    assert covers(result.stdout, "MIM") == (0.0, 0.0)
+
+
+def test_pair_gate_area_is_measured(tmp_path):
+    result = check(draw("uncovered_pair", tmp_path), "--pair", "gates:INN,INP")
+    assert result.returncode == 0
+    assert "gate INN 8.00 um2 of gate, gate INP 8.00 um2" in result.stdout
+
+
+def test_pair_with_unlabelled_net_fails(tmp_path):
+    result = check(draw("mim_pass", tmp_path), "--pair", "gates:INN,OUT")
+    assert result.returncode == 2
+    assert "no net labelled OUT" in result.stderr
+
+
+def test_pair_of_unknown_kind_fails(tmp_path):
+    result = check(draw("mim_pass", tmp_path), "--pair", "sources:INN,INP")
+    assert result.returncode == 2
+    assert "is not gates" in result.stderr
 
 
 # unusable input

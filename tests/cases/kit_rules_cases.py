@@ -10,6 +10,11 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 TOPMETAL2 = (134, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1_PIN = (8, 2)
+MIM = (36, 0)
+TOPMETAL1 = (126, 0)
 
 
 def box(cell, layout, layer, left, bottom, right, top):
@@ -41,6 +46,26 @@ def lines(cell, layout, layer, width, right, run, left=None, neighbour_width=0.2
         box(cell, layout, layer, -left - neighbour_width, 1, -left, 1 + run)
 
 
+def gate(cell, layout, x, name):
+    # 10 by 2 um of gate at x, its poly out to a contact and a labelled Metal1 pad.
+    box(cell, layout, ACTIV, x, 0, x + 10, 4)
+    box(cell, layout, GATPOLY, x + 4, -2, x + 6, 5)
+    box(cell, layout, GATPOLY, x + 4, -3, x + 6, -2)
+    box(cell, layout, CONT, x + 4.9, -2.6, x + 5.1, -2.4)
+    box(cell, layout, METAL1, x + 4.5, -3, x + 5.5, -2)
+    cell.shapes(layout.layer(*METAL1_PIN)).insert(db.DText(name, db.DTrans(x + 5, -2.5)))
+
+
+def covered_pair(cell, layout, cover, first, second):
+    # Pair INN at x = 0 and INP at x = 20, each gate covered over the given share of its length.
+    gate(cell, layout, 0, "INN")
+    gate(cell, layout, 20, "INP")
+    tie(cell, layout, 14.5, 1.5)
+    for x, share in ((0, first), (20, second)):
+        if share:
+            box(cell, layout, cover, x + 3, 0, x + 7, 4 * share)
+
+
 def narrow_pair(cell, layout):
     box(cell, layout, METAL1, 20, 0, 20.2, 5)
     box(cell, layout, METAL1, 20.41, 0, 20.61, 5)
@@ -63,6 +88,11 @@ CASES = {
     "m2_wide_fail": lambda cell, layout: lines(cell, layout, METAL2, 12, 0.59, 12, neighbour_width=1),
     "tm2_pass": lambda cell, layout: lines(cell, layout, TOPMETAL2, 6, 5.1, 60, neighbour_width=2),
     "tm2_fail": lambda cell, layout: lines(cell, layout, TOPMETAL2, 6, 4.9, 60, neighbour_width=2),
+    "mim_pass": lambda cell, layout: covered_pair(cell, layout, MIM, 1, 1),
+    "mim_fail": lambda cell, layout: covered_pair(cell, layout, MIM, 1, 0.5),
+    "mim_fail_reversed": lambda cell, layout: covered_pair(cell, layout, MIM, 0.5, 1),
+    "topmetal_fail": lambda cell, layout: covered_pair(cell, layout, TOPMETAL1, 0, 0.25),
+    "uncovered_pair": lambda cell, layout: covered_pair(cell, layout, MIM, 0, 0),
     "empty": lambda cell, layout: None,
 }
 
