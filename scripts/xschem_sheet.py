@@ -48,6 +48,17 @@ PLACEMENTS = {
         "links": [("E", 2700, 500, 600)],
         "right": {"INP", "B", "D", "A"},
     },
+    "errnull_network": {
+        "groups": [
+            # R1 units of both sides in one row, each R2 chain under it
+            (r"R1P[AB][12]", -1900, 360, -450, "", {"P": None, "M": None}),
+            (r"R1N[AB][12]", -400, 360, -450, "", {"P": None, "M": None}),
+            (r"R2P\d+", -1900, 360, -150, "", {"P": None, "M": None}),
+            (r"R2N\d+", -1900, 360, 150, "", {"P": None, "M": None}),
+        ],
+        "links": [],
+        "right": set(),
+    },
 }
 MIRRORS = {"": (1, 1, "0 0"), "h": (-1, 1, "0 1"), "v": (1, -1, "2 1")}
 

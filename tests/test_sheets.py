@@ -58,25 +58,21 @@ HAND_SHEETS = {
     "errnull_output": (
         "VDD VSS B D OUT VBO",
         MOS_OUTPUT,
-        {
-            "Cw1": "OUT VSS 30f", "Cw2": "D VSS 10f", "Cw3": "F VSS 3f", "Cw4": "N1 VSS 5f",
-        },
-        {"XCc2": "OUT D cap_cmim", "XCc1": "OUT N1 cap_cmim", "XRc1": "N1 B VSS rppd"},
+        {},
+        {"XCc2": "OUT D cap_cmim", **{f"XCc1{unit}": "OUT N1 cap_cmim" for unit in "abcd"}, "XRc1": "N1 B VSS rppd"},
     ),
     "errnull_bias": (
         "VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON",
         MOS_BIAS,
         {
             **{f"XRC{index + 1}": f"{STRING[index]} {STRING[index + 1]} VSS rppd w=2u l=43.2u" for index in range(8)},
-            "Cw1": "VBT1 VSS 20f", "Cw2": "VBT2 VSS 10f", "Cw3": "VBI VSS 10f", "Cw4": "VBO VSS 10f",
-            "Cw5": "VBC VSS 10f", "Cw6": "CS VSS 3f", "Cw7": "IBIAS VSS 5f",
         },
         {},
     ),
     "errnull_lvlshift": (
         "VDD VSS IN EN EN_B",
         MOS_LEVEL_SHIFTER,
-        {"Cw1": "X VSS 3f", "Cw2": "MIDDLE VSS 2f", "Cw3": "XN VSS 3f"},
+        {},
         {},
     ),
     "errnull_pulldown": (
@@ -85,7 +81,6 @@ HAND_SHEETS = {
         {
             **{f"XR{index + 1}": f"{PULLDOWN[index]} {PULLDOWN[index + 1]} VSS rppd w=0.5u l=78.5u m=1 b=0"
                for index in range(5)},
-            **{f"Cw{index}": f"TAP{index} VSS 2f" for index in range(1, 5)},
         },
         {},
     ),

@@ -203,27 +203,3 @@ N 2700 670 2700 690 {}
 C {lab_wire.sym} 2700 680 0 0 {name=l19 lab=R7}
 C {sg13g2_pr/rppd.sym} 2700 720 0 0 {name=RC8 w=2u l=43.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2700 750 2700 800 {}
-
-T {estimated wire loads} -20 900 0 0 0.3 0.3 {}
-C {capa.sym} 0 1000 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 0 970 0 0 {name=l20 lab=VBT1}
-C {lab_pin.sym} 0 1030 0 0 {name=l21 lab=VSS}
-T {bias line to the core and output} -60 1060 0 0 0.2 0.2 {}
-C {capa.sym} 300 1000 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 300 970 0 0 {name=l22 lab=VBT2}
-C {lab_pin.sym} 300 1030 0 0 {name=l23 lab=VSS}
-C {capa.sym} 450 1000 0 0 {name=Cw3 m=1 value=10f}
-C {lab_pin.sym} 450 970 0 0 {name=l24 lab=VBI}
-C {lab_pin.sym} 450 1030 0 0 {name=l25 lab=VSS}
-C {capa.sym} 600 1000 0 0 {name=Cw4 m=1 value=10f}
-C {lab_pin.sym} 600 970 0 0 {name=l26 lab=VBO}
-C {lab_pin.sym} 600 1030 0 0 {name=l27 lab=VSS}
-C {capa.sym} 750 1000 0 0 {name=Cw5 m=1 value=10f}
-C {lab_pin.sym} 750 970 0 0 {name=l28 lab=VBC}
-C {lab_pin.sym} 750 1030 0 0 {name=l29 lab=VSS}
-C {capa.sym} 900 1000 0 0 {name=Cw6 m=1 value=3f}
-C {lab_pin.sym} 900 970 0 0 {name=l30 lab=CS}
-C {lab_pin.sym} 900 1030 0 0 {name=l31 lab=VSS}
-C {capa.sym} 1050 1000 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 1050 970 0 0 {name=l32 lab=IBIAS}
-C {lab_pin.sym} 1050 1030 0 0 {name=l33 lab=VSS}

@@ -61,17 +61,28 @@ C {lab_pin.sym} 520 -150 0 1 {name=l6 lab=VSS}
 T {nested Miller compensation} 700 -80 0 0 0.3 0.3 {}
 N 470 -20 820 -20 {}
 N 820 -20 1290 -20 {}
-N 1290 -20 1700 -20 {}
+N 1290 -20 1460 -20 {}
+N 1460 -20 1540 -20 {}
+N 1540 -20 1620 -20 {}
+N 1620 -20 1700 -20 {}
 N 1700 -20 1900 -20 {}
 C {lab_pin.sym} 1900 -20 0 1 {name=l7 lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 820 10 0 0 {name=Cc2 model=cap_cmim w=30u l=30u spiceprefix=X m=1}
 T {inner Miller,
 about 1.4 pF} 930 0 0 0 0.2 0.2 {}
 N 820 40 820 220 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 10 0 0 {name=Cc1 model=cap_cmim w=130u l=130u spiceprefix=X m=1}
-T {outer Miller, about 25 pF,
-sets UGB near gm1/Cc1} 1820 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 10 0 0 {name=Cc1a model=cap_cmim w=65u l=65u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1540 10 0 0 {name=Cc1b model=cap_cmim w=65u l=65u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1620 10 0 0 {name=Cc1c model=cap_cmim w=65u l=65u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1700 10 0 0 {name=Cc1d model=cap_cmim w=65u l=65u spiceprefix=X m=1}
+T {outer Miller, about 25 pF, sets UGB
+near gm1/Cc1, four units as the kit
+allows 5625 um2 for each MIM} 1780 20 0 0 0.2 0.2 {}
+N 1460 40 1460 70 {}
+N 1540 40 1540 70 {}
+N 1620 40 1620 70 {}
 N 1700 40 1700 70 {}
+N 1460 70 1700 70 {}
 C {lab_wire.sym} 1700 55 0 0 {name=l8 lab=N1}
 C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=Rc1 w=2u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {1 kOhm, puts the Cc1 zero
@@ -111,18 +122,3 @@ T {driver, gm near 5 mS at
 180 uA, density of M7} 1420 100 0 0 0.2 0.2 {}
 N 1290 150 1290 300 {}
 N 1290 120 1290 150 {}
-
-T {estimated wire loads} -20 400 0 0 0.3 0.3 {}
-C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=30f}
-C {lab_pin.sym} 0 470 0 0 {name=l11 lab=OUT}
-C {lab_pin.sym} 0 530 0 0 {name=l12 lab=VSS}
-T {output net to the pad side} -60 560 0 0 0.2 0.2 {}
-C {capa.sym} 300 500 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 300 470 0 0 {name=l13 lab=D}
-C {lab_pin.sym} 300 530 0 0 {name=l14 lab=VSS}
-C {capa.sym} 450 500 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 450 470 0 0 {name=l15 lab=F}
-C {lab_pin.sym} 450 530 0 0 {name=l16 lab=VSS}
-C {capa.sym} 600 500 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 470 0 0 {name=l17 lab=N1}
-C {lab_pin.sym} 600 530 0 0 {name=l18 lab=VSS}

@@ -25,7 +25,7 @@ T {40 kOhm: 0.5 um minimum width, 78.5 um
 keeps each segment under 100 um} 130 -310 0 0 0.18 0.18 {}
 N 0 -270 0 -250 {}
 N 0 -250 0 -230 {}
-N 0 -250 -400 -250 {}
+N 0 -250 -40 -250 {}
 C {lab_wire.sym} -40 -250 0 0 {name=l2 sig_type=std_logic lab=TAP1}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R2
 w=0.5u
@@ -38,7 +38,7 @@ m=1}
 T {same as R1} 130 -210 0 0 0.18 0.18 {}
 N 0 -170 0 -150 {}
 N 0 -150 0 -130 {}
-N 0 -150 -300 -150 {}
+N 0 -150 -40 -150 {}
 C {lab_wire.sym} -40 -150 0 0 {name=l3 sig_type=std_logic lab=TAP2}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R3
 w=0.5u
@@ -51,7 +51,7 @@ m=1}
 T {same as R1} 130 -110 0 0 0.18 0.18 {}
 N 0 -70 0 -50 {}
 N 0 -50 0 -30 {}
-N 0 -50 -200 -50 {}
+N 0 -50 -40 -50 {}
 C {lab_wire.sym} -40 -50 0 0 {name=l4 sig_type=std_logic lab=TAP3}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R4
 w=0.5u
@@ -64,7 +64,7 @@ m=1}
 T {same as R1} 130 -10 0 0 0.18 0.18 {}
 N 0 30 0 50 {}
 N 0 50 0 70 {}
-N 0 50 -100 50 {}
+N 0 50 -40 50 {}
 C {lab_wire.sym} -40 50 0 0 {name=l5 sig_type=std_logic lab=TAP4}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R5
 w=0.5u
@@ -77,27 +77,5 @@ m=1}
 T {same as R1} 130 90 0 0 0.18 0.18 {}
 N 0 130 0 240 {}
 
-T {wire loads} -560 150 0 0 0.2 0.2 {}
-N -400 -250 -400 140 {}
-C {capa.sym} -400 170 0 0 {name=Cw1
-m=1
-value=2f}
-N -400 200 -400 240 {}
-N -300 -150 -300 140 {}
-C {capa.sym} -300 170 0 0 {name=Cw2
-m=1
-value=2f}
-N -300 200 -300 240 {}
-N -200 -50 -200 140 {}
-C {capa.sym} -200 170 0 0 {name=Cw3
-m=1
-value=2f}
-N -200 200 -200 240 {}
-N -100 50 -100 140 {}
-C {capa.sym} -100 170 0 0 {name=Cw4
-m=1
-value=2f}
-N -100 200 -100 240 {}
-
-N -600 240 300 240 {}
+N -600 240 0 240 {}
 C {lab_pin.sym} -600 240 0 0 {name=l6 sig_type=std_logic lab=VSS}
