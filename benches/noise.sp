@@ -39,6 +39,29 @@ VSHIFT2 out2 shift2 {vout - vcm}
 LSERVO2 shift2 inn2 1G
 CSERVO2 inn2 0 1
 
+* offset mode with the controls static: SENSE_P forced through 50 Ohm and the bond, SENSE_N
+* and ATEST read by 1 GOhm meters with 50 pF
+IBIAS3 0 ib3 10u
+Xamp3 vdd 0 inp3 inn3 out3 ib3 imon3 errnull_amp
+Xnetwork3 sense_p3 sense_n3 vref3 out3 netp3 netn3 0 errnull_network
+Xmux3 vdd 0 netp3 netn3 sense_p3 sense_n3 out3 atest3 imon3 inp3 inn3
++ vdd 0 vdd 0 vdd 0 0 vdd errnull_mux
+Xadc3 out3 0 errnull_adc
+VREFS3 vrefs3 0 1.2
+RVREF3 vrefs3 vref3 100
+VFORCE3 force3 0 dc {vcm} ac 1
+RFORCE3 force3 bond_p3 50
+RBONDP3 bond_p3 sense_p3 0.5
+CPADP3 sense_p3 0 1p
+RBONDN3 sense_n3 meter_n3 0.5
+CPADN3 sense_n3 0 1p
+RMETERN3 meter_n3 0 1G
+CMETERN3 meter_n3 0 50p
+RBONDA3 atest3 meter_a3 0.5
+CPADA3 atest3 0 1p
+RMETERA3 meter_a3 0 1G
+CMETERA3 meter_a3 0 50p
+
 * one rppd unit of the network at rest and with 10 uA, to show its thermal and flicker noise
 IRPPD1 0 rppd1 dc 0 ac 1
 XRPPD1 rppd1 0 0 rppd w=2u l=77.1u b=0 m=1
@@ -62,6 +85,13 @@ print rppd_rest_1k_nv
 noise v(rppd2) IRPPD2 lin 1 1k 1k
 let rppd_10ua_1k_nv = onoise_spectrum*1e9
 print rppd_10ua_1k_nv
+
+* offset-mode reading, V(ATEST) - V(SENSE_N) at the meters, for the tester's averaging time
+noise v(meter_a3, meter_n3) VFORCE3 dec 20 0.1 100meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_offset.dat onoise_spectrum
 
 * channel density against frequency, for the datasheet
 noise v(out) VSENSE dec 10 1 10meg

@@ -180,3 +180,36 @@ def noise_contributions(entries, count=5):
     # name breaks ties, so equal units rank the same in every run
     ranked = sorted(power.items(), key=lambda item: (-item[1], item[0]))[:count]
     return [(device, float(np.sqrt(value) * 1e9)) for device, value in ranked]
+
+
+def reading_noise(frequency, density, window, spacing, grid_points=200000, envelope_from=5.0):
+    """Rms noise of one reading averaged over `window`, and of the difference of two such readings
+    whose starts lie `spacing` apart, from a one-sided output density in V/rtHz.
+
+    An average over T passes noise with |sinc(pi f T)|^2; the difference of two averages adds
+    4 sin^2(pi f spacing). Past f T = envelope_from both factors are replaced by their means, because
+    a logarithmic grid can't follow their ripple.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise MeasureError("reading noise: frequency and density must be two equal vectors of 2 or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("reading noise: a frequency or density is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("reading noise: frequency is not positive and increasing")
+    if np.any(density < 0):
+        raise MeasureError("reading noise: a density is negative")
+    if not (window > 0 and spacing >= window):
+        raise MeasureError(f"reading noise: window {window:g} s and spacing {spacing:g} s do not fit")
+
+    # log-log interpolation of the power density onto a fine grid
+    grid = np.geomspace(frequency[0], frequency[-1], grid_points)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
+
+    # averaging and differencing weights
+    x = grid * window
+    near = x < envelope_from
+    average = np.where(near, np.sinc(x) ** 2, 1 / (2 * (np.pi * x) ** 2))
+    difference = np.where(near, 4 * np.sin(np.pi * grid * spacing) ** 2, 2.0)
+    return (float(np.sqrt(trapezoid(power * average, grid))),
+            float(np.sqrt(trapezoid(power * average * difference, grid))))

@@ -12,6 +12,7 @@ from errnull import measure
 from errnull.tables import MeasureError, number, read_summary, read_table
 
 CMRR_HZ = 100.0
+READING_WINDOWS_US = (5, 100, 200)
 
 
 def setting(name):
@@ -84,6 +85,13 @@ def noise():
     for rank, (device, density) in enumerate(measure.noise_contributions(read_summary(path)), 1):
         label = re.sub(r"\W", "_", device)
         figures[f"contribution{rank}_{label}_nv"] = density
+
+    # offset-mode readings for each averaging time, the second reading one window after the first
+    frequency, density = read("noise_offset.dat", ["frequency", "onoise_spectrum"])
+    for window in READING_WINDOWS_US:
+        single, difference = measure.reading_noise(frequency, density, window * 1e-6, 2 * window * 1e-6)
+        figures[f"offset_reading_{window:g}us_uv"] = single * 1e6
+        figures[f"offset_difference_{window:g}us_uv"] = difference * 1e6
     return figures
 
 

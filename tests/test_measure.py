@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from errnull.measure import channel_figures, cmrr_figures, drift_figures, gain_margin_db, loop_figures, middlebrook
+from errnull.measure import (channel_figures, cmrr_figures, drift_figures, gain_margin_db, loop_figures, middlebrook,
+                             reading_noise)
 from errnull.tables import MeasureError
 
 # channel
@@ -206,3 +207,47 @@ def test_drift_not_finite():
     vos[2] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
         drift_figures(SWEEP, vos, 0.3)
+
+
+# offset-mode reading noise
+
+def white(level=10e-9, low=0.01, high=1e9, points=400):
+    frequency = np.geomspace(low, high, points)
+    return frequency, np.full(points, level)
+
+
+@pytest.mark.parametrize("window", [5e-6, 100e-6])
+def test_reading_noise_of_white_noise(window):
+    # One average over T of a one-sided density S has variance S^2/(2T); two apart, twice that.
+    single, difference = reading_noise(*white(), window, 2 * window)
+    assert single == pytest.approx(10e-9 / np.sqrt(2 * window), rel=0.01)
+    assert difference == pytest.approx(10e-9 / np.sqrt(window), rel=0.01)
+
+
+def test_reading_noise_falls_with_a_longer_window():
+    short, _ = reading_noise(*white(), 5e-6, 10e-6)
+    long, _ = reading_noise(*white(), 20e-6, 40e-6)
+    assert short / long == pytest.approx(2.0, rel=0.01)
+
+
+def test_reading_difference_rejects_slow_noise():
+    # A density rising as 1/f below 1 kHz adds to one reading but hardly to the difference.
+    frequency, density = white()
+    flicker = density * np.sqrt(np.maximum(1e3 / frequency, 1))
+    single_white, difference_white = reading_noise(frequency, density, 100e-6, 200e-6)
+    single_flicker, difference_flicker = reading_noise(frequency, flicker, 100e-6, 200e-6)
+    assert single_flicker > 1.5 * single_white
+    assert difference_flicker < 1.2 * difference_white
+
+
+@pytest.mark.parametrize("frequency, density, window, spacing, message", [
+    ([1.0], [1e-9], 1e-6, 2e-6, "equal vectors"),
+    ([1.0, 10.0], [1e-9], 1e-6, 2e-6, "equal vectors"),
+    ([10.0, 1.0], [1e-9, 1e-9], 1e-6, 2e-6, "increasing"),
+    ([1.0, 10.0], [1e-9, float("nan")], 1e-6, 2e-6, "not finite"),
+    ([1.0, 10.0], [1e-9, -1e-9], 1e-6, 2e-6, "negative"),
+    ([1.0, 10.0], [1e-9, 1e-9], 2e-6, 1e-6, "do not fit"),
+])
+def test_reading_noise_refuses_bad_input(frequency, density, window, spacing, message):
+    with pytest.raises(MeasureError, match=message):
+        reading_noise(frequency, density, window, spacing)

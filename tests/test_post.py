@@ -226,10 +226,18 @@ SUMMARY = [
 ]
 
 
+def write_offset_noise(folder, write_table, level=20e-9):
+    frequency = np.geomspace(0.1, 1e8, 181)
+    write_table(folder / "noise_offset.dat", ["frequency", "onoise_spectrum"],
+                np.column_stack([frequency, np.full(len(frequency), level)]))
+
+
 @pytest.mark.parametrize("entries", [SUMMARY, SUMMARY[::-1]], ids=["as_written", "reversed"])
-def test_noise_contributions(tmp_path, entries):
+def test_noise_contributions(tmp_path, write_table, entries):
     write_summary(tmp_path / "noise_contrib.txt", entries)
+    write_offset_noise(tmp_path, write_table)
     result = figures(post("noise", tmp_path))
+    result = {name: value for name, value in result.items() if name.startswith("contribution")}
 
     # two pair units of 20 nV add in power to 28.28 nV
     assert list(result) == ["contribution1_xdut_xnetwork_xr1p_nv",
@@ -254,3 +262,18 @@ def test_noise_garbled_line(tmp_path):
 
 def test_noise_missing_summary(tmp_path):
     failed(post("noise", tmp_path), "noise_contrib.txt: cannot read")
+
+
+def test_noise_offset_readings(tmp_path, write_table):
+    # 20 nV/rtHz of white noise averaged over 100 us: 20e-9/sqrt(2e-4) = 1.414 uV, the difference 2 uV
+    write_summary(tmp_path / "noise_contrib.txt", SUMMARY)
+    write_offset_noise(tmp_path, write_table)
+    result = figures(post("noise", tmp_path))
+    assert result["offset_reading_100us_uv"] == pytest.approx(1.414, rel=0.01)
+    assert result["offset_difference_100us_uv"] == pytest.approx(2.0, rel=0.01)
+    assert result["offset_difference_5us_uv"] == pytest.approx(2.0 * np.sqrt(20), rel=0.01)
+
+
+def test_noise_without_offset_readings(tmp_path):
+    write_summary(tmp_path / "noise_contrib.txt", SUMMARY)
+    failed(post("noise", tmp_path), "noise_offset.dat")
