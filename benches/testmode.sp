@@ -48,9 +48,10 @@ CPADTDI tdi 0 1p
 CPADTLD tld 0 1p
 CPADRST rst_n 0 1p
 
-* force SENSE_P at VREF/11 through 50 Ohm and the bond, and at 0.3 V from 48 us to 61 us for
-* the common-mode screen
-VFORCE force 0 pwl(0 0 10u {vforce} 47u {vforce} 48u {vforce_high} 60u {vforce_high} 61u {vforce})
+* force SENSE_P at VREF/11 through 50 Ohm and the bond, at 0.3 V from 48 us to 61 us for the
+* common-mode screen, and at the operating common mode of 0 V from 71 us for CMRR mode
+VFORCE force 0 pwl(0 0 10u {vforce} 47u {vforce} 48u {vforce_high} 60u {vforce_high} 61u {vforce}
++ 70u {vforce} 71u 0)
 RFORCE force bond_p 50
 RBONDP bond_p sense_p 0.5
 CPADP sense_p 0 1p
@@ -107,7 +108,8 @@ let cm_shift_amp_uv = abs(amp_reading_high - amp_reading)*1e6
 let cm_step_v = force_high - force_low
 let cm_apparent_db = 20*log10(cm_step_v/(cm_shift_uv*1e-6 + 1e-12))
 
-* CMRR mode: ATEST shows OUT, which sits at VREF with the sense pins shorted
+* CMRR mode: ATEST shows OUT, which sits at VREF with both sense pins at 0 V, so the
+* difference is the channel's whole error at zero shunt voltage
 meas tran atest_cmrr_mode avg v(meter_a) from=78u to=83u
 meas tran vref_cmrr_mode avg v(vref) from=78u to=83u
 let cmrr_mode_error_mv = abs(atest_cmrr_mode - vref_cmrr_mode)*1e3

@@ -15,6 +15,7 @@ RTL = ROOT / "rtl" / "errnull_decoder.sv"
 GATES = ROOT / "build" / "errnull_decoder.v"
 MODEL = ROOT / "build" / "errnull_channel.osdi"
 KIT = "ihp-sg13g2"
+MODEL_OFFSETS_MV = (0.8, -0.8)
 
 sys.path.insert(0, str(ROOT))
 from errnull.kit import KitError, spiceinit  # noqa: E402
@@ -171,11 +172,17 @@ def main():
     for name in ("errnull_decoder_modes.sp", "errnull_decoder_tester.vec"):
         shutil.copyfile(BENCHES / name, folder / name)
     write_spice_inputs(folder, arguments.model.resolve())
-    output = run(["ngspice", "-b", "errnull_decoder_modes.sp"], folder, "modes.log")
-    if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output, re.MULTILINE):
-        print(output, flush=True)
-        raise SimulationError("ngspice reported an error in the mode deck")
-    failures += len(read_modes(output))
+
+    # once for each sign of the model's offset, which the offset-mode reading must return
+    for offset_mv in MODEL_OFFSETS_MV:
+        (folder / "model_offset.spice").write_text(
+            f".param model_vos={offset_mv / 1e3:g}\n.csparam model_vos_mv={offset_mv:g}\n")
+        log(f"mode deck with a model offset of {offset_mv:+g} mV")
+        output = run(["ngspice", "-b", "errnull_decoder_modes.sp"], folder, f"modes_{offset_mv:+g}mv.log")
+        if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output, re.MULTILINE):
+            print(output, flush=True)
+            raise SimulationError("ngspice reported an error in the mode deck")
+        failures += len(read_modes(output))
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

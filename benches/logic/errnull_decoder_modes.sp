@@ -3,6 +3,9 @@
 .include header.spice
 .include cells.spice
 
+* model offset of this run, written beside the deck as model_vos and model_vos_mv
+.include model_offset.spice
+
 * Integrate with Gear, whatever the header sets, since the kit's MOS stop the supply ramp with trapezoidal.
 .option method=gear reltol=1e-4
 
@@ -65,7 +68,7 @@ CGBIAS bias 0 50f
 
 * channel model, loaded by the ADC
 Nchannel vdd 0 sense_p sense_n vref ib out atest off short atst bias channel_model
-.model channel_model errnull_channel_model
+.model channel_model errnull_channel_model vos={model_vos}
 ROUTLOAD out 0 100k
 COUTLOAD out 0 10p
 
@@ -121,6 +124,7 @@ meas tran offset_force_low avg v(sense_p) from=60u to=65u
 meas tran offset_out_high avg v(out) from=76u to=80u
 meas tran offset_force_high avg v(sense_p) from=76u to=80u
 let offset_reading_mv = (offset_atest_low - offset_sense_low)*1e3
+let offset_reading_error_mv = offset_reading_mv - model_vos_mv
 let offset_atest_out_mv = (offset_atest_low - offset_out_low)*1e3
 let offset_follow_gain = (offset_out_high - offset_out_low)/(offset_force_high - offset_force_low)
 
@@ -171,7 +175,9 @@ meas tran normal2_bias avg v(bias) from=165u to=170u
 * checks as name, value, least and most
 echo "CHECK normal_out_error_mv $&normal_out_error_mv -20 20"
 echo "CHECK normal_atest_current_na $&normal_current_na -100 100"
-echo "CHECK offset_reading_mv $&offset_reading_mv -5 5"
+* The reading must return the model's own offset within a quarter of its size, so that a
+* swapped sign or a factor of 2 fails.
+echo "CHECK offset_reading_error_mv $&offset_reading_error_mv -0.2 0.2"
 echo "CHECK offset_atest_out_mv $&offset_atest_out_mv -1 1"
 echo "CHECK offset_follow_gain $&offset_follow_gain 0.99 1.01"
 echo "CHECK cmrr_error_low_mv $&cmrr_error_low_mv -25 25"
