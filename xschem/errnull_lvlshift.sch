@@ -43,10 +43,8 @@ N -60 -250 -120 -250 {}
 C {lab_pin.sym} -120 -250 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 20 -310 20 -250 {}
 N 20 -250 20 -190 {}
-N 20 -250 360 -250 {}
-C {lab_wire.sym} 200 -250 0 0 {name=l4 sig_type=std_logic lab=MIDDLE}
-N 360 -190 360 -170 {}
-C {lab_pin.sym} 360 -170 0 1 {name=l5 sig_type=std_logic lab=VSS}
+N 20 -250 120 -250 {}
+C {lab_wire.sym} 90 -250 0 0 {name=l4 sig_type=std_logic lab=MIDDLE}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M2
 l=10u
 w=0.3u
@@ -87,8 +85,6 @@ C {lab_pin.sym} -200 60 0 0 {name=l8 sig_type=std_logic lab=IN}
 N 20 60 20 90 {}
 N 20 90 20 240 {}
 N 360 -40 440 -40 {}
-N 360 -40 360 70 {}
-N 360 130 360 240 {}
 
 T {X inverter} 480 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -160 0 0 {name=M4
@@ -131,8 +127,6 @@ N 520 90 520 240 {}
 N 520 -40 840 -40 {}
 C {lab_wire.sym} 660 -40 0 0 {name=l9 sig_type=std_logic lab=XN}
 N 840 -40 900 -40 {}
-N 840 -40 840 70 {}
-N 840 130 840 240 {}
 
 T {EN_B driver} 940 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -160 0 0 {name=M6
@@ -216,16 +210,3 @@ N 1360 60 1360 90 {}
 N 1360 90 1360 240 {}
 N 1360 -40 1600 -40 {}
 C {lab_pin.sym} 1600 -40 0 1 {name=l11 sig_type=std_logic lab=EN}
-
-C {capa.sym} 360 100 0 0 {name=Cw1
-m=1
-value=3f}
-T {wire load} 400 105 0 0 0.18 0.18 {}
-C {capa.sym} 360 -220 0 0 {name=Cw2
-m=1
-value=2f}
-T {wire load} 400 -215 0 0 0.18 0.18 {}
-C {capa.sym} 840 100 0 0 {name=Cw3
-m=1
-value=3f}
-T {wire load} 880 105 0 0 0.18 0.18 {}

@@ -140,12 +140,3 @@ C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=R1 w=2u l=77.1u model=rppd body=VSS spi
 C {lab_pin.sym} 720 490 0 1 {name=l57 lab=T}
 C {lab_pin.sym} 720 550 0 1 {name=l58 lab=ATEST}
 T {one network unit, isolates pad and tester capacitance from the loop} 660 580 0 0 0.2 0.2 {}
-C {capa.sym} 1080 520 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} 1080 490 0 1 {name=l59 lab=T}
-C {lab_pin.sym} 1080 550 0 1 {name=l60 lab=VSS}
-C {capa.sym} 1440 520 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 1440 490 0 1 {name=l61 lab=INP}
-C {lab_pin.sym} 1440 550 0 1 {name=l62 lab=VSS}
-C {capa.sym} 1800 520 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 1800 490 0 1 {name=l63 lab=INN}
-C {lab_pin.sym} 1800 550 0 1 {name=l64 lab=VSS}

@@ -1,0 +1,54 @@
+"""Pad agreement of the test mux in offset mode"""
+
+import os
+import sys
+from pathlib import Path
+
+from errnull.tables import MeasureError, read_summary
+
+FALLBACK = "Transient op started"
+READINGS = ("pad_vos_uv", "amp_vos_uv")
+
+
+def pad_error(folder):
+    folder = Path(folder)
+
+    # Refuse an operating point that ngspice found by a transient
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{log}: cannot read: {error}") from None
+    if FALLBACK in text:
+        raise MeasureError(f"{log}: '{FALLBACK}', the operating point is not a DC solution")
+
+    # Take each reading once
+    path = folder / "mux_readings.txt"
+    print(f"errnull.mux: reading {path}", file=sys.stderr)
+    entries = read_summary(path)
+    names = [name for name, _ in entries]
+    for name in READINGS:
+        if names.count(name) != 1:
+            raise MeasureError(f"{path}: {name} appears {names.count(name)} times, expected once")
+    if len(entries) != len(READINGS):
+        raise MeasureError(f"{path}: unexpected entries {', '.join(n for n in names if n not in READINGS)}")
+    values = dict(entries)
+    return {"pad_error_uv": abs(values["pad_vos_uv"] - values["amp_vos_uv"])}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", "").strip()
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = pad_error(folder)
+    except MeasureError as error:
+        print(f"errnull.mux: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
