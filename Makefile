@@ -82,9 +82,10 @@ rules-%: build/gds/%.gds
 crossings: requirements all
 	$(PYTHON) scripts/crossings.py
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/errnull_core.toml
-	signoff run signoff/errnull.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
@@ -95,7 +96,11 @@ clean:
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py doc/electrical.rst \
 		build/signoff/errnull/spec/values.csv "signoff run signoff/errnull.toml" \
-		build/signoff/errnull_core/spec/values.csv "signoff run signoff/errnull_core.toml"
+		build/signoff/errnull_core/spec/values.csv "signoff run signoff/errnull_core.toml" \
+		$(foreach block,network output bias mux lvlshift pulldown,\
+		build/signoff/errnull_$(block)/spec/values.csv "signoff run signoff/errnull_$(block).toml")
+	$(PYTHON) scripts/network_spread.py build/signoff/errnull_network/spec/network \
+		"signoff run signoff/errnull_network.toml" doc/network_spread.rst
 
 .PHONY: curves records
 
@@ -115,3 +120,9 @@ model: build/errnull_channel.osdi
 build/errnull_channel.osdi: model/errnull_channel.va
 	@mkdir -p build
 	openvaf $< -o $@
+
+.PHONY: model-params
+
+# fitted parameter set of each corner beside the model, the typical one as its defaults
+model-params: requirements all
+	$(PYTHON) scripts/model_params.py
