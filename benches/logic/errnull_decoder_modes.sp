@@ -7,7 +7,9 @@
 .include model_offset.spice
 
 * Integrate with Gear, whatever the header sets, since the kit's MOS stop the supply ramp with trapezoidal.
-.option method=gear reltol=1e-4
+* Tie every node to ground through 1 TOhm: without it the drawn shifters, whose inner nodes carry only their
+* own 2 fF, stop the last normal-mode load with 'timestep too small'.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u {vdd})
