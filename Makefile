@@ -70,7 +70,10 @@ test: requirements all
 	$(PYTHON) -m pytest -v tests
 
 # LU.b, wide-metal spacing and matched pairs under MIM and TopMetal, by the project's own script
+# The output stage, network, pull-down and shifter hold no matched transistor pair.
 PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B
+PAIRS_errnull_mux := --pair drains:INP,INN
+PAIRS_errnull_bias := --pair mirror:IMON
 
 rules: $(DRAWN:%=rules-%)
 
@@ -126,3 +129,10 @@ build/errnull_channel.osdi: model/errnull_channel.va
 # fitted parameter set of each corner beside the model, the typical one as its defaults
 model-params: requirements all
 	$(PYTHON) scripts/model_params.py
+
+.PHONY: pictures
+
+# layout pictures for the datasheet, from a fresh draw of each leaf
+pictures:
+	@mkdir -p build/pictures
+	@for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py build/pictures/$$block.gds doc/$${block}_layout.png || exit 1; done

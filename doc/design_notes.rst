@@ -160,3 +160,74 @@ Mode deck stopped in the supply ramp
 Run outside signoff's header, the decoder's mode deck stopped during the supply ramp with 'timestep too small'
 (logic_sim, tt). The header's gear integration was missing. The deck now sets method=gear and reltol 1e-4
 itself, and scripts/logic_sim.py fails on an aborted transient.
+
+Filter capacitor over one load
+------------------------------
+The core's 2 pF filter cmim sat over the centre of the load array, whose centre quad is all M3, so the plate
+covered 519.6 um2 of M3's gate against 319.2 um2 of M4's, and TopMetal1 from its top plate covered 510.1 um2
+against 287.5 um2 (``make rules``). The kit's models carry no threshold shift under a MIM plate, so such a shift
+is an offset that no run shows, about 85 uV at the input per mV. The capacitor now sits left of the filter
+strips, off every array, and ``scripts/kit_rules.py`` compares each pair's gate area under MIM and TopMetal on
+every drawn leaf that holds a pair (0 against 0 um2 on the core, the mux and the bias block).
+
+Single-unit R1 in the network
+-----------------------------
+With R1 one 10 kOhm unit the network's gain error had a sigma near 0.13 %, close enough to the 0.4 % row that
+30 seeds at every corner left a sound network little margin. R1 is now two strings of two units in parallel on
+each side. The extracted network gives a median gain error of 0.056 % and a worst of 0.19 % over 30 seeds at
+every corner (``signoff run signoff/errnull_network.toml``), a little above the 0.05 % expected from the kit's
+quoted rppd matching.
+
+Mirrored network pattern
+------------------------
+A strict P and N alternation in one row puts the P units' centroid half a slot off the row's centre. The row of
+28 units uses the pattern PNPNPNPNNPNPNNPPNPNPPNPNPNPN, found by an exhaustive search, with R1 and R2 of each
+side centred exactly and 23 of 27 neighbours alternating. N takes the mirror slot of each P unit.
+
+Cc1 over the largest MIM
+------------------------
+Cc1 was one 130 by 130 um cmim, which exceeds the kit's 5625 um2 for one MIM (MIM.g). It is now four 65 by
+65 um units in parallel, the same area, with their bottom plates abutting on Metal5.
+
+Open sources in the first drawings
+----------------------------------
+In the output stage MS's source extension stopped 0.03 um short of the p-tap's Metal1, and in the bias block the
+n-tap strips' Metal1 stopped 0.07 um short of the column that joins them, so two PMOS rows reached VDD only
+through the well. LVS found both as opens, and DRC found the gaps as M1.b. Both now overlap.
+
+Mux gate straps at L = 0.4 um
+-----------------------------
+The 0.3 um Metal1 strap that the shared Mos.gate() draws leaves only 0.16 um to the source and drain strips of a
+0.4 um finger, under the 0.18 um rule. The mux straps its gates with a 0.16 um line, which leaves 0.23 um.
+
+Shifter well and poly
+---------------------
+The first shifter ended its n-well 0.3 um past the n-tap (NW.e1 asks 0.62 um), and the poly that joins each
+inverter's gates ran onto the PMOS source, which is shifted 0.05 um to line up the drains (Cnt.f, Gat.d). The
+well now reaches 0.7 um past the tap, and the joining poly stops 0.18 um below the PMOS.
+
+Mode deck with the drawn shifters
+---------------------------------
+With the estimated 3 fF loads gone from the shifter's inner nodes, on its schematic and on its extraction
+(about 2 fF), the decoder's mode deck stopped with 'timestep too small' at the last normal-mode load, 154.5 us
+(logic_sim, tt). The deck now ties every node to ground through 1 TOhm, as the channel benches do, and
+finishes.
+
+M13 probe on the drawn output stage
+-----------------------------------
+The model bench read the boost current of M13 by its schematic name, which the extraction renumbers. The bench's
+DC pull-up sweep now runs a copy of the output stage's schematic under a name of its own, whose devices are the
+drawn ones, and the slew run no longer probes M13.
+
+Offset-mode readings averaged for 5 us
+--------------------------------------
+The tester's procedure averaged each offset-mode reading for 5 us. From .noise of the offset-mode connection the
+difference of two readings then has 8.4 uV rms, most of it flicker noise, so the CMRR screen at 18.5 uV rejected
+about 4 % of good dies (noise, tt). The procedure now averages for 100 us, and the noise bench prints the rms for
+each averaging time.
+
+CMRR mode read at 0.109 V
+-------------------------
+The testmode bench read CMRR mode with both sense pins at 0.109 V, which is not the low-side channel's operating
+common mode, and against a 25 mV limit that left the gain error no budget. The bench now forces both pins at
+0 V, where ATEST − VREF is the channel's whole error at zero shunt voltage, and the row holds it to 16 mV.

@@ -139,7 +139,7 @@ def thick_oxide(margin=1.0):
     rect("ThickGateOx", box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
 
 
-def finish(path, picture=None, size=(560, 1000), shown=None):
+def finish(path, picture=None, longest=800, shown=None):
     """Write the GDS, and a picture for the documents when a second path is given"""
     box = top.bbox().to_dtype(layout.dbu)
     layout.write(path)
@@ -158,5 +158,6 @@ def finish(path, picture=None, size=(560, 1000), shown=None):
     for props in view.each_layer():
         props.visible = (props.source_layer, props.source_datatype) in shown
     view.zoom_fit()
-    view.save_image(picture, *size)
+    scale = longest / max(box.width(), box.height())
+    view.save_image(picture, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
     print(f"{top.name}: picture written to {picture}")

@@ -9,40 +9,40 @@ module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST
     electrical NETP, NETN, INP, INN, STAGE1, LAG1, LAG2, STATE, RATE, TAP, IMON;
 
     // amplifier
-    parameter real a0 = 2e5 from (1:inf);
-    parameter real fp1 = 14 from (0:inf);
-    parameter real fpa = 1e6 from (0:inf);
-    parameter real fza = 1e6 from (0:inf);
-    parameter real fpb = 1e7 from (0:inf);
-    parameter real fzb = 1e7 from (0:inf);
-    parameter real fp2 = 5e6 from (0:inf);
-    parameter real q2 = 0.7 from (0:inf);
-    parameter real tz = 0 from (-1:1);
+    parameter real a0 = 422451.58 from (1:inf);
+    parameter real fp1 = 5.4859692 from (0:inf);
+    parameter real fpa = 717804.95 from (0:inf);
+    parameter real fza = 1990600.1 from (0:inf);
+    parameter real fpb = 20423797 from (0:inf);
+    parameter real fzb = 893270.02 from (0:inf);
+    parameter real fp2 = 5434258.7 from (0:inf);
+    parameter real q2 = 0.56926798 from (0:inf);
+    parameter real tz = -8.1651951e-09 from (-1:1);
     parameter real vos = 0;
     parameter real vout_ref = 1.2;
 
     // slew and swing
-    parameter real slew_up = 1.5e6 from (0:inf);
-    parameter real slew_down = 1.5e6 from (0:inf);
-    parameter real vout_low = 0.01 from [0:inf);
-    parameter real vout_drop = 0.05 from [0:inf);
+    parameter real slew_up = 1572384.8 from (0:inf);
+    parameter real slew_down = 1563109.2 from (0:inf);
+    parameter real vout_low = 0.00090350152 from [0:inf);
+    parameter real vout_drop = 0.058681324 from [0:inf);
 
     // output stage
     parameter real ro = 100 from (0:inf);
-    parameter real isource = 180e-6 from (0:inf);
-    parameter real iboost = 0 from [0:inf);
-    parameter real boost_drop = 1.3;
-    parameter real isink = 1e-3 from (0:inf);
+    parameter real isource = 0.00018345666 from (0:inf);
+    parameter real iboost = 0.00032120746 from [0:inf);
+    parameter real boost_drop = 1.1048202;
+    parameter real isink = 0.16580322 from (0:inf);
 
     // network, mux and bias
-    parameter real runit = 10e3 from (0:inf);
-    parameter real ratio_p = 10 from (0:inf);
-    parameter real ratio_n = 10 from (0:inf);
+    parameter real runit = 9998.2251 from (0:inf);
+    parameter real ratio_p = 10.000026 from (0:inf);
+    parameter real ratio_n = 10.000042 from (0:inf);
     parameter real ron = 2e3 from (0:inf);
-    parameter real ratest = 10e3 from (0:inf);
+    parameter real ratest = 9998.2251 from (0:inf);
     parameter real imon = 10e-6 from [0:inf);
-    parameter real rbias = 90e3 from (0:inf);
-    parameter real iq = 200e-6 from [0:inf);
+    parameter real rbias = 100249.66 from (0:inf);
+    parameter real iq = 0.00029569441 from [0:inf);
 
     // fixed scales of the internal states
     localparam real c1 = 1e-12;

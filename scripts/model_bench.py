@@ -16,6 +16,7 @@ from errnull import model  # noqa: E402
 from errnull.kit import KitError, spiceinit  # noqa: E402
 from errnull.measure import middlebrook  # noqa: E402
 from errnull.tables import MeasureError, read_summary, read_table  # noqa: E402
+from model_params import ParameterError, card_path, read_card  # noqa: E402
 
 VCM = 0.109
 VOUT = 1.2
@@ -79,7 +80,10 @@ IINJ6 0 inn6 dc 0 ac 1
 Xbias7 vdd 0 ib7 vbt1 vbt2 vbc vbi vbo imon7 errnull_bias
 VB7 b7 0 0.5
 VD7 d7 0 0
-Xpull vdd 0 b7 d7 pull vbo errnull_output
+* The pull-up sweep reads M13 by its name, so it runs a copy of the output stage's schematic. The drawn
+* stage has the same devices, and its extraction adds only capacitance, which a DC sweep does not see.
+.include $output_schematic
+Xpull vdd 0 b7 d7 pull vbo errnull_output_schematic
 VFORCE pull 0 {vout}
 VD8 d8 0 $vdd
 Xsink vdd 0 b7 d8 sink vbo errnull_output
@@ -142,15 +146,14 @@ RF out inn 70k
 RG inn vx 10k
 VX vx 0 $vx
 
-.save v(out) @n.xamp.xoutput.xm13.nsg13_hv_nmos[ids]
+.save v(out)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5n $end 0 20n
 let out = v(out)
-let boost = @n.xamp.xoutput.xm13.nsg13_hv_nmos[ids]
-wrdata model_slew.dat out boost
+wrdata model_slew.dat out
 .endc
 .end
 """)
@@ -228,7 +231,7 @@ set wr_singlescale
 set wr_vecnames
 tran 10n $end 0 20n
 let out = v(out)
-wrdata step_model.dat out
+wrdata $data out
 .endc
 .end
 """)
@@ -340,8 +343,6 @@ def block_parameters(folder, vdd):
     table = read_table(path)
     time = column(table, "time", path).real
     out = column(table, "out", path).real
-    rising = (time >= SLEW_TIMES["rise"]) & (time <= SLEW_TIMES["rail_high"])
-    boost_in_slew = float(column(table, "boost", path).real[rising].max())
     slews = {}
     for level_name, (low, high) in (("low", SLEW_LOW), ("high", SLEW_HIGH)):
         slews[f"up_{level_name}"] = model.slew_rate(time, out, low, high, SLEW_TIMES["rise"],
@@ -378,7 +379,6 @@ def block_parameters(folder, vdd):
         "swing_high_v": swing_high,
         "boost_top_v": boost_top,
         "boost_ua": parameters["iboost"] * 1e6,
-        "boost_in_slew_ua": boost_in_slew * 1e6,
         "pull_up_ua": parameters["isource"] * 1e6,
         "sink_ma": parameters["isink"] * 1e3,
         "network_ratio_p": ratio_p,
@@ -424,9 +424,9 @@ def model_card(parameters):
     return "\n".join(f"+ {name}={value:.8g}" for name, value in parameters.items())
 
 
-def settling_figures(folder, schedule):
+def settling_figures(folder, schedule, kinds=("transistor", "model")):
     times = {}
-    for kind in ("transistor", "model"):
+    for kind in kinds:
         path = folder / f"step_{kind}.dat"
         table = read_table(path)
         time = column(table, "time", path).real
@@ -436,11 +436,27 @@ def settling_figures(folder, schedule):
 
     figures = {}
     for name in schedule:
-        transistor, fitted = times[name, "transistor"], times[name, "model"]
+        transistor = times[name, "transistor"]
         figures[f"t_settle_{name}transistor_us"] = transistor * 1e6
-        figures[f"t_settle_{name}model_us"] = fitted * 1e6
-        figures[f"{name}settling_error_pct"] = model.settling_error_pct(fitted, transistor)
+        for kind in kinds[1:]:
+            prefix = "" if kind == "model" else "committed_"
+            fitted = times[name, kind]
+            figures[f"t_settle_{name}{kind}_us"] = fitted * 1e6
+            figures[f"{prefix}{name}settling_error_pct"] = model.settling_error_pct(fitted, transistor)
     return figures
+
+
+def output_schematic(folder):
+    """The output stage's schematic netlist under a name of its own, for the probes of M13"""
+    source = ROOT / "build" / "errnull_output.spice"
+    if not source.is_file():
+        raise BenchError(f"no {source}; run make netlists")
+    text = source.read_text()
+    if text.count(".subckt errnull_output ") != 1:
+        raise BenchError(f"{source} holds no single errnull_output")
+    target = folder / "output_schematic.spice"
+    target.write_text(text.replace(".subckt errnull_output ", ".subckt errnull_output_schematic "))
+    return target
 
 
 def compile_model(folder):
@@ -467,7 +483,8 @@ def run():
     stdcells = pdk / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if not stdcells.is_file():
         raise BenchError(f"no standard-cell netlist at {stdcells}")
-    paths = {"header": environment("HEADER"), "netlist": environment("NETLIST"), "root": ROOT, "stdcells": stdcells}
+    paths = {"header": environment("HEADER"), "netlist": environment("NETLIST"), "root": ROOT, "stdcells": stdcells,
+             "output_schematic": output_schematic(folder)}
     spiceinit(folder, ["set norefvalue", "set numdgt=10"])
     osdi = compile_model(folder)
     progress(f"corner {corner}, {vdd:g} V, {temp:g} C")
@@ -490,9 +507,24 @@ def run():
              ["step_transistor.dat"])
     simulate(folder, "model_step_model",
              STEP_MODEL.substitute(paths, sources=sources, parameters=model_card(parameters), osdi=osdi,
-                                   end=f"{end:.6g}"),
+                                   end=f"{end:.6g}", data="step_model.dat"),
              ["step_model.dat"])
-    figures.update(settling_figures(folder, schedule))
+    if os.environ.get("ERRNULL_MODEL_FIT_ONLY") == "1":
+        progress("fit only: the committed parameter set is not stepped")
+        figures.update(settling_figures(folder, schedule))
+        return figures
+
+    # the same step on the committed parameter set of this corner
+    try:
+        committed = read_card(card_path(corner))
+    except ParameterError as error:
+        raise BenchError(str(error)) from None
+    progress(f"stepping the committed set {card_path(corner).name}")
+    simulate(folder, "model_step_committed",
+             STEP_MODEL.substitute(paths, sources=sources, parameters=model_card(committed), osdi=osdi,
+                                   end=f"{end:.6g}", data="step_committed.dat"),
+             ["step_committed.dat"])
+    figures.update(settling_figures(folder, schedule, ("transistor", "model", "committed")))
     return figures
 
 
