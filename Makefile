@@ -96,14 +96,15 @@ clean:
 .PHONY: datasheet
 
 # electrical table of the datasheet, from the values of the last make signoff
+AT ?= the last make signoff
+
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py doc/electrical.rst \
-		build/signoff/errnull/spec/values.csv "signoff run signoff/errnull.toml" \
-		build/signoff/errnull_core/spec/values.csv "signoff run signoff/errnull_core.toml" \
-		$(foreach block,network output bias mux lvlshift pulldown,\
-		build/signoff/errnull_$(block)/spec/values.csv "signoff run signoff/errnull_$(block).toml")
+		build/signoff/errnull/spec/values.csv "signoff run signoff/errnull.toml at $(AT)" \
+		$(foreach block,core network output bias mux lvlshift pulldown,\
+		build/signoff/errnull_$(block)/spec/values.csv "signoff run signoff/errnull_$(block).toml at $(AT)")
 	$(PYTHON) scripts/network_spread.py build/signoff/errnull_network/spec/network \
-		"signoff run signoff/errnull_network.toml" doc/network_spread.rst
+		"signoff run signoff/errnull_network.toml at $(AT)" doc/network_spread.rst
 
 .PHONY: curves records
 

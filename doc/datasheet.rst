@@ -5,16 +5,20 @@ errnull is a current-sense channel for the low-side shunt of a battery charger o
 shunt voltage by 10 around a 1.2 V reference and drives the chip's ADC, so that
 OUT = VREF + 10 (SENSE_P − SENSE_N) over ±100 mV of shunt voltage. It has no trim. Its offset stays low because
 of a composite input stage: a PMOS pair drives an NMOS mirror, and a second PMOS pair clamps the two mirror drains
-at about 0.4 V and forces them to track, which removes the mirror's systematic offset and raises CMRR without
+at about 0.45 V and forces them to track, which removes the mirror's systematic offset and raises CMRR without
 common-mode feedback. A class-A output stage with nested Miller compensation and a slew-boost follower drives
-OUT. The gain of 10 is set by a difference network of matched rppd resistors (10 kΩ and 100 kΩ on each side).
+OUT. The gain of 10 is set by a difference network of matched rppd resistors (10 kΩ and 100 kΩ on each side,
+built from 10 kΩ units).
 
 A serial test-access port on three tester pins and a reset selects four modes through a transmission-gate mux,
 so that you can read the offset, the CMRR and the bias current of every die on the tester.
 
-Every figure in this datasheet names the run that made it. "Extracted core" means that the run simulated the
-LVS-matched extraction of the drawn input stage (errnull_core) with the other blocks from their schematics, with
-the kit's mismatch models where a row has seeds. "Model" means the channel's Verilog-A model.
+Every figure in this datasheet names the run that made it. "Every leaf extracted" means that the run simulated
+the LVS-matched extractions of all seven drawn analog leaves (errnull_core, errnull_output, errnull_bias,
+errnull_network, errnull_mux, errnull_lvlshift and errnull_pulldown), with the estimated wire loads between them,
+the decoder's gates, and the kit's mismatch models where a row has seeds. "Extracted core" marks a figure from an
+earlier run in which only errnull_core was drawn and the other leaves ran from their schematics. "Model" means
+the channel's Verilog-A model.
 
 Pins
 ----
@@ -92,7 +96,12 @@ Operating conditions
      -
      - 100
      - mV
-   * - Sense pin voltage against VSS
+   * - SENSE_P against VSS
+     - −0.1
+     -
+     - 0.3
+     - V
+   * - SENSE_N against VSS
      - 0
      -
      - 0.3
@@ -112,6 +121,11 @@ Operating conditions
      - 20 pF ∥ 100 kΩ
      -
      -
+
+The channel is run over these sense-pin ranges: SENSE_P from −0.1 V (a shunt voltage of −100 mV with SENSE_N at
+VSS) and each pin up to 0.3 V. The pins tolerate −0.3 V to VDD + 0.3 V without harm. Below that range the n+
+drains of the mux's NMOS switches forward-bias to the substrate, and above it the p+ drains of its PMOS switches
+forward-bias into the n-well at VDD. This range follows from the junctions and was not simulated.
 
 The three sign-off corners are tt (3.3 V, 27 °C), ss_cold (slow MOS and passives, 3.0 V, −40 °C) and ff_hot (fast
 MOS and passives, 3.6 V, 125 °C). The crossings between them (sf, fs, fast and hot at 3.0 V, transistors against
@@ -217,10 +231,72 @@ corner (model bench, tt, extracted core).
 The input-referred noise density at the sense pins (noise bench, tt, extracted core). ngspice's .noise gives it.
 The decoder is idle during operation, so no clocked noise is folded in.
 
+Network spread
+--------------
+
+The drawn network alone, with its four terminals driven and OUT solved for an ideal amplifier from two operating
+points, over 30 fixed seeds at each corner (network bench, extracted network, ``signoff run
+signoff/errnull_network.toml``). The gain error is signed here, and the row network_gain_error holds its
+magnitude under 0.4 % on every seed. The zero-signal error holds the network's mismatch and the 1.1 mV that its
+current drops across the 100 Ω of the VREF source.
+
+.. include:: network_spread.rst
+
+Drawn leaves
+------------
+
+Every analog leaf is drawn from the kit's PCells by a script of its own (``make layout`` writes
+``build/gds/BLOCK.gds``, ``make pictures`` these pictures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Leaf
+     - Size
+     - Matching
+   * - errnull_core
+     - 150.9 × 200.7 µm
+     - pair and loads each a common centroid in common centroid with a dummy ring, the filter cmim off both arrays
+   * - errnull_output
+     - 196.8 × 145.4 µm
+     - M11 in 38 fingers, Cc1 as four 65 µm cmim units, D and B kept off OUT's wide metal
+   * - errnull_bias
+     - 77.2 × 47.8 µm
+     - NMOS mirror units in one row about the diode, the monitor copy beside MP1, MCRa/b drawn like MC
+   * - errnull_network
+     - 94.1 × 108.0 µm
+     - 28 rppd units in one row, P and N mirrored, R1 and R2 of each side centred, dummies at the ends
+   * - errnull_mux
+     - 26.0 × 85.8 µm
+     - the INP gates a mirror image of the INN gates
+   * - errnull_lvlshift
+     - 15.9 × 16.9 µm
+     - one shifter, placed four times at the level above
+   * - errnull_pulldown
+     - 17.6 × 82.6 µm
+     - five 40 kΩ units in series with a dummy at each end
+
 .. image:: errnull_core_layout.png
    :alt: layout of errnull_core
 
-The drawn input stage, 109.8 by 198.7 µm (``make layout``).
+.. image:: errnull_output_layout.png
+   :alt: layout of errnull_output
+
+.. image:: errnull_bias_layout.png
+   :alt: layout of errnull_bias
+
+.. image:: errnull_network_layout.png
+   :alt: layout of errnull_network
+
+.. image:: errnull_mux_layout.png
+   :alt: layout of errnull_mux
+
+.. image:: errnull_lvlshift_layout.png
+   :alt: layout of errnull_lvlshift
+
+.. image:: errnull_pulldown_layout.png
+   :alt: layout of errnull_pulldown
 
 Test-access port
 ----------------
@@ -319,16 +395,21 @@ must read the input at SENSE_N, which carries only Vos/110 kΩ, and never at the
 1. Load 10010101.
 2. Force SENSE_P at 0.109 V (VREF/11) through the force line. Connect meters of at least 1 GΩ to SENSE_N and
    ATEST, and nothing else.
-3. Wait 10 µs, then average each meter over at least 5 µs.
+3. Wait 10 µs, then average each meter over 100 µs.
 4. The input offset is Vos = V(ATEST) − V(SENSE_N). The 1 GΩ meter draws V(ATEST)/1 GΩ through the 10 kΩ ATEST
    path, so the reading is about 1.1 µV low. You can add V(ATEST) × 10 kΩ / R\ :sub:`meter` back, or leave it,
    since it is well inside the limits below.
-5. Reject a die whose \|Vos\| exceeds 1.5 mV. At the noise gain of 11, 1.5 mV moves OUT by 16.5 mV, which leaves
-   3.5 mV of the 20 mV channel error for the network's gain error.
+5. Reject a die whose \|Vos\| exceeds 1.5 mV, the specification's limit on the amplifier's own offset. The
+   channel's whole error at zero shunt voltage, which this offset takes part in, is screened in CMRR mode.
+
+The averaging time is set by the amplifier's flicker noise. Averaged over 100 µs, one reading has 4.10 µV rms of
+noise and the difference of two readings 2.63 µV rms; averaged over 5 µs they have 7.13 and 8.40 µV rms (noise
+bench, .noise of this connection with the tester's meters, tt, every leaf extracted, at commit 48c7340). The
+noise bench prints both for averaging times of 5, 100 and 200 µs.
 
 The same connection screens the amplifier's CMRR:
 
-6. Force SENSE_P at 0.300 V, wait 10 µs, and read Vos again.
+6. Force SENSE_P at 0.300 V, wait 10 µs, and read Vos again, each meter averaged over 100 µs.
 7. The shift is \|Vos(0.300 V) − Vos(0.109 V)\|. Reject a die whose shift exceeds 18.5 µV (an apparent CMRR of
    80.3 dB over the 0.191 V step).
 
@@ -341,26 +422,32 @@ the meter's loading through at most 12 kΩ (2.3 µV). The gain term is smallest 
 of CMRR. The testmode bench runs exactly this sequence at every corner on 5 seeds (row offset_mode_cmrr_screen);
 without mismatch it read shifts of 2.72 µV at tt, 2.73 µV at ss_cold and 3.65 µV at ff_hot, of which 0.79, 0.58
 and 1.89 µV appear at the amplifier's own pins and the rest is the meters' loading
-(``signoff sim signoff/errnull.toml testmode --corner CORNER --samples 0``).
+(``signoff sim signoff/errnull.toml testmode --corner CORNER --samples 0``, extracted core). On the 5 seeds
+with every leaf extracted the largest shift is 4.73 µV at ff_hot, which sits 5.2 sigmas of the 100 µs
+difference noise under the limit.
 
 CMRR mode
 ~~~~~~~~~
 
 CMRR mode keeps the gain-of-10 network in the loop and shorts the sense pins together, so OUT shows VREF plus the
-channel's response to the common mode. Its common-mode rejection is set by the matching of the network's
-resistors.
+channel's response to the common mode. With both pins at the operating common mode (0 V for a low-side shunt),
+V(ATEST) − VREF is exactly the channel's error at zero shunt voltage: eleven times the amplifier's offset, the
+network's ratio mismatch times (10/11)(V\ :sub:`CM` − VREF), and the network's current through the source
+resistance of VREF. This is the screen that keeps the channel inside its 20 mV.
 
 1. Load 10010110.
 2. Force SENSE_P and SENSE_N together from one source at 0 V. Both pins must be forced: with SENSE_N open, the
    short carries the network's current and the reading is wrong.
 3. Wait 10 µs and read V(ATEST) with a meter of at least 1 GΩ.
-4. Force both pins at 0.2 V, wait 10 µs and read V(ATEST) again.
-5. Reject a die whose V(ATEST) differs from VREF by more than 25 mV at either level (about 5 sigma of 11 Vos).
-6. The channel CMRR is 20 log10(10 × 0.2 V / \|ΔV(ATEST)\|). The specification reports it and does not gate
-   it.
+4. Reject a die whose V(ATEST) differs from VREF by more than 16 mV. The remaining 4 mV of the 20 mV channel
+   error belong to the gain error at full scale (1 V of 10 Vsense), which the network holds under 0.4 %.
+5. For the channel CMRR, force both pins at 0.2 V, wait 10 µs and read V(ATEST) again. The channel CMRR is
+   20 log10(10 × 0.2 V / \|ΔV(ATEST)\|). The specification reports it and does not gate it.
 
-The testmode bench checks step 5 at 0.109 V on the extracted core (row cmrr_mode_readout). The two-level drive
-of steps 2 to 4 was not run on transistors.
+The testmode bench runs steps 2 to 4 at 0 V at every corner on 5 seeds (row cmrr_mode_readout, at most 16 mV).
+The two-level drive of step 5 was not run on the whole channel. The network bench gives the channel CMRR, the
+zero-signal error and the gain error of the drawn network alone over 30 seeds at every corner (Network spread,
+below).
 
 Bias mode
 ~~~~~~~~~
@@ -386,8 +473,29 @@ parameters.
 
 The model bench fits the parameters to block runs of the transistors at each corner and then settles the same
 gain-of-10 step on both. Its 1% settling time agrees with the transistors' within the row model_settling in the
-table above. Use the parameter set of the corner that you model, from ``model_params.json`` in the bench's run
-folder. The model has no term for the transistors' weak nonlinearity inside the swing, so its transfer and
+table above. The fitted set of each corner is delivered beside the model as a model card, and the model's
+defaults are the tt set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Card
+     - Model name
+   * - tt
+     - ``model/errnull_channel_tt.spice``
+     - errnull_channel_tt
+   * - ss_cold
+     - ``model/errnull_channel_ss_cold.spice``
+     - errnull_channel_ss_cold
+   * - ff_hot
+     - ``model/errnull_channel_ff_hot.spice``
+     - errnull_channel_ff_hot
+
+``make model-params`` writes the three cards from the model bench at each corner and sets the defaults. Include
+the card of the corner that you model and instantiate the model with its name. The model bench also settles the
+step with the committed card of its corner and prints that settling error (committed_settling_error_pct) beside
+the fresh fit's. The model has no term for the transistors' weak nonlinearity inside the swing, so its transfer and
 spectrum records (Model records) show the linearity of the model with its loads, not a prediction for the
 silicon.
 

@@ -37,9 +37,10 @@ Load headroom at ff_hot
 -----------------------
 With A at 0.35 V (35 kOhm in the clamp reference) M3 and M4 kept only 0.06 V of VDS - VDSsat at ff_hot, where
 the bcs rppd corner also lowers A. With the loads at L = 12 um (the noise repair) their VDSsat rose too. The
-reference is now 45 kOhm: A sits at 0.447 V at tt, 0.411 V at ff_hot and 0.484 V at ss_cold (openloop,
-node_a, extracted core), and M3 kept 0.115 V of VDS - VDSsat at ff_hot in the last run that could still probe
-it by name (openloop, ff_hot, schematic).
+reference is now 45 kOhm, so A is set at 0.45 V, the one figure that the sheets and the datasheet give. It
+sits at 0.447 V at tt, 0.411 V at ff_hot and 0.484 V at ss_cold (openloop, node_a, every leaf extracted), and M3
+kept 0.115 V of VDS - VDSsat at ff_hot in the last run that could still probe it by name (openloop, ff_hot,
+schematic). The plan's 0.35 V is not used, because it leaves the loads too close to triode at ff_hot.
 
 Offset-mode loop gain with the wrong sign
 -----------------------------------------
@@ -222,9 +223,17 @@ drawn ones, and the slew run no longer probes M13.
 Offset-mode readings averaged for 5 us
 --------------------------------------
 The tester's procedure averaged each offset-mode reading for 5 us. From .noise of the offset-mode connection the
-difference of two readings then has 8.4 uV rms, most of it flicker noise, so the CMRR screen at 18.5 uV rejected
-about 4 % of good dies (noise, tt). The procedure now averages for 100 us, and the noise bench prints the rms for
-each averaging time.
+difference of two readings then has 8.40 uV rms, most of it flicker noise, so the CMRR screen at 18.5 uV rejected
+about 4 % of good dies (noise, tt, every leaf extracted). The procedure now averages for 100 us (2.63 uV rms on
+the difference; 200 us would give only 2.32 uV), and the noise bench prints the rms for each averaging time.
+
+Offset sigma after the core's capacitor moved
+---------------------------------------------
+The sigma of the core's 30 seeds read 327.8 uV before the filter capacitor moved and 402.5 uV after it
+(signoff run signoff/errnull_core.toml), with the devices unchanged. The extraction numbers the devices in
+another order once the layout changes, and the kit draws each device's mismatch in netlist order, so the same
+30 seeds are other dies. Both figures are estimates of one sigma with about 13 % standard error each, near the
+0.35 mV that the plan expects and far under the 1.5 mV limit.
 
 CMRR mode read at 0.109 V
 -------------------------

@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification in independent passes, each working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
 R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
-reviews of the landed design added F1 to F9, fixed in the design. This table keeps each finding with its
+reviews of the landed design added F1 to F18, fixed in the design. This table keeps each finding with its
 fix and the bench or run that covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -32,7 +32,7 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
    * - R3
      - A follower-driven mirror left M3 and M4 about 0.06 V from triode at ss_cold and in triode at fs.
      - serious
-     - Common-gate clamp MC on A, its gate at VGS + 0.40 V from an rppd reference, and a matched clamp current
+     - Common-gate clamp MC on A, its gate at VGS + 0.45 V from an rppd reference, and a matched clamp current
        into B.
      - openloop bench prints node_a and vsd_pair at every corner, and a device out of saturation shows in
        row dc_gain; sf and fs crossing runs (Crossing runs)
@@ -214,6 +214,80 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
        0.109 V), plus the 1 GOhm meter's loading through the 12 kOhm ATEST path at most.
      - testmode bench (cm_shift_uv, cm_shift_amp_uv, cm_apparent_db), row offset_mode_cmrr_screen at every
        corner on 5 seeds; the datasheet's offset-mode procedure
+   * - F10
+     - The offset-mode procedure averaged each meter for 5 us. From .noise of the offset-mode connection the
+       difference of two such readings has 8.40 uV rms (7.13 uV on one reading), most of it flicker noise, so
+       the CMRR screen at 18.5 uV rejected about 4 % of good dies and passed about half of those just under
+       85 dB. The testmode transient is noiseless and can't show it.
+     - serious
+     - The noise bench prints the rms of one reading and of the difference of two, for averaging times of 5,
+       100 and 200 us. Both offset-mode procedures now average for 100 us: 2.63 uV rms on the difference, so
+       the largest shift of the screen's seeds (4.73 uV) sits 5.2 of those sigmas under 18.5 uV. The limit is
+       unchanged.
+     - noise bench at tt (offset_reading_100us_uv, offset_difference_100us_uv), tests of
+       errnull.measure.reading_noise on white and flicker noise; the datasheet's offset-mode procedure
+   * - F11
+     - The core's 2 pF filter cmim lay over 519.6 um2 of M3's gate and 319.2 um2 of M4's, and its TopMetal1
+       over 510.1 against 287.5 um2, a systematic offset that no model carries.
+     - serious
+     - The capacitor sits left of the filter strips, off every array. scripts/kit_rules.py compares each
+       side's gate area of a matched pair under MIM, TopMetal1 and TopMetal2, found from the layout's own
+       nets and port labels, and fails on a difference over 0.5 % of the gate.
+     - make rules on the core (gates INN and INP, the mirrors on B), the mux (drains INP and INN) and the
+       bias block (the mirror on IMON), 0 against 0 um2 on each; failing GDS cases in both orders in
+       tests/test_kit_rules.py
+   * - F12
+     - The channel's 20 mV had no budget under mismatch: the offset screen's 16.5 mV at OUT, the network's
+       ratio mismatch times (10/11)(V_CM − VREF) and VREF's drop added past it on dies that pass every screen.
+     - serious
+     - The tester screens the channel's error at zero shunt voltage in CMRR mode with both pins at 0 V, at
+       16 mV (row cmrr_mode_readout, tightened from 25 mV and moved from 0.109 V to 0 V). The gain error keeps
+       4 mV through network_gain_error (0.4 %). R1 is four 10 kOhm units, two strings of two in parallel.
+     - testmode bench, row cmrr_mode_readout (5.47 mV worst, every corner, 5 seeds, every leaf extracted);
+       network bench, row network_gain_error (0.191 % worst of 30 seeds at every corner, median 0.056 %)
+   * - F13
+     - The gain error and the channel CMRR were reported only without mismatch.
+     - minor
+     - The network bench prints each seed's gain error, zero-signal error at 0 V and 0.3 V, and channel CMRR,
+       and the datasheet gives their least, median and greatest over 30 seeds at each corner.
+     - network bench (signoff run signoff/errnull_network.toml); scripts/network_spread.py and its tests
+   * - F14
+     - The datasheet gave the sense pins 0 to 0.3 V while its own procedure forces SENSE_P at −0.1 V.
+     - minor
+     - The operating conditions give SENSE_P from −0.1 V and SENSE_N from 0 V, each to 0.3 V, and state the
+       range the pins tolerate (−0.3 V to VDD + 0.3 V, set by the mux's junctions, not simulated).
+     - datasheet, operating conditions
+   * - F15
+     - The clamp level was stated as 0.35, 0.40 and 0.45 V in different files.
+     - minor
+     - One figure everywhere: A at 0.45 V by design (10 uA through the 45 kOhm clamp reference above a VGS
+       matched to MC), measured 0.411 V at ff_hot, 0.447 V at tt and 0.484 V at ss_cold. The design notes
+       give the reason (load headroom at ff_hot).
+     - openloop bench (node_a) at every corner, every leaf extracted
+   * - F16
+     - The logic bench's mode check ran the model with no offset and accepted an offset reading within
+       ±5 mV, so a swapped sign or a factor of 2 passed.
+     - minor
+     - The mode deck runs twice, with the model's offset at +0.8 mV and at −0.8 mV, and the offset-mode
+       reading must return it within ±0.2 mV.
+     - logic_sim bench, row logic_bench
+   * - F17
+     - signoff's table labels the channel's rows "met on the schematic" although the analog leaves are
+       extracted.
+     - minor
+     - The README says what the label means in this configuration (the rows whose bench runs the whole
+       channel, whose runs also hold the decoder's standard cells from the kit's netlists) and how to read a
+       run's cells.spice to see which netlist ran. signoff is not changed.
+     - README, Results
+   * - F18
+     - The delivered model had default parameters that match no corner, and the fitted sets lived only in a
+       run folder.
+     - minor
+     - ``make model-params`` writes a model card for each corner beside the model (model/errnull_channel_tt,
+       _ss_cold, _ff_hot.spice) and sets the model's defaults to the tt set. The model bench also settles the
+       step with the committed card of its corner and prints committed_settling_error_pct.
+     - model bench at every corner; tests/test_model_params.py checks each card and that the defaults equal
+       the tt card
 
 Mode controls
 -------------

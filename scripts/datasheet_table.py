@@ -23,7 +23,7 @@ ROWS = {
     "pad_agreement": ("Offset-mode pad error", "against the amplifier's own offset, 5 seeds", "every leaf extracted"),
     "offset_mode_cmrr_screen": ("Offset-mode reading shift", "SENSE_P 0.109 V to 0.3 V, 5 seeds",
                                 "every leaf extracted"),
-    "cmrr_mode_readout": ("CMRR-mode ATEST against VREF", "sense pins forced together, 5 seeds",
+    "cmrr_mode_readout": ("CMRR-mode ATEST against VREF", "both sense pins at 0 V, 5 seeds",
                           "every leaf extracted"),
     "bias_mode_current": ("Bias-mode monitor current", "ATEST held at 1.0 V, 5 seeds", "every leaf extracted"),
     "quiescent_current": ("Quiescent current", "I(VDD) + I(VDDD), Vsense = 0", "every leaf extracted"),

@@ -1,7 +1,8 @@
 * errnull_channel_model in its four modes, one instance each
 
-.model channel errnull_channel_model vos=1m
-.model drive errnull_channel_model isource=100u iboost=200u boost_drop=1.3 isink=1m
+* The known answers below take these values, not the model's defaults, which are a fitted set
+.model channel errnull_channel_model vos=1m iq=200u rbias=90k runit=10k ratest=10k ratio_p=10 ratio_n=10
+.model drive errnull_channel_model isource=100u iboost=200u boost_drop=1.3 isink=1m runit=10k ratio_p=10 ratio_n=10
 VDD vdd 0 3.3
 VDD1 vdd1 0 3.3
 VREF vref 0 1.2

@@ -30,81 +30,116 @@ procedure of each test mode.
 
 ## Results
 
-Figures from `signoff run signoff/errnull.toml` in the `.ci/run` of commit 42a9e5d, which ended
-SIGNOFF PASS for both configurations. Every row simulates the LVS-matched extraction of
-the drawn errnull_core with the other blocks from their schematics, mismatch included where a row has samples.
-Each row holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and
-parts not built yet, are listed in `signoff/pending`.
+Figures from `signoff run signoff/errnull.toml` at commit 48c7340, which ended SIGNOFF PASS. Every row simulates
+the LVS-matched extractions of all seven analog leaves, with the estimated wire loads between them (in
+errnull_amp and errnull_channel) and the decoder's gates, mismatch included where a row has samples. Each row
+holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and parts not
+built yet, are listed in `signoff/pending`, which is empty.
 
 | row | what | limit | worst | corner |
 |---|---|---|---|---|
 | channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt |
 | channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot |
-| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 327.8 uV | tt |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 403.0 uV | tt |
 | systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot |
 | dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot |
 | phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 73.8 deg | ss_cold |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.4 deg | ff_hot |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.67 MHz | ff_hot |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.3 deg | ff_hot |
 | cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner |
-| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.6 uV | ff_hot |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 3.9 uV | ff_hot |
 | quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.7 uA | tt |
-| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 25 mV | 6.9 mV | ff_hot |
-| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.43 uA | every corner |
+| cmrr_mode_readout | CMRR mode at 0 V, ATEST against VREF, 5 seeds | at most 16 mV | 5.47 mV | ss_cold |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.33 uA | every corner |
+| offset_mode_cmrr_screen | offset-mode reading shift from 0.109 V to 0.3 V, 5 seeds | at most 18.5 uV | 4.73 uV | ff_hot |
 | cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner |
 | offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
-| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.93 nV/rtHz | tt |
-| offset_mode_cmrr_screen | offset-mode reading shift from 0.109 V to 0.3 V, 5 seeds | at most 18.5 uV | 4.16 uV | ff_hot |
-| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.07 % | ss_cold |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.67 nV/rtHz | tt |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.16 % | ss_cold |
 | logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - |
 | logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - |
 | logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow |
 | logic_hold_slack | the same | at least 0 ns | 0.17 ns | fast |
 | logic_route | routing violations of the decoder | 0 | 0 | - |
 
-The loops on the schematic core and on its extraction, from `signoff sim signoff/errnull.toml openloop --corner
-CORNER` with and without `--schematic` (gain margins beside the phase margins, both loops by double
-injection). Extraction moves the bandwidth by under 1.1% (up, at every
-corner) and the phase margins by under 0.6 degrees.
+signoff's table in `build/signoff/errnull/spec/table.md` labels some of these rows "met on the schematic" and
+the others "met". In a configuration of kind models the label does not tell you that the analog leaves ran from
+their schematics. In this run the rows labelled "met on the schematic" are exactly those whose bench instantiates
+errnull_channel (channel, testmode, supply, noise), and their runs also hold the decoder's sg13g2_stdcell gates,
+which enter as the kit's transistor netlists and have no layout here. The rows of the amplifier benches (offset,
+openloop, cmrr, drift) read "met". To confirm which netlist a run used, open that run's `cells.spice` (for
+example `build/signoff/errnull/spec/channel/tt/cells.spice`): an extracted leaf is a flat list of devices with
+`pre_layout=0` and the extraction's capacitors (`Cw0`, `Cw1`, ...), and a schematic leaf keeps the device names
+of its xschem sheet. In this run all seven analog leaves are extracted in every bench.
 
-| corner | netlist | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin |
-|---|---|---|---|---|---|---|
-| tt | schematic | 2.79 MHz | 74.3 deg | 10.4 dB | 72.4 deg | 10.7 dB |
-| tt | extracted | 2.80 MHz | 74.0 deg | 10.5 dB | 72.1 deg | 10.7 dB |
-| ss_cold | schematic | 3.00 MHz | 74.1 deg | 11.3 dB | 73.3 deg | 11.3 dB |
-| ss_cold | extracted | 3.02 MHz | 73.8 deg | 11.4 dB | 73.0 deg | 11.3 dB |
-| ff_hot | schematic | 2.63 MHz | 74.6 deg | 8.9 dB | 71.8 deg | 9.9 dB |
-| ff_hot | extracted | 2.65 MHz | 74.1 deg | 8.9 dB | 71.4 deg | 9.9 dB |
+Each drawn leaf has a configuration of its own, with the kit's DRC, LVS and one row simulated on its extraction
+(the other leaves from their schematics). Figures from `signoff run signoff/errnull_BLOCK.toml` at commit 48c7340,
+each SIGNOFF PASS:
+
+| configuration | row | limit | worst | corner | area |
+|---|---|---|---|---|---|
+| errnull_core | core_offset_sigma, 30 seeds | at most 1500 uV | 402.5 uV | tt | 30286 um2 |
+| errnull_output | output_phase_margin | at least 50 deg | 74.0 deg | ss_cold | 28617 um2 |
+| errnull_bias | bias_dc_gain | at least 90 dB | 107.1 dB | ff_hot | 3695 um2 |
+| errnull_network | network_gain_error, 30 seeds | at most 0.4 % | 0.191 % | ff_hot | 10155 um2 |
+| errnull_mux | mux_pad_agreement, 5 seeds | at most 50 uV | 5.46 uV | ff_hot | 2233 um2 |
+| errnull_lvlshift | lvlshift_levels, VDD 3.0 and 3.6 V | at most 0.1 V | 0.67 uV | ff_hot, 3.0 V | 270 um2 |
+| errnull_pulldown | pulldown_open_pin | at most 0.1 V | 0.034 V | ss_cold | 1450 um2 |
+
+The loops, the channel error and the supply current with every leaf from its schematic (`signoff sim
+signoff/errnull.toml BENCH --corner CORNER --schematic`) and with every leaf extracted (the run of errnull.toml
+above, and `signoff sim` without `--schematic` for the supply current at ss_cold and ff_hot, whose row runs at tt
+only), all at commit 48c7340. Both loops are measured by double injection, with gain margins beside the phase
+margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and the phase margins by under
+0.9 degrees, and leaves the channel error and the supply current unchanged at the figures shown.
+
+| corner | netlist | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | channel error | supply current |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 2.78 MHz | 74.4 deg | 10.5 dB | 72.6 deg | 10.8 dB | 0.0583 %FS | 295.7 uA |
+| tt | extracted | 2.81 MHz | 73.9 deg | 10.3 dB | 72.1 deg | 10.6 dB | 0.0583 %FS | 295.7 uA |
+| ss_cold | schematic | 3.00 MHz | 74.2 deg | 11.4 dB | 73.5 deg | 11.3 dB | 0.0539 %FS | 294.2 uA |
+| ss_cold | extracted | 3.02 MHz | 73.8 deg | 11.3 dB | 72.9 deg | 11.2 dB | 0.0539 %FS | 294.2 uA |
+| ff_hot | schematic | 2.62 MHz | 74.8 deg | 9.0 dB | 71.9 deg | 10.0 dB | 0.0645 %FS | 298.3 uA |
+| ff_hot | extracted | 2.67 MHz | 74.0 deg | 8.8 dB | 71.3 deg | 9.8 dB | 0.0645 %FS | 298.3 uA |
 
 The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
-VDD before VDDD, the inputs at 0 V and 0.3 V) are recorded in `doc/crossings.rst`.
+VDD before VDDD, the inputs at 0 V and 0.3 V) are recorded in `doc/crossings.rst`. They were run with only the
+core drawn and have not been repeated on the extractions of the other leaves.
 
-## Drawn core
+## Drawn leaves
 
-errnull_core, the composite input stage, is drawn by `layout/errnull_core.py` from the kit's PCells and is
-109.8 by 198.7 um. The pair's 16 units (54/1.5 um in 6 fingers) form a 4 by 4 common centroid in common
-centroid: each quad of two M1 and two M2 units is a common centroid of its own, and the two kinds of quad sit
-crosswise (rows M1 M2 M2 M1, M2 M1 M1 M2, M2 M1 M1 M2, M1 M2 M2 M1). Every unit has the same orientation, a ring
-of 20 dummies surrounds the array, and the pair shares one n-well with a grid of n-taps at VDD. The tail units sit
-in a row above, symmetric about the pair. The loads M3 and M4 (10/12 um) repeat the pattern with dummies inside a
-p-tap grid at VSS. The clamp, the clamp currents MIG and MIB, the second pair M5 and M6 and its mirror M7 and M8
-lie below. A and B leave the arrays on mirrored Metal2 tracks and Metal3 trunks of the same length, and part only
-below the loads, where A goes to the clamp and the filter and B to M6 and MIB. The filter's rppd strips lie to the
-left, and its 2 pF cmim covers the centre of the load array.
+Every analog leaf is drawn by a short KLayout script of its own in `layout/`, which places the kit's PCells one
+at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by its corner, a tap strip) live in
+`layout/draw.py`. Every port is labelled on metal in the block's top cell.
+
+| leaf | size | matching |
+|---|---|---|
+| errnull_core | 150.9 x 200.7 um | pair and loads each a 4 by 4 common centroid in common centroid with a dummy ring; the filter cmim left of the filter strips, off both arrays |
+| errnull_output | 196.8 x 145.4 um | M11 in 38 fingers over a wide source strip; Cc1 as four 65 um cmim units (the kit allows 5625 um2 a MIM); D and B off OUT's wide metal |
+| errnull_bias | 77.2 x 47.8 um | NMOS mirror units in one row about the diode MN0 with dummies; the monitor copy MIM beside MP1; MCRa/b drawn like the core's MC |
+| errnull_network | 94.1 x 108.0 um | 28 units of 10 kOhm in one row, P and N in mirrored slots, R1 and R2 of each side centred on the row, a dummy at each end |
+| errnull_mux | 26.0 x 85.8 um | M1 to M4 (to INP) the mirror image of M5 to M8 (to INN) with mirrored tracks |
+| errnull_lvlshift | 15.9 x 16.9 um | one shifter, to be placed four times at the level above |
+| errnull_pulldown | 17.6 x 82.6 um | five 40 kOhm units in series with a dummy at each end |
+
+The core's pair (16 units of 54/1.5 um in 6 fingers) forms a 4 by 4 common centroid in common centroid: each
+quad of two M1 and two M2 units is a common centroid of its own, and the two kinds of quad sit crosswise. A and B
+leave the arrays on mirrored Metal2 tracks and Metal3 trunks of the same length. R1 of the network is two strings
+of two units in parallel on each side, which brings the gain error's sigma under 0.1 %.
 
 ![errnull_core layout](doc/errnull_core_layout.png)
 
 ```
-make layout                              # writes build/gds/errnull_core.gds
-signoff run signoff/errnull_core.toml    # kit DRC, LVS and the core's own row on the extraction
-make rules                               # LU.b and wide-metal spacing, the project's own script
+make layout                               # writes build/gds/BLOCK.gds for every drawn leaf
+make pictures                             # redraws doc/BLOCK_layout.png
+signoff run signoff/errnull_core.toml     # kit DRC, LVS and the block's own row on its extraction
+make rules                                # LU.b, wide-metal spacing and matched pairs, the project's own script
 ```
 
-`signoff run signoff/errnull_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and
-core_offset_sigma of 327.8 uV against at most 1500 uV (sigma of 30 fixed seeds at tt, extracted core). A
-planted routing slip (one M1 unit's gate taken to INP, `tests/faults/layout_pair_gate_on_inp.patch`) is caught
-by LVS. `make rules` finds the farthest N+ point 6.84 um from a substrate tie (LU.b allows 20 um) and no space
-beside a wide line under its rule on Metal1 to Metal5 (the core has no TopMetal2).
+`make rules` runs `scripts/kit_rules.py` on every drawn leaf. It finds the farthest N+ point from a substrate tie
+(LU.b allows 20 um), the space beside each wide line, and, for the core, the mux and the bias block, the gate
+area of each side of a matched pair under MIM and under TopMetal, which must be equal: a MIM plate shifts the
+thresholds under it, which the kit's models do not carry. Every leaf passes with 0 violations.
 
 ## Planted faults
 
@@ -113,8 +148,8 @@ and must see caught by the check named here.
 
 | fault | slip | caught by |
 |---|---|---|
-| clamp_source_width | the clamp current source into B drawn and typed 16 um long instead of 20 um | systematic_offset, extracted core |
-| miller_cap_length | the outer Miller capacitor Cc1 typed 13 um long instead of 130 um | phase_margin |
+| clamp_source_width | the clamp current source into B drawn and typed 16 um long instead of 20 um | systematic_offset, every leaf extracted |
+| miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | phase_margin, every leaf extracted |
 | layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
 | decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
 
@@ -139,6 +174,9 @@ make flow      # decoder through the stock OpenROAD flow, and doc/errnull_decode
 make curves    # runs the benches behind the datasheet's curves and draws doc/*.png
 make records   # long records on the Verilog-A model, written to doc/model_records.rst
 make crossings # the crossing runs, written to doc/crossings.rst
+make pictures  # the layout pictures in doc/
+make datasheet # the datasheet's electrical table and network spread, from the last make signoff
+make model-params # fits the model at each corner and writes model/errnull_channel_CORNER.spice
 ```
 
 `make decoder` writes `build/errnull_decoder.spice` from the synthesised gates with OpenROAD's `write_cdl`,
@@ -155,15 +193,15 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics; errnull_output, errnull_bias, errnull_lvlshift and errnull_pulldown are drawn by hand, and errnull_core, errnull_network and errnull_mux are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
 | `spice/` | errnull_amp and errnull_channel, the hand-written levels above the leaf cells |
-| `layout/` | `errnull_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes `build/gds/errnull_core.gds`) |
+| `layout/` | one KLayout script for each drawn leaf, which places the kit's PCells, and `draw.py`, the drawing primitives they share (`make layout` writes `build/gds/BLOCK.gds`) |
 | `rtl/` | the test-access decoder |
-| `model/` | the channel's Verilog-A model (`make model` compiles it with OpenVAF) |
+| `model/` | the channel's Verilog-A model (`make model` compiles it with OpenVAF), and the fitted parameter card of each corner, generated by `make model-params` |
 | `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
-| `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench, schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`) and table, and the model's records (`make records`) |
+| `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench and its parameter cards (`make model-params`), schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`), table and network spread, and the model's records (`make records`) |
 | `benches/` | ngspice decks, one per bench, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
 | `crossings/` | the configuration of the crossing corners and the power-up variants of the channel bench, outside CI |
 | `errnull/` | measurements that the benches' post scripts, the model bench, the curves and the records run |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the channel's configuration and one for each drawn leaf, the locked limits and the pending list |
 | `tests/` | pytest tests, the planted faults and the test cases |
 | `doc/` | the datasheet, the model guide and records, the design review, the design notes, the crossing runs, and the curves and layout pictures |
 
@@ -174,12 +212,12 @@ While you design, run one bench at one corner with `signoff sim signoff/errnull.
 | errnull_channel | SPICE | VDD VSS VDDD SENSE_P SENSE_N VREF IBIAS OUT ATEST TCK TDI TLD RST_N |
 | errnull_amp | SPICE | VDD VSS INP INN OUT IBIAS IMON |
 | errnull_core | xschem, drawn | VDD VSS INP INN B D VBT1 VBT2 VBC VBI |
-| errnull_output | xschem | VDD VSS B D OUT VBO |
-| errnull_bias | xschem | VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON |
-| errnull_network | xschem | SENSE_P SENSE_N VREF OUT NETP NETN VSS |
-| errnull_mux | xschem | VDD VSS NETP NETN SENSE_P SENSE_N OUT ATEST IMON INP INN OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B |
-| errnull_lvlshift | xschem | VDD VSS IN EN EN_B |
-| errnull_pulldown | xschem | PIN VSS |
+| errnull_output | xschem, drawn | VDD VSS B D OUT VBO |
+| errnull_bias | xschem, drawn | VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON |
+| errnull_network | xschem, drawn | SENSE_P SENSE_N VREF OUT NETP NETN VSS |
+| errnull_mux | xschem, drawn | VDD VSS NETP NETN SENSE_P SENSE_N OUT ATEST IMON INP INN OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B |
+| errnull_lvlshift | xschem, drawn | VDD VSS IN EN EN_B |
+| errnull_pulldown | xschem, drawn | PIN VSS |
 | errnull_decoder | SystemVerilog | TCK TDI TLD RST_N TM_OFFSET TM_SHORT TM_ATEST TM_BIAS |
 | errnull_channel_model | Verilog-A | VDD VSS SENSE_P SENSE_N VREF IBIAS OUT ATEST OFF SHORT ATST BIAS |
 
