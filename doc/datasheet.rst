@@ -518,24 +518,26 @@ bench forces the driver off and reads the boost's range:
    * - tt
      - 321 µA
      - 2.20 V
-     - 1.58, 1.57 V/µs
-     - 3.38 µs
+     - 1.57, 1.56 V/µs
+     - 3.39 µs
      - 3.33 µs
    * - ss_cold
      - 183 µA
      - 1.86 V
      - 1.43, 1.43 V/µs
      - 3.24 µs
-     - 3.17 µs
+     - 3.18 µs
    * - ff_hot
      - 406 µA
      - 2.55 V
      - 1.73, 1.69 V/µs
-     - 3.65 µs
+     - 3.66 µs
      - 3.61 µs
 
 At ss_cold the top of the range, 1.86 V to 2.2 V, is slewed by M12 alone. A step there settles no more slowly
 than one lower down, because the slew is set by the first stage's tail current into Cc1, and M12 alone drives
-the ADC load several times faster. During these steps M13 carries almost no current (28 fA at tt, 3.8 µA at
-ff_hot), so the boost is a reserve for heavier loads than the ADC. Figures from the model bench on the
-transistors with the extracted core.
+the ADC load several times faster. Figures from the model bench on the transistors with every leaf extracted
+(``signoff run signoff/errnull.toml`` at commit 48c7340); its pull-up sweep reads M13 on a copy of the output
+stage's schematic, whose devices the drawn stage has. In an earlier run with only the core drawn, M13 carried
+almost no current during these steps (28 fA at tt, 3.8 µA at ff_hot), so the boost is a reserve for heavier
+loads than the ADC. The drawn output stage's devices are renumbered, so that probe is no longer run.

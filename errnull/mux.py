@@ -1,10 +1,9 @@
 """Pad agreement of the test mux in offset mode"""
 
-import os
 import sys
 from pathlib import Path
 
-from errnull.tables import MeasureError, read_summary
+from errnull.tables import MeasureError, read_summary, report
 
 FALLBACK = "Transient op started"
 READINGS = ("pad_vos_uv", "amp_vos_uv")
@@ -36,19 +35,5 @@ def pad_error(folder):
     return {"pad_error_uv": abs(values["pad_vos_uv"] - values["amp_vos_uv"])}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figures = pad_error(folder)
-    except MeasureError as error:
-        print(f"errnull.mux: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("errnull.mux", pad_error))

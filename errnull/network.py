@@ -1,13 +1,12 @@
 """Network gain and zero-signal figures"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from errnull.tables import MeasureError, read_table
+from errnull.tables import MeasureError, read_table, report
 
 GAIN = 10
 COLUMNS = ["vsense", "vcm", "v(out)", "v(netp)", "v(netn)", "v(vrefs)"]
@@ -97,27 +96,11 @@ def figures(gain_table, zero_table):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
-        print(f"errnull.network: reading {folder}", file=sys.stderr)
-        check_log(folder / "run.log")
-        result = figures(load(folder / "network_gain.dat"), load(folder / "network_zero.dat"))
-    except MeasureError as error:
-        print(f"errnull.network: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        if not np.isfinite(value):
-            print(f"errnull.network: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def measure(folder):
+    print(f"errnull.network: reading {folder}", file=sys.stderr)
+    check_log(folder / "run.log")
+    return figures(load(folder / "network_gain.dat"), load(folder / "network_zero.dat"))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("errnull.network", measure))

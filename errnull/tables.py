@@ -1,7 +1,9 @@
 """ngspice wrdata tables."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,3 +93,21 @@ def read_summary(path):
     if not entries:
         raise MeasureError(f"{path}: empty file")
     return entries
+
+
+def report(tool, measure):
+    """Run a post script's measure on signoff's run folder and print its figures; returns the exit code"""
+    folder = os.environ.get("SIGNOFF_DIR", "").strip()
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = measure(Path(folder))
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

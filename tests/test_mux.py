@@ -1,24 +1,20 @@
 """Offset-mode pad agreement through a subprocess"""
 
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import postrun
+from postrun import failed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
 
 def run(folder):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "errnull.mux"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return postrun.post("errnull.mux", folder)
 
 
 def folder_with(tmp_path, log="mux_run.log", readings="mux_readings.txt"):
@@ -33,12 +29,6 @@ def pad_error(result):
     assert result.returncode == 0, result.stderr
     assert re.fullmatch(r"pad_error_uv = \S+\n", result.stdout), result.stdout
     return float(result.stdout.split(" = ")[1])
-
-
-def failed(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 @pytest.mark.parametrize("readings, expected", [

@@ -1,14 +1,13 @@
 """Network figures from its DC deck"""
 
 import math
-import os
-import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import postrun
+from postrun import failed, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -50,23 +49,7 @@ def folder(path, write_table, gain_rows, zero_rows, log="network_run.log"):
 
 
 def post(path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(path)
-    return subprocess.run([sys.executable, "-m", "errnull.network"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-
-
-def failed(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
+    return postrun.post("errnull.network", path)
 
 
 # known answers
