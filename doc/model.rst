@@ -69,8 +69,10 @@ Parameters
 ----------
 
 The model bench (``python3 scripts/model_bench.py``, bench ``model``) simulates the blocks at a corner, fits
-the parameters and writes them to ``model_params.json`` in its run folder. Parameters marked as defaults are not
-fitted.
+the parameters and writes them to ``model_params.json`` in its run folder. ``make model-params`` runs it at tt,
+ss_cold and ff_hot and writes each fitted set as a model card beside the model
+(``model/errnull_channel_CORNER.spice``, model name errnull_channel_CORNER), and makes the tt set the defaults of
+``model/errnull_channel.va``. Parameters marked as defaults are not fitted.
 
 .. list-table::
    :header-rows: 1
@@ -149,53 +151,53 @@ The parameters are never fitted on the step, which only judges the model.
      - Top step error
      - Falling step error
    * - tt
-     - 3.38 µs
+     - 3.39 µs
      - 3.47 µs
      - 2.6 %
      - 2.2 %
      - 3.8 %
    * - ss_cold
      - 3.24 µs
-     - 3.34 µs
+     - 3.35 µs
      - 3.1 %
      - 2.6 %
      - 4.3 %
    * - ff_hot
-     - 3.65 µs
-     - 3.70 µs
+     - 3.66 µs
+     - 3.71 µs
      - 1.5 %
      - 1.2 %
      - 2.8 %
 
-These figures come from ``signoff sim`` of the model bench at each corner, with the extracted core.
+These figures come from the model bench at each corner in ``signoff run signoff/errnull.toml`` at commit
+48c7340, with every leaf extracted. The bench also steps the committed card of its corner and prints its errors
+(``committed_settling_error_pct``, ``committed_top_settling_error_pct``, ``committed_down_settling_error_pct``);
+in that run they equal the fresh fit's, because the cards were fitted on the same netlists.
 
 Using the model in ngspice
 --------------------------
 
 Build the model with ``make model``, which runs OpenVAF and writes ``build/errnull_channel.osdi``. Load it with
-``pre_osdi`` in the deck's control section, give the parameters of your corner on a ``.model`` card, and
-instantiate the model with an N element whose ports follow the order above.
+``pre_osdi`` in the deck's control section, include the card of your corner, and instantiate the model with an N
+element whose ports follow the order above. Without a card the model runs with its defaults, the tt set.
 
 .. code-block:: spice
 
-   * channel model at tt
-   .model channel errnull_channel_model a0=422457 fp1=5.4953 fpa=718061 fza=892359
-   + fpb=2.11134e7 fzb=2.00095e6 fp2=5.41676e6 q2=0.56806 tz=-8.1375e-9
-   + slew_up=1.5751e6 slew_down=1.5657e6 vout_low=0.0009 vout_drop=0.0587
-   + isource=183.5u iboost=321.2u boost_drop=1.105 isink=0.1658
-   + runit=9998 ratio_p=10 ratio_n=10 ratest=9998 rbias=100.2k iq=295.7u
+   * channel model at ss_cold
+   .include model/errnull_channel_ss_cold.spice
 
-   N1 vdd 0 sense_p sense_n vref ibias out atest off short atst bias channel
+   N1 vdd 0 sense_p sense_n vref ibias out atest off short atst bias errnull_channel_ss_cold
 
    .control
    pre_osdi build/errnull_channel.osdi
    tran 10n 100u
    .endc
 
-Run the bench at your corner to get its parameter set:
+To fit the cards again after a change to the circuit, run ``make model-params`` and commit the three cards and
+the model's new defaults. A single corner's fit, with the fit's figures, is
 
 .. code-block:: sh
 
    signoff sim signoff/errnull.toml model --corner ss_cold
 
-The run folder's ``spec/model/ss_cold/model_params.json`` then holds the parameters and the fit's figures.
+whose run folder's ``spec/model/ss_cold/model_params.json`` then holds the parameters.

@@ -187,6 +187,9 @@ cell Verilog has no supply pins.
 everything from source, runs the tests and `signoff run` on each configuration, and prints `signoff/pending`.
 While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
 
+`.ci/run` starts `signoff run` on the eight configurations side by side and prints each log whole as it ends.
+CI_TIMES
+
 ## Layout of the repository
 
 | path | contents |
