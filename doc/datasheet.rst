@@ -154,43 +154,43 @@ Figures outside the sign-off rows:
      - Run
    * - Amplifier CMRR at 100 Hz, median of seeds
      - each seed's worst of 0, 0.15 and 0.3 V, 15 seeds
-     - 105.3 dB
-     - cmrr, tt, extracted core
+     - 106.0 dB
+     - cmrr, tt, every leaf extracted
    * - Amplifier CMRR at 100 Hz, lowest seed
      - as above
-     - 103.3 dB
-     - cmrr, tt, extracted core
+     - 101.7 dB
+     - cmrr, tt, every leaf extracted
    * - Input offset, largest of 30 seeds
      - magnitude
-     - 761.5 µV
-     - offset, tt, extracted core
+     - 925.3 µV
+     - offset, tt, every leaf extracted
    * - Input noise density at 10 Hz
      - at the sense pins
-     - 421 nV/√Hz
-     - noise, tt, extracted core
+     - 419 nV/√Hz
+     - noise, tt, every leaf extracted
    * - Input noise density at 100 kHz
      - at the sense pins
      - 24.8 nV/√Hz
-     - noise, tt, extracted core
+     - noise, tt, every leaf extracted
    * - Channel gain
      - best fit over the five levels
      - 10.0002
-     - channel, tt, extracted core
+     - channel, tt, every leaf extracted
    * - 1% settling, gain-of-10 step
      - −50 mV to +50 mV, OUT 0.7 V to 1.7 V
-     - 3.24 to 3.65 µs
-     - model bench, every corner, extracted core
+     - 3.24 to 3.66 µs
+     - model bench, every corner, every leaf extracted
    * - Slew rate, rising and falling
      - closed loop, fitted for the model
      - 1.43 to 1.73 V/µs
-     - model bench, every corner, extracted core
+     - model bench, every corner, every leaf extracted
    * - Open-loop output swing, highest
      - ADC load
      - 2.95 V at ss_cold
-     - model bench, every corner, extracted core
+     - model bench, every corner, every leaf extracted
 
 The model bench is ``signoff sim signoff/errnull.toml model --corner CORNER``, and the other runs are the
-benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``).
+benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``), all at commit 48c7340.
 
 Typical curves
 --------------
@@ -200,35 +200,35 @@ Each curve names its run. ``make curves`` reruns the benches and draws them agai
 .. image:: transfer.png
    :alt: OUT and its error against the shunt voltage
 
-The channel's transfer on transistors at its five levels (channel bench, tt, extracted core). The error is
+The channel's transfer on transistors at its five levels (channel bench, tt, every leaf extracted). The error is
 about −0.06 %FS at every level, an output offset of −1.2 mV, most of which is the network's current through
 the 100 Ω of the VREF source.
 
 .. image:: openloop.png
    :alt: loop gain and phase at three corners
 
-The unity-gain loop with the ADC and the network's load at the three corners (openloop bench, extracted core).
+The unity-gain loop with the ADC and the network's load at the three corners (openloop bench, every leaf extracted).
 
 .. image:: offset_histogram.png
    :alt: offset of 30 seeds
 
-The input offset of the 30 fixed seeds (offset bench, tt, extracted core).
+The input offset of the 30 fixed seeds (offset bench, tt, every leaf extracted).
 
 .. image:: cmrr_spread.png
    :alt: CMRR of 15 seeds
 
-The amplifier's CMRR at 100 Hz for each of 15 seeds (cmrr bench, tt, extracted core).
+The amplifier's CMRR at 100 Hz for each of 15 seeds (cmrr bench, tt, every leaf extracted).
 
 .. image:: step.png
    :alt: gain-of-10 step of transistors and model
 
 Three gain-of-10 steps on the transistors and on the Verilog-A model with the parameters fitted at the same
-corner (model bench, tt, extracted core).
+corner (model bench, tt, every leaf extracted).
 
 .. image:: noise.png
    :alt: input noise density
 
-The input-referred noise density at the sense pins (noise bench, tt, extracted core). ngspice's .noise gives it.
+The input-referred noise density at the sense pins (noise bench, tt, every leaf extracted). ngspice's .noise gives it.
 The decoder is idle during operation, so no clocked noise is folded in.
 
 Network spread

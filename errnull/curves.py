@@ -145,21 +145,38 @@ def nominal(out, bench, corner):
     return matches[0]
 
 
+LEAVES = ("errnull_core", "errnull_output", "errnull_bias", "errnull_network", "errnull_mux", "errnull_lvlshift",
+          "errnull_pulldown")
+
+
 def netlist(out):
-    """Whether a signoff folder simulated the drawn core's extraction or its schematic."""
+    """Which analog leaves a signoff folder simulated from their extraction"""
     folder = Path(out) / "netlists"
-    extracted, schematic = folder / "errnull_core.spice", folder / "errnull_core.schematic.spice"
-    if extracted.exists():
-        try:
-            head = extracted.read_text()[:200]
-        except OSError as error:
-            raise MeasureError(f"{extracted}: cannot read: {error}") from None
-        if "extracted" not in head:
-            raise MeasureError(f"{extracted}: does not say that it is extracted")
-        return "extracted core"
-    if schematic.exists():
+    kinds = {}
+    for leaf in LEAVES:
+        extracted, schematic = folder / f"{leaf}.spice", folder / f"{leaf}.schematic.spice"
+        if extracted.exists():
+            try:
+                head = extracted.read_text()[:200]
+            except OSError as error:
+                raise MeasureError(f"{extracted}: cannot read: {error}") from None
+            if "extracted" not in head:
+                raise MeasureError(f"{extracted}: does not say that it is extracted")
+            kinds[leaf] = "extracted"
+        elif schematic.exists():
+            kinds[leaf] = "schematic"
+    if "errnull_core" not in kinds:
+        raise MeasureError(f"{folder}: no netlist of errnull_core")
+
+    # name the drawn leaves that ran extracted
+    extracted = [leaf for leaf in LEAVES if kinds.get(leaf) == "extracted"]
+    if not extracted:
         return "schematic"
-    raise MeasureError(f"{folder}: no netlist of errnull_core")
+    if len(extracted) == len(kinds) and len(kinds) > 1:
+        return "every leaf extracted"
+    if extracted == ["errnull_core"]:
+        return "extracted core"
+    return "extracted " + ", ".join(extracted)
 
 
 def printed(path):

@@ -144,7 +144,7 @@ def openloop():
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=8)
-    top.set_title(f"Unity-gain loop, 20 pF || 100 kOhm (openloop, tt, ss_cold, ff_hot, {', '.join(sorted(netlists))})",
+    top.set_title(f"Unity-gain loop, 20 pF || 100 kOhm\n(openloop, tt, ss_cold, ff_hot, {', '.join(sorted(netlists))})",
                   fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
@@ -269,7 +269,8 @@ def step():
         if name.endswith("error_pct"):
             netlist = f"model against {origin.netlist}"
         rows.append(row("step", name, value, units.get(name[name.rfind("_"):], ""), replace(origin, netlist=netlist)))
-    errors = [value for name, value in settling.items() if name.endswith("settling_error_pct")]
+    errors = [value for name, value in settling.items()
+              if name.endswith("settling_error_pct") and not name.startswith("committed_")]
 
     figure, (axis,) = new_figure()
     for (time, out), style, label in ((transistor, "-", f"transistors ({origin.netlist})"),

@@ -81,10 +81,17 @@ def test_nominal_picks_the_corner(tmp_path):
         curves.nominal(tmp_path, "openloop", "ss_cold")
 
 
+OUTPUT_EXTRACTED = "* errnull_output, extracted by Magic\n.subckt errnull_output VDD VSS\n.ends\n"
+
+
 @pytest.mark.parametrize("files, kind", [
     ({"errnull_core.spice": EXTRACTED}, "extracted core"),
     ({"errnull_core.schematic.spice": "* errnull_core\n"}, "schematic"),
-], ids=["extracted", "schematic"])
+    ({"errnull_core.spice": EXTRACTED, "errnull_output.spice": OUTPUT_EXTRACTED}, "every leaf extracted"),
+    ({"errnull_core.spice": EXTRACTED, "errnull_output.schematic.spice": "* errnull_output\n"}, "extracted core"),
+    ({"errnull_core.schematic.spice": "* errnull_core\n", "errnull_output.spice": OUTPUT_EXTRACTED},
+     "extracted errnull_output"),
+], ids=["extracted", "schematic", "every_leaf", "core_only", "output_only"])
 def test_netlist(tmp_path, files, kind):
     (tmp_path / "netlists").mkdir()
     for name, text in files.items():
