@@ -3,9 +3,8 @@
 import sys
 from pathlib import Path
 
-from errnull.tables import MeasureError, read_summary, report
+from errnull.tables import MeasureError, read_dc_log, read_summary, report
 
-FALLBACK = "Transient op started"
 READINGS = ("pad_vos_uv", "amp_vos_uv")
 
 
@@ -13,13 +12,7 @@ def pad_error(folder):
     folder = Path(folder)
 
     # Refuse an operating point that ngspice found by a transient
-    log = folder / "run.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"{log}: cannot read: {error}") from None
-    if FALLBACK in text:
-        raise MeasureError(f"{log}: '{FALLBACK}', the operating point is not a DC solution")
+    read_dc_log(folder / "run.log")
 
     # Take each reading once
     path = folder / "mux_readings.txt"

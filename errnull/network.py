@@ -2,29 +2,21 @@
 
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from errnull.tables import MeasureError, read_table, report
+from errnull.tables import MeasureError, read_dc_log, read_table, report
 
 GAIN = 10
 COLUMNS = ["vsense", "vcm", "v(out)", "v(netp)", "v(netn)", "v(vrefs)"]
 STEADY_NETP_V = 1e-6
 DIGITS = 9
 RESOLUTION_V = 1e-8
-FALLBACK = "Transient op started"
 ANALYSES = 2
 
 
 def check_log(path):
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
-    if FALLBACK in text:
-        raise MeasureError(f"{path}: an operating point fell back to a transient ('{FALLBACK}')")
+    text = read_dc_log(path)
     finished = text.count("No. of Data Rows")
     if finished != ANALYSES:
         raise MeasureError(f"{path}: {finished} analyses finished, {ANALYSES} expected")

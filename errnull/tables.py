@@ -95,6 +95,21 @@ def read_summary(path):
     return entries
 
 
+FALLBACK = "Transient op started"
+
+
+def read_dc_log(path):
+    """ngspice log of a deck whose operating points must be DC solutions; returns its text"""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    if FALLBACK in text:
+        raise MeasureError(f"{path}: an operating point fell back to a transient ('{FALLBACK}')")
+    return text
+
+
 def report(tool, measure):
     """Run a post script's measure on signoff's run folder and print its figures; returns the exit code"""
     folder = os.environ.get("SIGNOFF_DIR", "").strip()
