@@ -188,7 +188,24 @@ everything from source, runs the tests and `signoff run` on each configuration, 
 While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
 
 `.ci/run` starts `signoff run` on the eight configurations side by side and prints each log whole as it ends.
-CI_TIMES
+The `.ci/run` of commit 3ecb4af on a clean clone with an empty HOME took 1828 s (30.5 minutes) on 8 cores, and
+its figures equal those quoted here from commit 48c7340, value for value. Installing, building, the 328 tests and
+`make rules` took about 96 s before the configurations started. Each configuration's time, all eight running
+together:
+
+| configuration | time |
+|---|---|
+| errnull | 1732 s |
+| errnull_output | 95 s |
+| errnull_pulldown | 91 s |
+| errnull_core | 85 s |
+| errnull_bias | 80 s |
+| errnull_network | 50 s |
+| errnull_mux | 50 s |
+| errnull_lvlshift | 47 s |
+
+errnull alone, with nothing beside it, took 1292 s, of which the spec group took 1140 s and the three faults' reruns
+150 s.
 
 ## Layout of the repository
 
