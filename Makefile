@@ -4,8 +4,9 @@ export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := errnull_core errnull_output errnull_bias errnull_network errnull_mux errnull_lvlshift errnull_pulldown
-SHEETS := errnull_core errnull_network errnull_mux
+CELLS := errnull_core errnull_output errnull_bias errnull_network errnull_mux errnull_lvlshift errnull_pulldown \
+	errnull_hs_core errnull_hs_output errnull_hs_bias
+SHEETS := errnull_core errnull_network errnull_mux errnull_hs_core
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists decoder layout sheets requirements sim test rules crossings signoff clean
