@@ -84,7 +84,8 @@ rules-%: build/gds/%.gds
 
 # crossings beyond the corners of CI, recorded in doc/crossings.rst
 crossings: requirements all
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --side low
+	$(PYTHON) scripts/crossings.py --side high
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -3,7 +3,9 @@
 .include ../spice/errnull_hs_amp.spice
 .include loads.spice
 
-.param vcm={vdd - 0.3} vout=1.2
+* inputs at VDD minus drop, VDD - 0.3 V with the rail at VDD - 0.15 V
+.param drop=0.3 vout=1.2
+.param vcm={vdd - drop}
 .option reltol=1e-6 vntol=1e-9
 
 * supply and reference current

@@ -3,7 +3,9 @@
 .include ../spice/errnull_hs_amp.spice
 .include loads.spice
 
-.param vcm={vdd - 0.3} vout=1.2 vforce={vdd - (vdd + 0.3)/11}
+* inputs at VDD minus drop, VDD - 0.3 V with the rail at VDD - 0.15 V
+.param drop=0.3 vout=1.2 vforce={vdd - (vdd + 0.3)/11}
+.param vcm={vdd - drop}
 * tie every node to ground through 1 TOhm: without it the operating point at ss_cold
 * converges only by ngspice's transient fallback
 .option rshunt=1e12

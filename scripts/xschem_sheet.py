@@ -21,6 +21,9 @@ MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=
 # placed sheets: name pattern, first x, step, y, mirror, rail y of each pin (None: label at the pin)
 TAIL, CASCODE = {"S": -120, "G": 55, "D": 100}, {"S": 100, "G": 255, "D": 300}
 PAIR, LOAD = {"S": 300, "G": 455, "D": 500}, {"D": 500, "G": 655, "S": 720}
+# high side upside down: PMOS loads under VDD, NMOS pair and tail above VSS
+HIGH_LOAD, HIGH_PAIR = {"S": -120, "G": -55, "D": 100}, {"D": 100, "G": 255, "S": 300}
+HIGH_CASCODE, HIGH_TAIL = {"D": 300, "G": 455, "S": 500}, {"D": 500, "G": 655, "S": 720}
 PLACEMENTS = {
     "errnull_core": {
         "groups": [
@@ -46,6 +49,32 @@ PLACEMENTS = {
             (r"M7", 2820, 0, 600, "", {"D": 500, "G": 600, "S": 720}),
         ],
         "links": [("E", 2700, 500, 600)],
+        "right": {"INP", "B", "D", "A"},
+    },
+    "errnull_hs_core": {
+        "groups": [
+            # first stage, A side left and B side mirrored right
+            (r"M3[a-z]", -1900, 200, 0, "", HIGH_LOAD),
+            (r"M4[a-z]", 1900, -200, 0, "h", HIGH_LOAD),
+            (r"M1[a-z]", -1900, 200, 200, "", HIGH_PAIR),
+            (r"M2[a-z]", 1900, -200, 200, "h", HIGH_PAIR),
+            (r"M9C[a-z]", -300, 200, 400, "", HIGH_CASCODE),
+            (r"M9[a-z]", -300, 200, 600, "", HIGH_TAIL),
+            # clamp below G, its body stub clear of the G rail
+            (r"MC", -100, 0, 40, "v", {"S": 100, "D": -55, "G": None}),
+            (r"MIG", -2140, 0, 600, "", {"S": 720, "D": -55, "G": None}),
+            (r"MIB", 2140, 0, 600, "h", {"S": 720, "D": 100, "G": None}),
+            # second stage and the filter on A
+            (r"M10[a-z]", 2600, 200, 600, "", HIGH_TAIL),
+            (r"M6", 2540, 0, 400, "", {"S": 500, "G": None, "D": 100}),
+            (r"M5", 2860, 0, 400, "h", {"S": 500, "G": 400, "D": 100}),
+            (r"M8", 2580, 0, 0, "h", {"D": 100, "G": 0, "S": -120}),
+            (r"M7", 2820, 0, 0, "", {"D": 100, "G": 0, "S": -120}),
+            (r"RF1", 3200, 0, 140, "", {"P": None, "M": 180}),
+            (r"RF2", 3200, 0, 220, "", {"P": 180, "M": 400}),
+            (r"CF", 3800, 0, 330, "v", {"P": 400, "M": None}),
+        ],
+        "links": [("E", 2700, 0, 100)],
         "right": {"INP", "B", "D", "A"},
     },
     "errnull_network": {

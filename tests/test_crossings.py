@@ -88,3 +88,43 @@ def test_missing_figure_is_a_miss():
     crossings.judge(run, specs)
     assert run.misses() == 1
     assert run.results[0][1] is None
+
+
+# high side
+
+def test_high_side_limits_come_from_its_rows():
+    specs, _ = crossings.load_config(crossings.SIDES["high"].config)
+    assert crossings.limit_for("openloop.gain_db", specs).low == 90
+    assert crossings.limit_for("hs_channel_no_vddd.error_pct_fs", specs).high == 1.0
+    assert crossings.limit_for("headroom.margin_m3a", specs).low == 0.1
+
+
+@pytest.mark.parametrize("value, holds", [(0.0, True), (2.45, True), (math.nan, False), (None, False)])
+def test_record_holds_any_finite_value(value, holds):
+    specs, _ = crossings.load_config(crossings.SIDES["high"].config)
+    limit = crossings.limit_for("rail_first.vdd_reached", specs)
+    assert limit.text() == "recorded"
+    assert limit.holds(value) == holds
+
+
+def test_high_side_runs_take_its_configuration():
+    runs = crossings.crossing_runs(crossings.SIDES["high"])
+    assert {run.command()[2] for run in runs} == {"crossings/errnull_hs_crossings.toml"}
+    headroom = [run for run in runs if run.bench == "headroom"]
+    assert {run.at for run in headroom} == {"vcm=2.5", "vcm=2.85", "vcm=3.1", "vcm=3.45"}
+    assert all("--schematic" in run.command() for run in headroom)
+    assert not any("--schematic" in run.command() for run in runs if run.bench != "headroom")
+
+
+def test_one_side_keeps_the_other(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / crossings.DOC).write_text("old intro\n.. side low\n\nLow part kept\n\n.. side high\n\nold high\n")
+    run = crossings.Run("tt", "offset", side=crossings.SIDES["high"])
+    crossings.judge(run, [{"name": "systematic_offset", "figure": "offset.vos_abs_uv", "max": 200}])
+    crossings.write_doc(crossings.SIDES["high"], [run], [], 1.0)
+    text = (tmp_path / crossings.DOC).read_text()
+    assert "Low part kept" in text
+    assert "old high" not in text and "old intro" not in text
+    assert text.index(".. side low") < text.index(".. side high")
+    assert "High-side channel" in text

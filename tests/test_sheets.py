@@ -42,6 +42,34 @@ MOS_BIAS = {
     "XMIM": "IMON VBT1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
 }
 STRING = ["CS", "R1", "R2", "R3", "R4", "R5", "R6", "R7", "VSS"]
+MOS_HIGH_OUTPUT = {
+    "XM11": "OUT D VDD VDD sg13_hv_pmos w=640u l=0.5u ng=64",
+    "XM12a": "OUT VBO VSS VSS sg13_hv_nmos w=80u l=2u ng=8",
+    "XM12b": "OUT VBO VSS VSS sg13_hv_nmos w=80u l=2u ng=8",
+    "XMNF": "F VBO VSS VSS sg13_hv_nmos w=1u l=2u ng=1",
+    "XMS": "F D VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2",
+    "XM13": "VSS F OUT VDD sg13_hv_pmos w=8u l=1u ng=1",
+}
+MOS_HIGH_BIAS = {
+    "XMN0": "IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMN1": "VBP IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMP1": "VBP VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMIM": "IMON VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMP2": "VBT1 VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMNT": "VBT1 VBT1 VSS VSS sg13_hv_nmos w=5u l=4u ng=1",
+    "XMP3": "VBT2 VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMNC": "VBT2 VBT2 VSS VSS sg13_hv_nmos w=2u l=8u ng=1",
+    "XMP4": "VBI VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMN3a": "VBI VBI VSS VSS sg13_hv_nmos w=4u l=20u ng=1",
+    "XMN3b": "VBI VBI VSS VSS sg13_hv_nmos w=4u l=20u ng=1",
+    "XMP5": "VBO VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1",
+    "XMN4": "VBO VBO VSS VSS sg13_hv_nmos w=10u l=2u ng=1",
+    "XMCRa": "VBC VBC CS VDD sg13_hv_pmos w=40u l=1u ng=4",
+    "XMCRb": "VBC VBC CS VDD sg13_hv_pmos w=40u l=1u ng=4",
+    "XMNCa": "VBC VBI VSS VSS sg13_hv_nmos w=4u l=20u ng=1",
+    "XMNCb": "VBC VBI VSS VSS sg13_hv_nmos w=4u l=20u ng=1",
+}
+HIGH_STRING = ["VDD", "R1", "R2", "R3", "R4", "R5", "R6", "R7", "CS"]
 MOS_LEVEL_SHIFTER = {
     "XM1": "MIDDLE VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1",
     "XM2": "X VSS MIDDLE VDD sg13_hv_pmos w=0.3u l=10u ng=1",
@@ -66,6 +94,21 @@ HAND_SHEETS = {
         MOS_BIAS,
         {
             **{f"XRC{index + 1}": f"{STRING[index]} {STRING[index + 1]} VSS rppd w=2u l=43.2u" for index in range(8)},
+        },
+        {},
+    ),
+    "errnull_hs_output": (
+        "VDD VSS B D OUT VBO",
+        MOS_HIGH_OUTPUT,
+        {},
+        {"XCc2": "D OUT cap_cmim", **{f"XCc1{unit}": "N1 OUT cap_cmim" for unit in "abcd"}, "XRc1": "N1 B VSS rppd"},
+    ),
+    "errnull_hs_bias": (
+        "VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON",
+        MOS_HIGH_BIAS,
+        {
+            **{f"XRC{index + 1}": f"{HIGH_STRING[index]} {HIGH_STRING[index + 1]} VSS rppd w=2u l=43.2u"
+               for index in range(8)},
         },
         {},
     ),
@@ -128,6 +171,35 @@ def test_hand_drawn_sheet_netlists_to_its_devices(cell, tmp_path):
         assert " ".join(devices[name][:len(expected.split())]) == expected
     for name, expected in compensation.items():
         assert " ".join(devices[name][:len(expected.split())]) == expected
+
+
+def expected_words(kind, fields):
+    """Netlist words of a table line after the device name."""
+    if kind in ("nmos", "pmos"):
+        return [*fields[:4], xschem_sheet.SYMBOLS[kind][1], f"w={fields[4]}", f"l={fields[5]}", f"ng={fields[6]}"]
+    if kind == "rppd":
+        return [*fields[:3], "rppd", f"w={fields[3]}", f"l={fields[4]}"]
+    return [*fields[:2], "cap_cmim", f"w={fields[2]}", f"l={fields[3]}"]
+
+
+PLACED = [table for table in TABLES if table.stem in xschem_sheet.PLACEMENTS]
+
+
+@pytest.mark.parametrize("table", PLACED, ids=[table.stem for table in PLACED])
+def test_placed_sheet_netlists_to_its_table(table, tmp_path):
+    print(f"netlisting {table.stem}.sch")
+    _, ports, devices = xschem_sheet.read(table)
+    lines = netlist(ROOT / "xschem" / f"{table.stem}.sch", tmp_path).splitlines()
+    assert f".subckt {table.stem} {' '.join(port for port, _ in ports)}" in lines
+    netlisted = {line.split()[0]: line.split()[1:] for line in lines if line[:1] in "XC"}
+    assert sorted(netlisted) == sorted(f"X{name}" for _, name, _, _ in devices)
+    for kind, name, fields, _ in devices:
+        expected = expected_words(kind, fields)
+        assert netlisted[f"X{name}"][:len(expected)] == expected, name
+
+
+def test_high_side_core_is_placed():
+    assert "errnull_hs_core" in [table.stem for table in PLACED]
 
 
 def test_placed_sheet_takes_wire_lines(tmp_path):
