@@ -5,8 +5,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := errnull_core errnull_output errnull_bias errnull_network errnull_mux errnull_lvlshift errnull_pulldown \
-	errnull_hs_core errnull_hs_output errnull_hs_bias
-SHEETS := errnull_core errnull_network errnull_mux errnull_hs_core
+	errnull_hs_core errnull_hs_output errnull_hs_bias errnull_hs_mux
+SHEETS := errnull_core errnull_network errnull_mux errnull_hs_core errnull_hs_mux
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists decoder layout sheets requirements sim test rules crossings signoff clean
@@ -107,12 +107,18 @@ datasheet:
 		build/signoff/errnull_$(block)/spec/values.csv "signoff run signoff/errnull_$(block).toml at $(AT)")
 	$(PYTHON) scripts/network_spread.py build/signoff/errnull_network/spec/network \
 		"signoff run signoff/errnull_network.toml at $(AT)" doc/network_spread.rst
+	$(PYTHON) scripts/datasheet_table.py --side high --limits signoff/errnull_hs.toml doc/electrical_hs.rst \
+		build/signoff/errnull_hs/spec/values.csv "signoff run signoff/errnull_hs.toml at $(AT)"
 
-.PHONY: curves records
+.PHONY: curves curves-hs records
 
 # datasheet curves, from runs of the benches at tt, ss_cold and ff_hot
 curves: requirements all
 	$(PYTHON) scripts/datasheet_curves.py
+
+# the high-side channel's curves, doc/hs_*.png
+curves-hs: requirements all
+	$(PYTHON) scripts/datasheet_curves.py --side high
 
 # long records on the Verilog-A model, written to doc/model_records.rst
 records: requirements all model

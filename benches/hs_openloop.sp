@@ -46,7 +46,7 @@ Xamp2 vdd 0 inp2 inn2 drive2 ib2 imon2 errnull_hs_amp
 VINJ2 out2 drive2 dc 0 ac 1
 Xnetwork2 sensep2 sensen2 vref2 out2 netp2 netn2 0 errnull_network
 Xmux2 vdd 0 netp2 netn2 sensep2 sensen2 out2 atest2 imon2 inp2 inn2
-+ vdd 0 vdd 0 vdd 0 0 vdd errnull_mux
++ vdd 0 vdd 0 vdd 0 0 vdd errnull_hs_mux
 Xload2 out2 0 errnull_adc
 VREF2 vrefs2 0 1.2
 RVREF2 vrefs2 vref2 100
@@ -58,7 +58,7 @@ VSENSE5 drive5 out5 dc 0
 IINJ5 0 out5 dc 0 ac 1
 Xnetwork5 sensep5 sensen5 vref5 out5 netp5 netn5 0 errnull_network
 Xmux5 vdd 0 netp5 netn5 sensep5 sensen5 out5 atest5 imon5 inp5 inn5
-+ vdd 0 vdd 0 vdd 0 0 vdd errnull_mux
++ vdd 0 vdd 0 vdd 0 0 vdd errnull_hs_mux
 Xload5 out5 0 errnull_adc
 VREF5 vrefs5 0 1.2
 RVREF5 vrefs5 vref5 100

@@ -3,16 +3,16 @@
 .include ../spice/errnull_hs_channel.spice
 .include ../benches/loads.spice
 
-.param vref=1.2 rshunt=10m vrail=3.3
-.option rshunt=1e12
+.param vref=1.2 rshunt=10m vrail={vdd}
+.option rshunt=1e12 method=gear
 
-* rail live from t = 0 at the nominal supply, above VDD + 0.3 V while VDD is low
+* rail live from t = 0 at VDD's final level, above VDD + 0.3 V while VDD is low
 VRAIL rail 0 pwl(0 0 1u {vrail})
 
-* VDD regulator off until 50 us, then ramping from 0 V; it sources and never sinks
+* VDD regulator off until 50 us, then ramping from 0 V; it sources and never sinks, off-chip at 27 C
 VREG reg 0 pwl(0 0 50u 0 150u {vdd})
-DREG reg vdd regulator
-.model regulator d(is=1e-12 n=0.01 rs=1)
+DREG reg vdd regulator temp=27
+.model regulator d(is=1e-12 n=0.1 rs=1)
 * rest of the chip on VDD
 CDEC vdd 0 1n
 RCHIP vdd 0 100k

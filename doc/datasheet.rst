@@ -20,6 +20,8 @@ the decoder's gates, and the kit's mismatch models where a row has seeds. "Extra
 earlier run in which only errnull_core was drawn and the other leaves ran from their schematics. "Model" means
 the channel's Verilog-A model.
 
+A second channel, errnull_hs, senses a shunt in a supply rail. It has a section of its own (High-side channel).
+
 Pins
 ----
 
@@ -541,3 +543,319 @@ the ADC load several times faster. Figures from the model bench on the transisto
 stage's schematic, whose devices the drawn stage has. In an earlier run with only the core drawn, M13 carried
 almost no current during these steps (28 fA at tt, 3.8 µA at ff_hot), so the boost is a reserve for heavier
 loads than the ADC. The drawn output stage's devices are renumbered, so that probe is no longer run.
+
+High-side channel
+-----------------
+
+errnull_hs senses a shunt between a supply rail and its load. SENSE_P goes to the rail end of the shunt and SENSE_N
+to the load end, so a current from the rail into the load gives a positive shunt voltage, and OUT = VREF + 10
+(SENSE_P − SENSE_N) as on the low side. The rail is a supply of its own between VDD − 0.3 V and VDD. The network
+puts the amplifier's inputs at (10 V(SENSE_P) + VREF)/11, between VDD − 0.5 V and VDD − 0.15 V, so the amplifier
+has an NMOS composite input pair, the mirror image of the low side's, and a class-A output stage whose PMOS driver
+sources the output current against a fixed sink. Only the PMOS halves of the mux's switches conduct near VDD, so
+the high side has a mux of its own, errnull_hs_mux, with wider PMOS switches on the network's outputs and in the
+short. The gain, the ADC load, the supplies, the temperature range, the test-access port and the mode codes are the
+low side's, and you connect every other pin as on the low side (Pins).
+
+Every figure in this section comes from runs in which every analog leaf ran from its schematic ("schematic").
+errnull_hs_core, errnull_hs_output, errnull_hs_bias and errnull_hs_mux have no layout yet, and the reused
+network, level shifters and pull-downs also run from their schematics in this configuration.
+
+Pins
+~~~~
+
+Only the sense pins differ from the low side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - SENSE_P
+     - analog in
+     - shunt, rail side, VDD − 0.3 V to VDD
+   * - SENSE_N
+     - analog in
+     - shunt, load side, VDD − 0.4 V to VDD + 0.1 V
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+The supplies, the temperature, VREF, IBIAS and the load on OUT are those of the low side (Operating conditions).
+These conditions differ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Rail (SENSE_P) against VDD
+     - −0.3
+     -
+     - 0
+     - V
+   * - Shunt voltage SENSE_P − SENSE_N
+     - −100
+     -
+     - 100
+     - mV
+   * - SENSE_N against VDD
+     - −0.4
+     -
+     - 0.1
+     - V
+
+The rail must never rise above VDD + 0.3 V, also while VDD ramps up or down. Bring VDD up before the rail or
+together with it, and take the rail down before VDD or together with it. A rail that comes from the same
+regulator as VDD, or from one that tracks it, meets this rule.
+
+Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pin
+     - Min
+     - Max
+     - Unit
+   * - SENSE_P, SENSE_N against VSS
+     - −0.3
+     - VDD + 0.3
+     - V
+   * - SENSE_P, SENSE_N with VDD at 0 V
+     - −0.3
+     - 0.3
+     - V
+
+Above VDD + 0.3 V the p+ drains of the mux's PMOS switches on the sense pins forward-bias into the n-well at
+VDD, and below −0.3 V the n+ drains of its NMOS switches forward-bias to the substrate. These limits follow from
+the junctions. The high side's crossing run rail_first shows what happens when the rule is broken. The rail was
+live at VDD's final level from the start, and VDD came from a regulator that only sources current and started at
+50 µs. Through the mux's p+ drains the rail pulled VDD up before the regulator started:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner, rail
+     - VDD reached
+     - SENSE_P peak
+     - SENSE_N peak
+     - SENSE_P, SENSE_N before power-up
+     - SENSE_P after
+     - SENSE_N after
+   * - tt, 3.3 V
+     - 2.49 V
+     - 2.12 mA
+     - 1.18 mA
+     - 44 µA, 35 µA
+     - 19.1 µA
+     - 19.1 µA
+   * - ss_cold, 3.0 V
+     - 2.11 V
+     - 1.96 mA
+     - 1.06 mA
+     - 38 µA, 30 µA
+     - 15.0 µA
+     - 15.0 µA
+   * - ff_hot, 3.6 V
+     - 2.97 V
+     - 2.22 mA
+     - 1.41 mA
+     - 51 µA, 42 µA
+     - 23.7 µA
+     - 23.7 µA
+
+The figures come from ``python3 scripts/crossings.py --side high`` (doc/crossings.rst), with every leaf from its
+schematic. After power-up the channel works and the pins draw their normal currents, but before it the rail
+powers everything else on VDD as well through the sense pins. The channel is not rated for this state.
+
+Sense-pin and VREF currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sense pins feed the network from the rail. SENSE_P drives (V(SENSE_P) − VREF)/110 kΩ into VREF, and SENSE_N
+drives (V(SENSE_N) − OUT)/110 kΩ into OUT, so the source of VREF must sink the first. Through the 100 Ω of that
+source it raises the VREF pin by about 2 mV, which is most of the channel's error in the transfer curve below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - SENSE_P
+     - SENSE_N
+     - VREF sinks
+   * - tt, VDD 3.0 V
+     - 13.6 to 16.4 µA
+     - 3.6 to 26.4 µA
+     - 16.4 µA
+   * - tt, VDD 3.3 V
+     - 16.4 to 19.1 µA
+     - 6.3 to 29.1 µA
+     - 19.1 µA
+   * - tt, VDD 3.6 V
+     - 19.1 to 21.8 µA
+     - 9.1 to 31.8 µA
+     - 21.8 µA
+   * - ss_cold (3.0 V, −40 °C)
+     - 12.5 to 15.0 µA
+     - 3.3 to 24.2 µA
+     - 15.0 µA
+   * - ff_hot (3.6 V, 125 °C)
+     - 20.8 to 23.7 µA
+     - 9.9 to 34.6 µA
+     - 23.7 µA
+
+With typical resistors each pin draws 3.6 µA to 31.8 µA over its range, and VREF sinks up to 21.8 µA. The
+passive corners widen this to 3.3 µA to 34.6 µA and 23.7 µA. The figures come from the high side's crossing run
+pins (``python3 scripts/crossings.py --side high``, doc/crossings.rst): errnull_hs_channel in normal mode with
+its leaves from their schematics, the rail at VDD − 0.3 V and at VDD and the shunt voltage at −100 mV and
++100 mV, at each corner in the table.
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is typed out as the low side's from the ``spec/values.csv`` of the run named in its last column, with
+the same min, typ and max. That run, ``signoff run signoff/errnull_hs.toml``, ended with the verdict PASS, and
+every row ran with every analog leaf from its schematic.
+
+.. include:: electrical_hs.rst
+
+Every row is met, the three stretch rows included.
+
+Figures outside the sign-off rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 24
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Run
+   * - Amplifier CMRR at 100 Hz, median of seeds
+     - each seed's worst of VDD − 0.5, VDD − 0.325 and VDD − 0.15 V, 15 seeds
+     - 103.3 dB
+     - cmrr, tt, schematic
+   * - Amplifier CMRR at 100 Hz, lowest seed
+     - as above
+     - 101.9 dB
+     - cmrr, tt, schematic
+   * - Input offset, largest of 30 seeds
+     - magnitude, inputs at VDD − 0.3 V
+     - 590.6 µV
+     - offset, tt, schematic
+   * - Input noise density at 10 Hz
+     - at the sense pins, rail at VDD − 0.15 V
+     - 330 nV/√Hz
+     - noise, tt, schematic
+   * - Input noise density at 100 kHz
+     - as above
+     - 23.8 nV/√Hz
+     - noise, tt, schematic
+   * - Channel gain
+     - best fit over both rail levels
+     - 9.9994
+     - channel, tt, schematic
+   * - Gain margin, unity gain
+     - 20 pF and 100 kΩ
+     - 7.2 to 10.4 dB
+     - openloop, every corner, schematic
+   * - 1% settling, gain-of-10 step
+     - −50 mV to +50 mV, OUT 0.7 V to 1.7 V
+     - 2.95 µs
+     - model bench, tt, schematic
+
+These runs are the benches of ``make curves-hs`` (``signoff sim signoff/errnull_hs.toml BENCH --corner
+CORNER``).
+
+Typical curves
+~~~~~~~~~~~~~~
+
+``make curves-hs`` reruns the benches and draws these curves again.
+
+.. image:: hs_transfer.png
+   :alt: OUT and its error against the shunt voltage, at both rail levels
+
+The high-side channel's transfer on transistors at five levels with the rail at VDD − 0.3 V and again at VDD
+(channel bench, tt, schematic). The error is 0.089 to 0.094 %FS with the rail at VDD − 0.3 V and 0.102 to
+0.108 %FS with the rail at VDD, an output offset of 1.8 mV to 2.2 mV. Most of it is the network's current into
+VREF through the 100 Ω of the VREF source, which grows with the rail.
+
+.. image:: hs_openloop.png
+   :alt: loop gain and phase at three corners
+
+The unity-gain loop with the ADC and the network's load, inputs at VDD − 0.3 V, at the three corners (openloop
+bench, schematic).
+
+.. image:: hs_offset_histogram.png
+   :alt: offset of 30 seeds
+
+The input offset of the 30 fixed seeds with the inputs at VDD − 0.3 V (offset bench, tt, schematic).
+
+.. image:: hs_cmrr_spread.png
+   :alt: CMRR of 15 seeds
+
+The amplifier's CMRR at 100 Hz for each of 15 seeds at its three input levels (cmrr bench, tt, schematic).
+
+.. image:: hs_step.png
+   :alt: gain-of-10 step of transistors and model
+
+Three gain-of-10 steps on the transistors and on the Verilog-A model with the high-side parameters fitted at the
+same corner, the rail at VDD − 0.15 V (model bench, tt, schematic).
+
+.. image:: hs_noise.png
+   :alt: input noise density
+
+The input-referred noise density at the sense pins with the rail at VDD − 0.15 V (noise bench, tt, schematic),
+from ngspice's .noise.
+
+Tester procedures
+~~~~~~~~~~~~~~~~~
+
+Start every procedure as on the low side (Tester procedures), and keep the sequencing rule on the tester too.
+Ramp the forces on the sense pins with VDD or after it, never above it, and remove them before VDD. The steps
+below say only what changes from the low side's procedure of each mode.
+
+Normal mode
+^^^^^^^^^^^
+
+Force the shunt voltage at −100 mV, 0 V and +100 mV with SENSE_P at VDD − 0.3 V, then again with SENSE_P at VDD,
+and reject a die as on the low side.
+
+Offset mode
+^^^^^^^^^^^
+
+Force SENSE_P at VDD − (VDD + 0.3)/11 in place of 0.109 V. This is the amplifier's input level in normal mode with
+the rail at VDD − 0.15 V. OUT follows it, near VDD − 0.30 V at 3.0 V and VDD − 0.36 V at 3.6 V (testmode bench of
+the sign-off run, ss_cold and ff_hot). Use meters of at least 10 GΩ on SENSE_N and ATEST. Near 3 V a 1 GΩ meter
+draws 3 nA through the short and the 10 kΩ ATEST path, which moves the reading by about 30 µV. At 10 GΩ the ATEST
+meter leaves the reading about 3 µV low. Averaged over 100 µs, one reading has 3.30 µV rms of noise and the
+difference of two readings 2.61 µV rms (noise bench of the sign-off run, tt, schematic).
+
+The CMRR screen forces SENSE_P at VDD − 0.5 V, then at VDD − 0.15 V, in place of 0.109 V and 0.300 V. Reject a
+die whose shift exceeds 31.2 µV (row offset_mode_cmrr_screen), an apparent CMRR of 81.0 dB over the 0.35 V step.
+The limit is 0.35 V × (1/CMRR + 1/A) plus the meters' loading, with CMRR at 85 dB (19.68 µV), A at 90 dB
+(11.07 µV) and 10 GΩ meters through 12 kΩ (0.42 µV).
+
+CMRR mode
+^^^^^^^^^
+
+Force both sense pins together. A relay ties SENSE_N to the force on SENSE_P, so that no network current
+crosses the on-die short. Read V(ATEST) with the pins at VDD − 0.3 V and again at VDD, each 10 µs after the
+force settles, with a meter of at least 10 GΩ. Reject a die whose V(ATEST) differs from VREF by more than 16 mV
+at either level (row cmrr_mode_readout). The two readings also give the channel CMRR over the rail's range,
+20 log10(10 × 0.3 V / \|ΔV(ATEST)\|), which no row gates.
+
+Bias mode
+^^^^^^^^^
+
+Bias mode is the low side's procedure unchanged (row bias_mode_current).

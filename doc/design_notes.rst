@@ -240,3 +240,59 @@ CMRR mode read at 0.109 V
 The testmode bench read CMRR mode with both sense pins at 0.109 V, which is not the low-side channel's operating
 common mode, and against a 25 mV limit that left the gain error no budget. The bench now forces both pins at
 0 V, where ATEST − VREF is the channel's whole error at zero shunt voltage, and the row holds it to 16 mV.
+
+High-side channel
+-----------------
+
+The notes below come from the high-side channel, whose leaves run from their schematics. Figures name the
+bench and corner of ``signoff sim signoff/errnull_hs.toml BENCH --corner CORNER``.
+
+High-side pair sized like the low side's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut took the low side's pair area in NMOS units of 100/1.5 um. At 20 uA per side an NMOS of that
+shape has about 2.7 times the gm of the low side's PMOS, so the unity-gain loop crossed at 7.6 MHz, beyond the
+second stage's pole, with a phase margin near 0 (openloop, tt). The pair is now 8 units of 40/4 um per side
+(1280 um2), sized from the NMOS A_VT for an offset sigma near 0.35 mV, with gm1 near 0.37 mS. The openloop
+bench gives 2.59 MHz and 75.5 degrees at tt, and the offset bench 294.6 uV of sigma over 30 seeds.
+
+Nested-Miller resonance
+~~~~~~~~~~~~~~~~~~~~~~~
+With the pair mended, the loop's gain margin sat near 0 dB at every corner: the inner Miller loop through Cc2
+peaked, with the second stage's pole and the output stage's close together. Cc2 became 45 x 45 um, the second
+stage 20 uA, and M11 and M12 about 160 uA, which part the two poles.
+
+Shelf through the filter
+~~~~~~~~~~~~~~~~~~~~~~~~
+The gain margin was then 6.9 dB at ff_hot. As on the low side, A's signal current reaches M5 through the
+filter above the clamp loop's crossover, so the loop gain shows a shelf. The clamp MC became four times wider
+(40/1 um in 4 fingers), which moves the clamp loop's crossover up and lowers the shelf, and the bias block's
+replicas MCRa and MCRb follow it. The gain margins are now 9.3 dB at tt, 10.7 dB at ss_cold and 7.5 dB at
+ff_hot (openloop). Two other repairs were tried and not kept: Rc1 at 15 um raised the bandwidth instead, and Cc2
+at 55 um lowered the phase margin.
+
+Bandwidth short at fast transistors, slow capacitors and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crossing runs found the unity-gain bandwidth at 1.997 MHz with ff transistors, wcs capacitors and resistors,
+3.0 V and 125 C, against the 2 MHz row (``python3 scripts/crossings.py --side high``, openloop at
+ff_wcs_hot_lowvdd). The outer Miller capacitor sets the bandwidth at gm1/Cc1, and the slow cmim corner adds to
+Cc1 while heat lowers gm1. Cc1's four units went from 65 to 62 um a side, 9 % less capacitance. The same bench
+then gave 2.13 MHz there, and 2.75, 2.72 and 2.78 MHz with 71.2, 71.0 and 71.2 degrees at tt, ss_cold and
+ff_hot, the gain margin least at ff_hot with 7.2 dB (``signoff sim crossings/errnull_hs_crossings.toml openloop
+--corner CORNER``). 63 um units gave 2.09 MHz at the crossing, 4 % above the row, and the larger step was
+kept.
+
+Pad reading short of the offset near VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the low-side mux, the offset-mode pad reading came out 8 % below the amplifier's own offset at every
+corner, so the pad error grew with the offset: 48.9 uV for the seed at 619 uV at ff_hot, against a 50 uV limit
+(signoff run signoff/errnull_hs.toml, testmode). In offset mode the network's SENSE_N half carries Vos/110 kOhm
+through the short to SENSE_P, and the tester reads SENSE_N. Near VDD only the short's PMOS conducts, and at
+0.5/0.4 um it has about 9 kOhm, against 0.8 kOhm for the low side's NMOS near VSS. The same small PMOS halves
+carry NETP and NETN to the amplifier in normal mode, where their thermal noise added 13.6 nV/rtHz each, and the
+channel gave 43.0 nV/rtHz at 1 kHz against the stretch row's 40 (noise, tt). The high side now has a mux of
+its own, errnull_hs_mux, with the short's PMOS at 10/0.4 um and the NETP and NETN PMOS at 4/0.4 um, the size of
+the offset-mode PMOS beside them. The pad error's worst is now 6.3 uV (ss_cold, sample 5) and the noise 39.1
+nV/rtHz at 1 kHz (signoff run signoff/errnull_hs.toml, testmode and noise). Its p+ drains on SENSE_P and SENSE_N
+sit in an n-well at VDD as in the low-side mux, so a rail above VDD + 0.3 V forward-biases them into the VDD
+domain. The datasheet states the sequencing rule, and the high side's crossing run rail_first gives the pin
+currents with the rail live before VDD.

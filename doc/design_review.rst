@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification in independent passes, each working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
 R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
-reviews of the landed design added F1 to F18, fixed in the design. This table keeps each finding with its
-fix and the bench or run that covers it. Figures quoted here come from the runs named in the last column.
+reviews of the landed design added F1 to F18, fixed in the design, and the review of the plan for the high-side
+channel added P3. This table keeps each finding with its fix and the bench or run that covers it. Figures quoted
+here come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +289,15 @@ fix and the bench or run that covers it. Figures quoted here come from the runs 
        step with the committed card of its corner and prints committed_settling_error_pct.
      - model bench at every corner; tests/test_model_params.py checks each card and that the defaults equal
        the tt card
+   * - P3
+     - The high-side range did not fit a shunt in a rail: pins within VDD - 0.35 V to VDD fail a
+       bidirectional shunt, the amplifier's span was misstated, and a rail live while VDD is down
+       forward-biases the mux's p+ drains into VDD.
+     - serious
+     - The rail is a bench source of its own between VDD - 0.3 V and VDD, never above VDD + 0.3 V, with
+       SENSE_P on the rail, the amplifier's span VDD - 0.5 V to VDD - 0.15 V, the channel rows at both ends of
+       the rail and a sequencing rule in the datasheet.
+     - channel and CMRR benches of signoff/errnull_hs.toml, the high side's crossing run rail_first
 
 Mode controls
 -------------

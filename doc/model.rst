@@ -201,3 +201,92 @@ the model's new defaults. A single corner's fit, with the fit's figures, is
    signoff sim signoff/errnull.toml model --corner ss_cold
 
 whose run folder's ``spec/model/ss_cold/model_params.json`` then holds the parameters.
+
+High-side channel
+-----------------
+
+The same model serves the high-side channel, errnull_hs_channel, with parameter sets of its own: the cards
+``model/errnull_hs_channel_CORNER.spice``, model names errnull_hs_channel_CORNER. Its ports and equations are the
+low-side channel's, except for the output stage. There M11 is a PMOS driver that sources OUT, M12 an NMOS sink,
+and the boost M13 a PMOS follower that sinks while OUT falls and turns off near VSS. The card's boost_sink = 1 moves
+the boost to the sink side: the model sinks at most isink plus iboost, and only isink while OUT is within
+boost_drop of VSS, and it sources at most isource. The default boost_sink = 0 is the low side's stage.
+
+The high-side model bench is ``python3 scripts/model_bench.py --side high``, bench ``model`` of
+``signoff/errnull_hs.toml``. It fits the same parameters as the low side's, from these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source on the high side
+   * - a0 to tz, rbias, iq
+     - errnull_hs_amp at an input common mode of VDD − 0.3 V, OUT at 1.2 V
+   * - slew_up, slew_down, vout_low, vout_drop
+     - errnull_hs_amp at a gain of 8, in the low side's windows, with the inputs resting about VDD − 0.3 V
+   * - isink, iboost, boost_drop
+     - errnull_hs_output with D at VDD and OUT swept: isink is M12 at 1.2 V, boost_drop the lowest OUT at which
+       M13 carries 1 µA, and iboost M13's current halfway from boost_drop to 2.2 V
+   * - isource
+     - errnull_hs_output with D at VSS and OUT at 1.2 V, an upper bound
+   * - runit, ratio_p, ratio_n
+     - errnull_network with SENSE_N at VDD − 0.15 V and SENSE_P 0.1 V above it
+
+M13 carries almost nothing at 1.2 V, where the low side reads its boost, so the high side reads it higher up its
+range. Each falling edge of the transistors starts with a fast drop through the boost, to between 1.4 V and
+1.8 V over the corners, so slew_down comes from 0.9 V to 0.4 V as on the low side (``slew_down_high_v_per_us``
+shows the drop). The bench
+prints boost_bottom_v, pull_down_ua and source_ma where the low side prints boost_top_v, pull_up_ua and sink_ma.
+
+The step runs errnull_hs_channel with a rail at VDD − 0.15 V from a source of its own. The 10 mΩ shunt sits
+between the rail and the load, SENSE_P on the rail side and SENSE_N on the load side, each through 0.5 Ω, and
+the shunt current steps as on the low side, so OUT steps from 0.7 V to 1.7 V, 2.2 V and back to 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Error
+     - Top step error
+     - Falling step error
+   * - tt
+     - 2.95 µs
+     - 3.10 µs
+     - 4.9 %
+     - 4.0 %
+     - 3.3 %
+   * - ss_cold
+     - 2.98 µs
+     - 3.15 µs
+     - 5.7 %
+     - 4.7 %
+     - 4.2 %
+   * - ff_hot
+     - 3.08 µs
+     - 3.16 µs
+     - 2.4 %
+     - 1.6 %
+     - 1.1 %
+
+These figures come from ``signoff sim signoff/errnull_hs.toml model --corner CORNER`` with every leaf from its
+schematic, run by ``python3 scripts/model_params.py --side high``; the committed cards are those fits. The
+model_settling row of ``signoff run signoff/errnull_hs.toml`` gave the same errors.
+
+To use a high-side card, include it and name its model in the N element, as for the low side:
+
+.. code-block:: spice
+
+   * high-side channel model at tt
+   .include model/errnull_hs_channel_tt.spice
+
+   N1 vdd 0 sense_p sense_n vref ibias out atest off short atst bias errnull_hs_channel_tt
+
+``make model-params`` fits and writes the cards of both sides. To fit the high side's cards alone, run
+
+.. code-block:: sh
+
+   python3 scripts/model_params.py --side high
+
+which leaves the low side's cards and the model's defaults as they are.

@@ -15,7 +15,6 @@ from errnull.tables import MeasureError, number, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/errnull.toml"
-PROBE = "build/probe_curves.toml"
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
 
@@ -36,33 +35,41 @@ class Source:
     corner: str
     samples: int
     netlist: str
+    channel: str = ""
 
     def label(self):
         seeds = f", {self.samples} seeds" if self.samples else ""
-        return f"{self.bench}, {self.corner}, {self.netlist}{seeds}"
+        channel = f"{self.channel}, " if self.channel else ""
+        return f"{channel}{self.bench}, {self.corner}, {self.netlist}{seeds}"
+
+
+@dataclass(frozen=True)
+class Side:
+    """One channel: its configuration, its analog leaves (the core first) and its curves' names."""
+    config: str
+    leaves: tuple
+    prefix: str
+    channel: str
+    common_modes: tuple
+    rails: tuple
+
+
+LOW = Side(CONFIG, ("errnull_core", "errnull_output", "errnull_bias", "errnull_network", "errnull_mux",
+                    "errnull_lvlshift", "errnull_pulldown"),
+           "", "", ("0 V", "0.15 V", "0.3 V"), ())
+HIGH = Side("signoff/errnull_hs.toml", ("errnull_hs_core", "errnull_hs_output", "errnull_hs_bias", "errnull_network",
+                                        "errnull_hs_mux", "errnull_lvlshift", "errnull_pulldown"),
+            "hs_", "errnull_hs", ("VDD - 0.5 V", "VDD - 0.325 V", "VDD - 0.15 V"), ("VDD - 0.3 V", "VDD"))
+SIDES = {"low": LOW, "high": HIGH}
 
 
 # signoff runs
 
-def configuration(bench):
-    """The configuration that holds `bench`, with the model bench added while CI lacks it."""
-    if bench in benches(CONFIG):
-        return CONFIG
-    if bench != "model":
-        raise MeasureError(f"{CONFIG} has no bench {bench}")
-    if not (ROOT / "scripts/model_bench.py").exists():
-        raise MeasureError("scripts/model_bench.py does not exist, so the model bench cannot run")
-    cells = [cell for data in sections(CONFIG) for cell in data.get("library", {}).get("cells", [])]
-    if not cells:
-        raise MeasureError(f"{CONFIG}: no cells in [library]")
-
-    # private configuration beside the build
-    probe = ROOT / PROBE
-    probe.parent.mkdir(parents=True, exist_ok=True)
-    listed = ", ".join(f'"{cell}"' for cell in cells)
-    probe.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "model"\n'
-                     f'command = "python3 scripts/model_bench.py"\ncell = [{listed}]\n')
-    return PROBE
+def configuration(bench, side=LOW):
+    """The configuration of `side` that holds `bench`."""
+    if bench not in benches(side.config):
+        raise MeasureError(f"{side.config} has no bench {bench}")
+    return side.config
 
 
 def benches(path):
@@ -92,9 +99,9 @@ def corner(name, path=CONFIG):
     raise MeasureError(f"{path}: no corner {name}")
 
 
-def simulate(bench, corner, out, log=sys.stdout):
+def simulate(bench, corner, out, log=sys.stdout, side=LOW):
     """Run one bench at one corner, seeds one after another, into `out`."""
-    command = ["signoff", "sim", configuration(bench), bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", configuration(bench, side), bench, "--corner", corner, "-j", "1", "--out", str(out)]
     print(f"running {' '.join(command)}", file=log, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
@@ -145,15 +152,12 @@ def nominal(out, bench, corner):
     return matches[0]
 
 
-LEAVES = ("errnull_core", "errnull_output", "errnull_bias", "errnull_network", "errnull_mux", "errnull_lvlshift",
-          "errnull_pulldown")
-
-
-def netlist(out):
-    """Which analog leaves a signoff folder simulated from their extraction"""
+def netlist(out, side=LOW):
+    """Which analog leaves of `side` a signoff folder simulated from their extraction"""
     folder = Path(out) / "netlists"
+    core = side.leaves[0]
     kinds = {}
-    for leaf in LEAVES:
+    for leaf in side.leaves:
         extracted, schematic = folder / f"{leaf}.spice", folder / f"{leaf}.schematic.spice"
         if extracted.exists():
             try:
@@ -165,16 +169,16 @@ def netlist(out):
             kinds[leaf] = "extracted"
         elif schematic.exists():
             kinds[leaf] = "schematic"
-    if "errnull_core" not in kinds:
-        raise MeasureError(f"{folder}: no netlist of errnull_core")
+    if core not in kinds:
+        raise MeasureError(f"{folder}: no netlist of {core}")
 
     # name the drawn leaves that ran extracted
-    extracted = [leaf for leaf in LEAVES if kinds.get(leaf) == "extracted"]
+    extracted = [leaf for leaf in side.leaves if kinds.get(leaf) == "extracted"]
     if not extracted:
         return "schematic"
     if len(extracted) == len(kinds) and len(kinds) > 1:
         return "every leaf extracted"
-    if extracted == ["errnull_core"]:
+    if extracted == [core]:
         return "extracted core"
     return "extracted " + ", ".join(extracted)
 
@@ -225,6 +229,16 @@ def channel_points(path, settle=2e-6, tolerance=10e-6):
     if len(levels) < 3:
         raise MeasureError(f"{path}: {len(levels)} plateaus, at least 3 needed")
     return np.array(levels).T
+
+
+def sweeps(levels, count):
+    """Index ranges of the rising runs of plateau levels, which must be `count`."""
+    starts = [0] + [index for index in range(1, len(levels)) if levels[index] <= levels[index - 1]]
+    bounds = list(zip(starts, starts[1:] + [len(levels)]))
+    if len(bounds) != count or min(stop - start for start, stop in bounds) < 3:
+        raise MeasureError(f"{len(bounds)} rising sweeps of at least 3 levels among {len(levels)} plateaus, "
+                           f"{count} expected")
+    return [range(start, stop) for start, stop in bounds]
 
 
 def loop_gain(path):

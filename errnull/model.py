@@ -174,7 +174,17 @@ def fit_loop(frequency, loop):
 
 
 def highest_level(level, current, threshold):
-    """Highest level at which current still reaches threshold, interpolated on the way down."""
+    """Highest level at which current still reaches threshold, interpolated on the way up."""
+    return last_level(level, current, threshold, True)
+
+
+def lowest_level(level, current, threshold):
+    """Lowest level at which current still reaches threshold, interpolated on the way down."""
+    return last_level(level, current, threshold, False)
+
+
+def last_level(level, current, threshold, top):
+    """Last level toward the top, or else the bottom, of a sweep at which current still reaches threshold."""
     level = np.asarray(level, dtype=float)
     current = np.asarray(current, dtype=float)
     if len(level) < 2 or np.any(np.diff(level) <= 0):
@@ -182,11 +192,13 @@ def highest_level(level, current, threshold):
     above = np.flatnonzero(current >= threshold)
     if len(above) == 0:
         raise MeasureError(f"boost: the current never reaches {threshold:.3g} A")
-    last = above[-1]
-    if last == len(level) - 1:
-        raise MeasureError(f"boost: the current is still {current[last]:.3g} A at the top of the sweep")
-    fraction = (current[last] - threshold) / (current[last] - current[last + 1])
-    return float(level[last] + fraction * (level[last + 1] - level[last]))
+    last = above[-1] if top else above[0]
+    beyond = last + 1 if top else last - 1
+    if not 0 <= beyond < len(level):
+        end = "top" if top else "bottom"
+        raise MeasureError(f"boost: the current is still {current[last]:.3g} A at the {end} of the sweep")
+    fraction = (current[last] - threshold) / (current[last] - current[beyond])
+    return float(level[last] + fraction * (level[beyond] - level[last]))
 
 
 def network_ratio(source, tap, far):

@@ -32,6 +32,7 @@ module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST
     parameter real isource = 0.00018345666 from (0:inf);
     parameter real iboost = 0.00032120746 from [0:inf);
     parameter real boost_drop = 1.1048202;
+    parameter integer boost_sink = 0 from [0:1];
     parameter real isink = 0.16580322 from (0:inf);
 
     // network, mux and bias
@@ -142,7 +143,12 @@ module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST
         // output stage, current limited by direction and level
         ilinear = (vtarget - V(OUT, VSS)) / ro;
         if (ilinear > 0) begin
-            ilimit = isource + iboost * level(V(VDD, OUT), boost_drop, boost_width);
+            // source boost, off near VDD
+            ilimit = isource + (1 - boost_sink) * iboost * level(V(VDD, OUT), boost_drop, boost_width);
+            I(OUT, VSS) <+ -ilimit * tanh(ilinear / ilimit);
+        end else if (boost_sink == 1) begin
+            // sink boost, off near VSS
+            ilimit = isink + iboost * level(V(OUT, VSS), boost_drop, boost_width);
             I(OUT, VSS) <+ -ilimit * tanh(ilinear / ilimit);
         end else
             I(OUT, VSS) <+ -isink * tanh(ilinear / isink);

@@ -42,7 +42,9 @@ SIDES = {
                  {"ss_cold": ["2.5", "2.85"], "ff_hot": ["3.1", "3.45"]},
                  (("ss_cold", "headroom", "vcm=2.5"), ("ss_cold", "headroom", "vcm=2.85"),
                   ("ff_hot", "headroom", "vcm=3.1"), ("ff_hot", "headroom", "vcm=3.45"),
-                  ("tt", "rail_first", ""), ("ss_cold", "rail_first", ""), ("ff_hot", "rail_first", ""))),
+                  ("tt", "rail_first", ""), ("ss_cold", "rail_first", ""), ("ff_hot", "rail_first", ""),
+                  ("tt_lowvdd", "pins", ""), ("tt", "pins", ""), ("tt_highvdd", "pins", ""), ("ss_cold", "pins", ""),
+                  ("ff_hot", "pins", ""))),
 }
 CONFIG = SIDES["low"].config
 HEADROOM = ["m1a", "m2a", "m3a", "m4a", "mc", "mig", "mib", "m9a", "m9ca", "m5", "m6", "m7", "m10a", "m11",
@@ -65,6 +67,8 @@ FIGURES = {
     "headroom": [f"margin_{device}" for device in HEADROOM],
     "rail_first": ["vdd_reached", "sense_p_peak_ua", "sense_n_peak_ua", "sense_p_low_ua", "sense_n_low_ua",
                    "sense_p_on_ua", "sense_n_on_ua"],
+    "pins": ["sense_p_min_ua", "sense_p_max_ua", "sense_n_min_ua", "sense_n_max_ua", "vref_sink_min_ua",
+             "vref_sink_max_ua"],
 }
 
 
@@ -108,6 +112,7 @@ class Limit:
 PROJECT_LIMITS = {
     **{f"headroom.margin_{device}": Limit("saturation, the project's", low=0.1, unit="V") for device in HEADROOM},
     **{f"rail_first.{name}": Limit("rail before VDD, a record") for name in FIGURES["rail_first"]},
+    **{f"pins.{name}": Limit("pin currents, a record") for name in FIGURES["pins"]},
     "openloop.gm_db": Limit("gain margin, the project's", low=6.0, unit="dB"),
     "openloop.gm_offset_mode_db": Limit("gain margin, the project's", low=6.0, unit="dB"),
     "openloop.pm_clamp_deg": Limit("clamp loop, the project's", low=45.0, unit="deg"),
@@ -323,9 +328,15 @@ BENCHES = {
         "",
         "``hs_channel_vdd_first`` and ``hs_channel_no_vddd`` are the power-up variants of the low side "
         "with the rail ramped beside VDD. ``rail_first`` breaks the datasheet's sequencing rule: the rail "
-        "is live at 3.3 V from t = 0 while VDD is left to a regulator that starts at 50 us and can only "
+        "is live at VDD's final level from t = 0 while VDD is left to a regulator that starts at 50 us and "
+        "can only "
         "source. It records how far the rail pulls VDD up through the mux's p+ drains in their n-well at "
         "VDD, and the sense pins' currents before and after power-up. It has no limit.",
+        "",
+        "``pins`` holds the channel in normal mode and records the current into each sense pin and into "
+        "VREF from the chip, each the least and the largest of four states: the rail at VDD - 0.3 V and at "
+        "VDD, the shunt voltage at -100 mV and +100 mV. It runs at tt with VDD at 3.0, 3.3 and 3.6 V and "
+        "at ss_cold and ff_hot, for the datasheet, and has no limit.",
         "",
     ],
 }

@@ -29,7 +29,6 @@ PARALLEL = 2
 LARGEST_PNG = 80_000
 OFFSET_SEEDS = 30
 CMRR_SEEDS = 15
-COMMON_MODES = [0.0, 0.15, 0.3]
 CMRR_BAR_DB = 85
 CMRR_STRETCH_DB = 100
 NOISE_LIMIT_NV = 40
@@ -37,14 +36,24 @@ SPAN = 2.0
 # The supplies ramp and the decoder resets during the first 20 us of the step run.
 STEP_VIEW_S = 20e-6
 GAIN = 10
+# the channel whose curves are drawn, set by --side
+SIDE = curves.LOW
 
 
 def folder(bench, corner):
-    return OUT / f"{bench}_{corner}"
+    return OUT / f"{SIDE.prefix}{bench}_{corner}"
 
 
 def source(bench, corner, samples=0):
-    return curves.Source(bench, corner, samples, curves.netlist(ROOT / folder(bench, corner)))
+    return curves.Source(bench, corner, samples, curves.netlist(ROOT / folder(bench, corner), SIDE), SIDE.channel)
+
+
+def picture(name):
+    return f"{SIDE.prefix}{name}"
+
+
+def channel_label():
+    return f"{SIDE.channel}, " if SIDE.channel else ""
 
 
 def agree(ours, printed, what, tolerance=1e-4):
@@ -59,6 +68,7 @@ def row(plot, name, value, unit, origin):
 
 
 def save(figure, name):
+    name = picture(name)
     path = ROOT / DOC / name
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -89,13 +99,27 @@ def transfer():
     rows = [row("transfer", "error_pct_fs", figures["error_pct_fs"], "%FS", origin),
             row("transfer", "gain", figures["gain"], "", origin)]
 
-    figure, (top, bottom) = new_figure(2)
-    top.plot(vsense * 1e3, out, "o", color="C0", label="transistors, five levels")
-    bottom.plot(vsense * 1e3, error, "o", color="C0")
+    # one sweep of the five levels at each rail level of the high side
+    if SIDE.rails:
+        sweeps = curves.sweeps(vsense, len(SIDE.rails))
+        labels = [f"transistors, rail at {rail}" for rail in SIDE.rails]
+        for indices, name in zip(sweeps, ("rail_low", "rail_high")):
+            rows.append(row("transfer", f"error_pct_fs_{name}", np.max(np.abs(error[indices])), "%FS", origin))
+    else:
+        sweeps, labels = [range(len(vsense))], ["transistors, five levels"]
 
-    # model's sweep, where make records has run
+    figure, (top, bottom) = new_figure(2)
+    for index, (indices, label) in enumerate(zip(sweeps, labels)):
+        marker, color = "os"[index % 2], "C0" if index == 0 else "C2"
+        fill = "full" if index == 0 else "none"
+        top.plot(vsense[indices] * 1e3, out[indices], marker, color=color, fillstyle=fill, label=label)
+        bottom.plot(vsense[indices] * 1e3, error[indices], marker, color=color, fillstyle=fill)
+
+    # model's sweep, where make records has run; the records hold the low side's model only
     title = f"Transfer ({origin.label()})"
-    if (ROOT / TRANSFER).exists():
+    if SIDE.rails:
+        print("no model transfer for this side, transistor levels only", flush=True)
+    elif (ROOT / TRANSFER).exists():
         sweep, model_out, model_vref = read_transfer(ROOT / TRANSFER)
         top.plot(sweep * 1e3, model_out, "-", color="C1", label="model, -110 to +110 mV")
         bottom.plot(sweep * 1e3, (model_out - (model_vref + GAIN * sweep)) / SPAN * 100, "-", color="C1")
@@ -144,8 +168,8 @@ def openloop():
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=8)
-    top.set_title(f"Unity-gain loop, 20 pF || 100 kOhm\n(openloop, tt, ss_cold, ff_hot, {', '.join(sorted(netlists))})",
-                  fontsize=9)
+    top.set_title(f"Unity-gain loop, 20 pF || 100 kOhm\n({channel_label()}openloop, tt, ss_cold, ff_hot, "
+                  f"{', '.join(sorted(netlists))})", fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
     save(figure, "openloop.png")
@@ -160,7 +184,7 @@ def offset_histogram():
     sigma, mean = np.std(offsets, ddof=1), np.mean(offsets)
     agree(sigma, signoff_value(out, "offset_sigma"), "offset sigma")
     systematic = curves.figure(curves.nominal(out, "offset", "tt").folder / "run.log", "vos_uv")
-    unmatched = curves.Source("offset", "tt", 0, origin.netlist)
+    unmatched = replace(origin, samples=0)
     rows = [row("offset_histogram", "vos_sigma_uv", sigma, "uV", origin),
             row("offset_histogram", "vos_mean_uv", mean, "uV", origin),
             row("offset_histogram", "vos_largest_abs_uv", np.max(np.abs(offsets)), "uV", origin),
@@ -199,7 +223,7 @@ def cmrr_spread():
     origin = source("cmrr", "tt", CMRR_SEEDS)
     seeds, levels = [], []
     for run in curves.samples(out, "cmrr", CMRR_SEEDS):
-        each = curves.cmrr_levels(run.folder / "cmrr.dat", len(COMMON_MODES))
+        each = curves.cmrr_levels(run.folder / "cmrr.dat", len(SIDE.common_modes))
         agree(each.min(), curves.figure(run.folder / "post.log", "cmrr_min_db"), f"CMRR of seed {run.seed}")
         seeds.append(run.seed)
         levels.append(each)
@@ -211,8 +235,8 @@ def cmrr_spread():
             row("cmrr_spread", "share_at_100_db", np.mean(worst >= CMRR_STRETCH_DB), "", origin)]
 
     figure, (axis,) = new_figure()
-    for index, level in enumerate(COMMON_MODES):
-        axis.plot(seeds, levels[:, index], "o", markersize=4, color=f"C{index}", label=f"inputs at {level:g} V")
+    for index, level in enumerate(SIDE.common_modes):
+        axis.plot(seeds, levels[:, index], "o", markersize=4, color=f"C{index}", label=f"inputs at {level}")
     axis.axhline(CMRR_BAR_DB, color="C3", linewidth=1, label=f"{CMRR_BAR_DB} dB")
     axis.axhline(CMRR_STRETCH_DB, color="C3", linestyle="--", linewidth=1, label=f"{CMRR_STRETCH_DB} dB (stretch)")
     axis.axhline(np.median(worst), color="grey", linestyle=":", linewidth=1,
@@ -265,7 +289,7 @@ def step():
     settling = {name: value for name, value in printed.items() if "settl" in name}
     rows = []
     for name, value in settling.items():
-        netlist = "model" if "_model_" in name else origin.netlist
+        netlist = "model" if "_model_" in name or "_committed_" in name else origin.netlist
         if name.endswith("error_pct"):
             netlist = f"model against {origin.netlist}"
         rows.append(row("step", name, value, units.get(name[name.rfind("_"):], ""), replace(origin, netlist=netlist)))
@@ -283,7 +307,7 @@ def step():
     axis.set_ylabel("OUT (V)")
     text = ", ".join(f"{value:.1f}" for value in errors)
     axis.legend(fontsize=8, title=f"1% settling error {text} %", title_fontsize=8)
-    axis.set_title(f"Gain-of-10 step (model, tt, {origin.netlist} and model)", fontsize=9)
+    axis.set_title(f"Gain-of-10 step ({channel_label()}model, tt, {origin.netlist} and model)", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, "step.png")
     return rows
@@ -301,7 +325,7 @@ def simulate_all(runs):
 
     def one(bench, corner):
         try:
-            curves.simulate(bench, corner, folder(bench, corner))
+            curves.simulate(bench, corner, folder(bench, corner), side=SIDE)
         except MeasureError as error:
             print(f"failed: {error}", flush=True)
             failures[bench] = str(error)
@@ -313,7 +337,9 @@ def simulate_all(runs):
 
 
 def main(arguments):
+    global SIDE
     parser = argparse.ArgumentParser(description="Run the benches behind the datasheet curves and plot them.")
+    parser.add_argument("--side", choices=list(curves.SIDES), default="low", help="low-side or high-side channel")
     parser.add_argument("--plot-only", action="store_true", help="plot from the run folders already in build/curves")
     parser.add_argument("plots", nargs="*", help=f"these plots only, of {', '.join(PLOTS)}")
     options = parser.parse_args(arguments)
@@ -321,6 +347,8 @@ def main(arguments):
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}")
     chosen = options.plots or list(PLOTS)
+    SIDE = curves.SIDES[options.side]
+    print(f"datasheet curves: {options.side} side, {SIDE.config}", flush=True)
 
     # benches
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
@@ -340,15 +368,16 @@ def main(arguments):
                 raise MeasureError(reasons[0])
             rows += function()
         except (MeasureError, OSError) as error:
-            print(f"failed: doc/{name}.png: {error}", flush=True)
+            print(f"failed: doc/{picture(name + '.png')}: {error}", flush=True)
             misses.append(name)
 
     # figures quoted on the plots
-    with open(ROOT / OUT / "figures.csv", "w", newline="") as file:
+    figures = OUT / f"{SIDE.prefix}figures.csv"
+    with open(ROOT / figures, "w", newline="") as file:
         writer = csv.DictWriter(file, ["plot", "figure", "value", "unit", "bench", "corner", "samples", "netlist"])
         writer.writeheader()
         writer.writerows(rows)
-    print(f"wrote {OUT / 'figures.csv'} ({len(rows)} figures)")
+    print(f"wrote {figures} ({len(rows)} figures)")
 
     if misses:
         print(f"datasheet curves: {len(misses)} of {len(chosen)} not made: {', '.join(misses)}")

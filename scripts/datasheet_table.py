@@ -1,9 +1,14 @@
 """Datasheet electrical table"""
 
+import argparse
 import csv
 import re
 import statistics
 import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
 
@@ -48,6 +53,38 @@ ROWS = {
 }
 
 
+# high-side rows: parameter, conditions; every row ran from the schematics
+HIGH_SOURCE = "schematic"
+HIGH_ROWS = {
+    "channel_typical": ("Channel error", "Vsense -100 to +100 mV, rail at VDD - 0.3 V and at VDD, share of the 2 V "
+                        "span"),
+    "channel_corners": ("Channel error, every corner", "as above"),
+    "offset_sigma": ("Input offset, sigma", "inputs at VDD - 0.3 V, 30 fixed seeds"),
+    "systematic_offset": ("Input offset, no mismatch", "inputs at VDD - 0.3 V, magnitude"),
+    "dc_gain": ("Open-loop DC gain", "inputs at VDD - 0.3 V, OUT at 1.2 V, ADC load"),
+    "unity_gain_bandwidth": ("Unity-gain bandwidth", "20 pF and 100 kOhm"),
+    "phase_margin": ("Phase margin", "unity gain, 20 pF and 100 kOhm"),
+    "offset_mode_phase_margin": ("Phase margin, offset mode", "SENSE_P forced at VDD - (VDD + 0.3)/11, tester on "
+                                 "the pads"),
+    "cmrr_median": ("Share of seeds with CMRR of 85 dB or more", "100 Hz, inputs VDD - 0.5 to VDD - 0.15 V, "
+                    "15 seeds"),
+    "cmrr_median_stretch": ("Share of seeds with CMRR of 100 dB or more", "as above"),
+    "pad_agreement": ("Offset-mode pad error", "SENSE_P at VDD - (VDD + 0.3)/11, against the amplifier's own "
+                      "offset, 5 seeds"),
+    "offset_mode_cmrr_screen": ("Offset-mode reading shift", "SENSE_P VDD - 0.5 V to VDD - 0.15 V, 5 seeds"),
+    "cmrr_mode_readout": ("CMRR-mode ATEST against VREF", "both sense pins at VDD - 0.3 V and at VDD, the larger, "
+                          "5 seeds"),
+    "bias_mode_current": ("Bias-mode monitor current", "ATEST held at 1.0 V, 5 seeds"),
+    "quiescent_current": ("Quiescent current", "I(VDD) + I(VDDD), Vsense = 0, rail at VDD - 0.15 V"),
+    "noise_1khz": ("Input noise density", "1 kHz, at the sense pins, rail at VDD - 0.15 V, from .noise"),
+    "offset_drift_stretch": ("Share of seeds with drift of 5 uV/C or less", "inputs at VDD - 0.3 V, -40 C to "
+                             "125 C, box method, 15 seeds"),
+    "model_settling": ("Model against transistors", "1% settling of a gain-of-10 step, rail at VDD - 0.15 V"),
+}
+SIDES = {"low": ROWS, "high": {row: (parameter, conditions, HIGH_SOURCE)
+                               for row, (parameter, conditions) in HIGH_ROWS.items()}}
+
+
 class TableError(Exception):
     pass
 
@@ -81,6 +118,40 @@ def read_values(path):
     return values
 
 
+def read_limits(path):
+    """Limits and the stretch mark of each row of a signoff configuration and the files that it includes."""
+    limits = {}
+    pending = [path]
+    while pending:
+        name = pending.pop(0)
+        try:
+            with open(ROOT / name, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"cannot read {name}: {error}") from error
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+        for spec in data.get("spec", []):
+            if "name" not in spec:
+                raise TableError(f"{name}: a [[spec]] without a name")
+            limits[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
+                                    "stretch": bool(spec.get("stretch", False))}
+    if not limits:
+        raise TableError(f"{path}: no [[spec]] rows")
+    return limits
+
+
+def missed(entry, limit):
+    """The limit that a row's values break, written out, or None."""
+    numbers = [value for items in entry["where"].values() for value, _ in items]
+    unit = f" {entry['unit']}" if entry["unit"] else ""
+    if limit["max"] is not None and max(numbers) > limit["max"]:
+        return f"at most {limit['max']:g}{unit}"
+    if limit["min"] is not None and min(numbers) < limit["min"]:
+        return f"at least {limit['min']:g}{unit}"
+    return None
+
+
 def spread(entry):
     numbers = [value for items in entry["where"].values() for value, _ in items]
     typical = [value for value, _ in entry["where"].get("tt", [])]
@@ -100,8 +171,8 @@ def format_number(value):
     return f"{value:.3g}"
 
 
-def table(values):
-    unknown = sorted(set(values) - set(ROWS))
+def table(values, rows=ROWS, limits=None):
+    unknown = sorted(set(values) - set(rows))
     if unknown:
         raise TableError(f"rows without a datasheet entry: {', '.join(unknown)}")
     lines = [
@@ -117,18 +188,28 @@ def table(values):
         "     - Unit",
         "     - Corners and source",
     ]
-    for row in ROWS:
+    for row in rows:
         if row not in values:
             continue
-        parameter, conditions, source = ROWS[row]
+        parameter, conditions, source = rows[row]
         entry = values[row]
+        name = f"{parameter} ({row})"
+
+        # a row outside its limit says so in the table itself
+        if limits is not None:
+            if row not in limits:
+                raise TableError(f"row {row} is not in the limits")
+            broken = missed(entry, limits[row])
+            if broken:
+                kind = "stretch limit" if limits[row]["stretch"] else "limit"
+                name += f", misses the {kind} of {broken}"
         low, typical, high = spread(entry)
         corners = ", ".join(corner for corner in CORNERS if corner in entry["where"])
         if low == high:
             low = high = None
             typical = spread(entry)[0]
         lines += [
-            f"   * - {parameter} ({row})",
+            f"   * - {name}",
             f"     - {conditions}",
             f"     - {format_number(low)}",
             f"     - {format_number(typical)}",
@@ -140,18 +221,32 @@ def table(values):
 
 
 def main(argv):
-    if len(argv) < 4 or len(argv) % 2:
-        print("usage: datasheet_table.py OUT.rst VALUES.csv RUN [VALUES.csv RUN ...]", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="datasheet_table.py", description="Type out the electrical table.")
+    parser.add_argument("--side", choices=list(SIDES), default="low", help="low-side or high-side channel's rows")
+    parser.add_argument("--limits", metavar="CONFIG.toml",
+                        help="signoff configuration whose limits mark a row that is not met")
+    parser.add_argument("out", metavar="OUT.rst")
+    parser.add_argument("pairs", nargs="+", metavar="VALUES.csv RUN")
+    options = parser.parse_args(argv[1:])
+    if len(options.pairs) % 2:
+        print("usage: datasheet_table.py [--side low|high] [--limits CONFIG.toml] OUT.rst VALUES.csv RUN "
+              "[VALUES.csv RUN ...]", file=sys.stderr)
         return 2
-    out = argv[1]
+    out = options.out
     merged = {}
     try:
-        for path, run in zip(argv[2::2], argv[3::2]):
+        limits = read_limits(options.limits) if options.limits else None
+        for path, run in zip(options.pairs[::2], options.pairs[1::2]):
             print(f"datasheet_table: reading {path}", flush=True)
             for row, entry in read_values(path).items():
                 entry["run"] = run
                 merged[row] = entry
-        body = table(merged)
+        body = table(merged, SIDES[options.side], limits)
+
+        # rows that no run gave are left out of the table
+        absent = [row for row in SIDES[options.side] if row not in merged]
+        if absent:
+            print(f"datasheet_table: no values, left out: {', '.join(absent)}", flush=True)
     except TableError as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)
         return 1

@@ -1,13 +1,17 @@
 """Channel model bench."""
 
+import argparse
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+
+import numpy as np
 
 ROOT = Path(os.environ.get("ROOT") or Path.cwd()).resolve()
 sys.path.insert(0, str(ROOT))
@@ -16,15 +20,17 @@ from errnull import model  # noqa: E402
 from errnull.kit import KitError, spiceinit  # noqa: E402
 from errnull.measure import middlebrook  # noqa: E402
 from errnull.tables import MeasureError, read_summary, read_table  # noqa: E402
-from model_params import ParameterError, card_path, read_card  # noqa: E402
+from model_params import ParameterError, card_path, prefix, read_card  # noqa: E402
 
-VCM = 0.109
+# output at the loop's operating point, and the top of the normal range
 VOUT = 1.2
+OUT_TOP = 2.2
 IREF = 10e-6
 SIMULATION_MINUTES = 10
 
 # slew run: gain of 8 about VX, so that the input's steps aim the output past the rails. Each edge
-# starts with a fast jump through Rc1 and Cc1, so the model's slews are read late in their edges.
+# starts with a fast jump through Rc1 and Cc1, so the model's slews are read late in their edges,
+# where the boost of either side fades.
 SLEW_GAIN = 8
 SLEW_REST_LOW = 0.2
 SLEW_REST_HIGH = 2.5
@@ -39,12 +45,47 @@ STEP_FIRST = 25e-6
 STEP_HOLD = 20e-6
 STEP_EDGE = 100e-9
 
+# shunt of each side: to ground, or in a rail of its own at VDD - 0.15 V
+SHUNT_LOW = """\
+ISHUNT 0 shunt pwl($shunt)
+RSHUNT shunt 0 {rshunt}
+RTRACEP shunt sense_p 0.5
+RTRACEN 0 sense_n 0.5"""
+SHUNT_HIGH = """\
+VRAIL rail 0 pwl(0 0 10u $rail)
+RSHUNT rail load {rshunt}
+ISHUNT load 0 pwl($shunt)
+RTRACEP rail sense_p 0.5
+RTRACEN load sense_n 0.5"""
+
+
+@dataclass(frozen=True)
+class Side:
+    """Levels and devices of one side's channel"""
+    name: str
+    # levels above VSS on the low side, above VDD on the high side
+    vcm_base: float  # amplifier's input common mode
+    sense_base: float  # SENSE_N, and the high side's rail
+    slew_rest_input: float  # INP that rests the slew run's OUT at 0.2 V
+    boost_device: str
+    shunt: str
+    high: bool
+
+    def level(self, base, vdd):
+        return base + vdd if self.high else base
+
+
+SIDES = {
+    "low": Side("low", 0.109, 0.0, 0.1, "nsg13_hv_nmos", SHUNT_LOW, False),
+    "high": Side("high", -0.3, -0.15, -0.3 - (VOUT - 0.2) / SLEW_GAIN, "nsg13_hv_pmos", SHUNT_HIGH, True),
+}
+
 BLOCKS = Template("""\
-* model blocks: errnull_amp loop and output stage, errnull_network ratio
+* model blocks: $amplifier loop and output stage, errnull_network ratio
 
 .include $header
 .include $netlist
-.include $root/spice/errnull_amp.spice
+.include $root/spice/$amplifier.spice
 .include $root/benches/loads.spice
 .param vcm=$vcm vout=$vout
 * tie every node to ground through 1 TOhm, as the other benches do, for the operating point at ss_cold
@@ -59,7 +100,7 @@ IBIAS7 0 ib7 $iref
 * loop gain at unity gain: voltage injection at INN, then current injection in a copy
 VIN1 cm1 0 {vcm}
 RIN1 cm1 inp1 9.1k
-Xamp1 vdd1 0 inp1 inn1 out1 ib1 imon1 errnull_amp
+Xamp1 vdd1 0 inp1 inn1 out1 ib1 imon1 $amplifier
 Xload1 out1 0 errnull_adc
 RNET1 out1 net1 110k
 VNET1 net1 0 {vcm}
@@ -68,7 +109,7 @@ VINJ1 inn1 shift1 dc 0 ac 1
 
 VIN6 cm6 0 {vcm}
 RIN6 cm6 inp6 9.1k
-Xamp6 vdd 0 inp6 inn6 out6 ib6 imon6 errnull_amp
+Xamp6 vdd 0 inp6 inn6 out6 ib6 imon6 $amplifier
 Xload6 out6 0 errnull_adc
 RNET6 out6 net6 110k
 VNET6 net6 0 {vcm}
@@ -76,28 +117,28 @@ VSHIFT6 out6 shift6 {vout - vcm}
 VSENSE6 shift6 inn6 dc 0
 IINJ6 0 inn6 dc 0 ac 1
 
-* output stage: pull-up with D low and OUT swept, sink with D at VDD and OUT at 1.2 V
-Xbias7 vdd 0 ib7 vbt1 vbt2 vbc vbi vbo imon7 errnull_bias
+* output stage: M12 and the boost with the driver off and OUT swept, the driver fully on at OUT = 1.2 V
+Xbias7 vdd 0 ib7 vbt1 vbt2 vbc vbi vbo imon7 $bias
 VB7 b7 0 0.5
-VD7 d7 0 0
-* The pull-up sweep reads M13 by its name, so it runs a copy of the output stage's schematic. The drawn
+VD7 d7 0 $driver_off
+* The sweep reads M13 by its name, so it runs a copy of the output stage's schematic. The drawn
 * stage has the same devices, and its extraction adds only capacitance, which a DC sweep does not see.
 .include $output_schematic
-Xpull vdd 0 b7 d7 pull vbo errnull_output_schematic
+Xpull vdd 0 b7 d7 pull vbo ${output}_schematic
 VFORCE pull 0 {vout}
-VD8 d8 0 $vdd
-Xsink vdd 0 b7 d8 sink vbo errnull_output
-VSINK sink 0 {vout}
+VD8 d8 0 $driver_on
+Xdrive vdd 0 b7 d8 drive vbo $output
+VDRIVE drive 0 {vout}
 
 * network ratio, both sides
-VSP sp 0 0.1
-VSN sn 0 0
+VSP sp 0 $sense_p
+VSN sn 0 $sense_n
 VREFN refn 0 1.2
 VOUTN outn 0 2.2
 Xnetwork sp sn refn outn netp netn 0 errnull_network
 
-.save v(ib1) i(vdd1) v(shift1) v(inn1) i(vsense6) i(vforce) i(vsink) i(vsp) i(vsn) v(netp) v(netn)
-.save @n.xpull.xm13.nsg13_hv_nmos[ids]
+.save v(ib1) i(vdd1) v(shift1) v(inn1) i(vsense6) i(vforce) i(vdrive) i(vsp) i(vsn) v(netp) v(netn)
+.save @n.xpull.xm13.$boost_device[ids]
 
 .control
 set wr_singlescale
@@ -106,12 +147,12 @@ set wr_vecnames
 op
 let supply_current = -i(vdd1)
 let bias_voltage = v(ib1)
-let sink_current = -i(vsink)
+let drive_current = ${drive_sign}i(vdrive)
 let netp = v(netp)
 let netn = v(netn)
 let sense_p_current = -i(vsp)
 let sense_n_current = -i(vsn)
-print supply_current bias_voltage sink_current netp netn sense_p_current sense_n_current > model_op.txt
+print supply_current bias_voltage drive_current netp netn sense_p_current sense_n_current > model_op.txt
 
 ac dec 40 0.1 100meg
 let voltage = -v(shift1)/v(inn1)
@@ -120,18 +161,18 @@ wrdata model_loop.dat voltage current
 
 dc VFORCE 0 $vdd 0.01
 let pull_current = i(vforce)
-let boost_current = @n.xpull.xm13.nsg13_hv_nmos[ids]
+let boost_current = @n.xpull.xm13.$boost_device[ids]
 wrdata model_pull.dat pull_current boost_current
 .endc
 .end
 """)
 
 SLEW = Template("""\
-* model slew: errnull_amp at a gain of 8 with the ADC load, input steps past the rails
+* model slew: $amplifier at a gain of 8 with the ADC load, input steps past the rails
 
 .include $header
 .include $netlist
-.include $root/spice/errnull_amp.spice
+.include $root/spice/$amplifier.spice
 .include $root/benches/loads.spice
 .option rshunt=1e12
 
@@ -140,7 +181,7 @@ IBIAS 0 ib $iref
 VIN in 0 pwl(0 $in_low $rise $in_low $rise_end $in_aim_high $rail_high $in_aim_high $rail_high_end $in_high
 + $fall $in_high $fall_end $in_aim_low)
 RIN in inp 9.1k
-Xamp vdd 0 inp inn out ib imon errnull_amp
+Xamp vdd 0 inp inn out ib imon $amplifier
 Xload out 0 errnull_adc
 RF out inn 70k
 RG inn vx 10k
@@ -169,20 +210,17 @@ VREFS vrefs 0 pwl(0 0 10u 1.2)
 RVREF vrefs vref 100
 
 * shunt current steps, 100 ns edges
-ISHUNT 0 shunt pwl($shunt)
-RSHUNT shunt 0 {rshunt}
-RTRACEP shunt sense_p 0.5
-RTRACEN 0 sense_n 0.5
+$shunt_circuit
 Xadc out 0 errnull_adc
 CATEST atest 0 2p
 """)
 
 STEP_TRANSISTOR = Template("""\
-* model step: errnull_channel in normal mode
+* model step: $channel in normal mode
 
 .include $header
 .include $netlist
-.include $root/spice/errnull_channel.spice
+.include $root/spice/$channel.spice
 .include $stdcells
 .include $root/benches/loads.spice
 $sources
@@ -197,7 +235,7 @@ RTLD tld_drive tld 1k
 VRST rst_drive 0 0
 RRST rst_drive rst_n 1k
 
-Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_channel
+Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n $channel
 
 .save v(out)
 
@@ -307,18 +345,22 @@ def summary(path):
     return value
 
 
-def block_parameters(folder, vdd):
-    # operating point: supply, bias pin, sink capability, network
+def block_parameters(folder, vdd, side):
+    # M12 and the boost pull OUT up on the low side and down on the high side, M11 the other way
+    direction = -1.0 if side.high else 1.0
+
+    # operating point: supply, bias pin, driver capability, network
     value = summary(folder / "model_op.txt")
-    ratio_p = model.network_ratio(0.1, value("netp"), 1.2)
-    ratio_n = model.network_ratio(0.0, value("netn"), 2.2)
-    runit_p = (0.1 - value("netp")) / value("sense_p_current")
-    runit_n = (0.0 - value("netn")) / value("sense_n_current")
+    sense_p, sense_n = sense_levels(side, vdd)
+    ratio_p = model.network_ratio(sense_p, value("netp"), 1.2)
+    ratio_n = model.network_ratio(sense_n, value("netn"), 2.2)
+    runit_p = (sense_p - value("netp")) / value("sense_p_current")
+    runit_n = (sense_n - value("netn")) / value("sense_n_current")
     if not (runit_p > 0 and runit_n > 0):
         raise MeasureError(f"network: unit resistances {runit_p:.4g} and {runit_n:.4g} Ohm are not positive")
-    sink = value("sink_current")
-    if not sink > 0:
-        raise MeasureError(f"output stage: sink current {sink:.4g} A is not positive")
+    drive = value("drive_current")
+    if not drive > 0:
+        raise MeasureError(f"output stage: driver current {drive:.4g} A is not positive")
 
     # loop gain and its fit
     path = folder / "model_loop.dat"
@@ -327,16 +369,27 @@ def block_parameters(folder, vdd):
     loop = middlebrook(column(table, "voltage", path), column(table, "current", path))
     parameters, figures = model.fit_loop(frequency, loop)
 
-    # pull-up: M12 alone and the boost of M13, its range
+    # M12 alone and the boost of M13, its range
     path = folder / "model_pull.dat"
     table = read_table(path)
     level = column(table, "v-sweep", path).real
-    pull = column(table, "pull_current", path).real
+    pull = direction * column(table, "pull_current", path).real
     boost = column(table, "boost_current", path).real
     at_mid = int(abs(level - VOUT).argmin())
-    boost_top = model.highest_level(level, boost, 1e-6)
     if not pull[at_mid] > boost[at_mid] >= 0:
-        raise MeasureError(f"output stage: pull-up {pull[at_mid]:.4g} A and boost {boost[at_mid]:.4g} A at {VOUT} V")
+        raise MeasureError(f"output stage: {pull[at_mid]:.4g} A in all and {boost[at_mid]:.4g} A of boost"
+                           f" at {VOUT} V")
+    stage = float(pull[at_mid] - boost[at_mid])
+    if side.high:
+        # The high side's M13 is off at VOUT, so its boost is read halfway up from its edge to the range's top.
+        boost_edge = model.lowest_level(level, boost, 1e-6)
+        if not boost_edge < OUT_TOP:
+            raise MeasureError(f"output stage: the boost starts at {boost_edge:.4g} V, above {OUT_TOP} V")
+        boost_read = (boost_edge + OUT_TOP) / 2
+        iboost = float(np.interp(boost_read, level, boost))
+    else:
+        boost_edge = model.highest_level(level, boost, 1e-6)
+        iboost = float(boost[at_mid])
 
     # slew and swing
     path = folder / "model_slew.dat"
@@ -359,10 +412,16 @@ def block_parameters(folder, vdd):
         "slew_down": slews["down_low"],
         "vout_low": max(swing_low, 0.0),
         "vout_drop": vdd - swing_high,
-        "isource": float(pull[at_mid] - boost[at_mid]),
-        "iboost": float(boost[at_mid]),
-        "boost_drop": vdd - boost_top,
-        "isink": float(sink),
+    })
+    if side.high:
+        parameters.update({"isource": float(drive), "iboost": iboost, "boost_drop": boost_edge, "boost_sink": 1,
+                           "isink": stage})
+        edge_name, stage_name, drive_name = "boost_bottom_v", "pull_down_ua", "source_ma"
+    else:
+        parameters.update({"isource": stage, "iboost": iboost, "boost_drop": vdd - boost_edge,
+                           "isink": float(drive)})
+        edge_name, stage_name, drive_name = "boost_top_v", "pull_up_ua", "sink_ma"
+    parameters.update({
         "runit": float((runit_p + runit_n) / 2),
         "ratio_p": ratio_p,
         "ratio_n": ratio_n,
@@ -377,10 +436,10 @@ def block_parameters(folder, vdd):
         "slew_down_high_v_per_us": slews["down_high"] / 1e6,
         "swing_low_v": swing_low,
         "swing_high_v": swing_high,
-        "boost_top_v": boost_top,
+        edge_name: boost_edge,
         "boost_ua": parameters["iboost"] * 1e6,
-        "pull_up_ua": parameters["isource"] * 1e6,
-        "sink_ma": parameters["isink"] * 1e3,
+        stage_name: stage * 1e6,
+        drive_name: drive * 1e3,
         "network_ratio_p": ratio_p,
         "network_ratio_n": ratio_n,
         "runit_kohm": parameters["runit"] / 1e3,
@@ -389,9 +448,24 @@ def block_parameters(folder, vdd):
     return parameters, figures
 
 
-def slew_deck(paths, vdd):
-    # OUT = 8 INP - 7 VX, with VX so that OUT rests at 0.2 V for INP = 0.1 V
-    vx = (SLEW_GAIN * 0.1 - SLEW_REST_LOW) / (SLEW_GAIN - 1)
+def sense_levels(side, vdd):
+    """SENSE_P and SENSE_N of the network's operating point, 0.1 V apart"""
+    sense = side.level(side.sense_base, vdd)
+    return sense + 0.1, sense
+
+
+def block_deck(paths, vdd, side):
+    sense_p, sense_n = sense_levels(side, vdd)
+    # M11 off for the sweep, fully on for its drive, which is printed positive
+    driver_off, driver_on, drive_sign = (vdd, 0, "") if side.high else (0, vdd, "-")
+    return BLOCKS.substitute(paths, vdd=vdd, vcm=f"{side.level(side.vcm_base, vdd):.6g}", vout=VOUT, iref=IREF,
+                             driver_off=driver_off, driver_on=driver_on, drive_sign=drive_sign,
+                             boost_device=side.boost_device, sense_p=f"{sense_p:.6g}", sense_n=f"{sense_n:.6g}")
+
+
+def slew_deck(paths, vdd, side):
+    # OUT = 8 INP - 7 VX, with VX so that OUT rests at 0.2 V for the side's resting INP
+    vx = (SLEW_GAIN * side.level(side.slew_rest_input, vdd) - SLEW_REST_LOW) / (SLEW_GAIN - 1)
 
     def source(out):
         return (out + (SLEW_GAIN - 1) * vx) / SLEW_GAIN
@@ -446,16 +520,16 @@ def settling_figures(folder, schedule, kinds=("transistor", "model")):
     return figures
 
 
-def output_schematic(folder):
+def output_schematic(folder, output):
     """The output stage's schematic netlist under a name of its own, for the probes of M13"""
-    source = ROOT / "build" / "errnull_output.spice"
+    source = ROOT / "build" / f"{output}.spice"
     if not source.is_file():
         raise BenchError(f"no {source}; run make netlists")
     text = source.read_text()
-    if text.count(".subckt errnull_output ") != 1:
-        raise BenchError(f"{source} holds no single errnull_output")
+    if text.count(f".subckt {output} ") != 1:
+        raise BenchError(f"{source} holds no single {output}")
     target = folder / "output_schematic.spice"
-    target.write_text(text.replace(".subckt errnull_output ", ".subckt errnull_output_schematic "))
+    target.write_text(text.replace(f".subckt {output} ", f".subckt {output}_schematic "))
     return target
 
 
@@ -473,7 +547,7 @@ def compile_model(folder):
     return target
 
 
-def run():
+def run(side):
     folder = Path(environment("DIR")).resolve()
     corner = environment("CORNER")
     vdd = number("VDD")
@@ -483,17 +557,18 @@ def run():
     stdcells = pdk / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if not stdcells.is_file():
         raise BenchError(f"no standard-cell netlist at {stdcells}")
+    cells = prefix(side.name)
     paths = {"header": environment("HEADER"), "netlist": environment("NETLIST"), "root": ROOT, "stdcells": stdcells,
-             "output_schematic": output_schematic(folder)}
+             "amplifier": f"{cells}_amp", "channel": f"{cells}_channel", "output": f"{cells}_output",
+             "bias": f"{cells}_bias", "output_schematic": output_schematic(folder, f"{cells}_output")}
     spiceinit(folder, ["set norefvalue", "set numdgt=10"])
     osdi = compile_model(folder)
-    progress(f"corner {corner}, {vdd:g} V, {temp:g} C")
+    progress(f"{side.name} side, corner {corner}, {vdd:g} V, {temp:g} C")
 
     # block runs and the fit
-    simulate(folder, "model_blocks", BLOCKS.substitute(paths, vdd=vdd, vcm=VCM, vout=VOUT, iref=IREF),
-             ["model_op.txt", "model_loop.dat", "model_pull.dat"])
-    simulate(folder, "model_slew", slew_deck(paths, vdd), ["model_slew.dat"])
-    parameters, figures = block_parameters(folder, vdd)
+    simulate(folder, "model_blocks", block_deck(paths, vdd, side), ["model_op.txt", "model_loop.dat", "model_pull.dat"])
+    simulate(folder, "model_slew", slew_deck(paths, vdd, side), ["model_slew.dat"])
+    parameters, figures = block_parameters(folder, vdd, side)
     record = {"corner": corner, "vdd": vdd, "temp": temp, "parameters": parameters,
               "figures": {name: figures[name] for name in sorted(figures)}}
     (folder / "model_params.json").write_text(json.dumps(record, indent=2) + "\n")
@@ -501,7 +576,9 @@ def run():
 
     # the same step on transistors and on the model
     schedule, shunt, end = step_schedule()
-    sources = STEP_SOURCES.substitute(vdd=vdd, iref=IREF, shunt=shunt)
+    rail = f"{side.level(side.sense_base, vdd):.6g}"
+    sources = STEP_SOURCES.substitute(vdd=vdd, iref=IREF,
+                                      shunt_circuit=Template(side.shunt).substitute(shunt=shunt, rail=rail))
     simulate(folder, "model_step_transistor",
              STEP_TRANSISTOR.substitute(paths, sources=sources, vdd_core=vdd_core, end=f"{end:.6g}"),
              ["step_transistor.dat"])
@@ -516,10 +593,10 @@ def run():
 
     # the same step on the committed parameter set of this corner
     try:
-        committed = read_card(card_path(corner))
+        committed = read_card(card_path(corner, side.name))
     except ParameterError as error:
         raise BenchError(str(error)) from None
-    progress(f"stepping the committed set {card_path(corner).name}")
+    progress(f"stepping the committed set {card_path(corner, side.name).name}")
     simulate(folder, "model_step_committed",
              STEP_MODEL.substitute(paths, sources=sources, parameters=model_card(committed), osdi=osdi,
                                    end=f"{end:.6g}", data="step_committed.dat"),
@@ -528,9 +605,13 @@ def run():
     return figures
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Fit the channel model at one corner and step it against the"
+                                                 " transistors")
+    parser.add_argument("--side", choices=sorted(SIDES), default="low", help="low-side or high-side channel")
+    side = SIDES[parser.parse_args(arguments).side]
     try:
-        figures = run()
+        figures = run(side)
     except (BenchError, KitError, MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

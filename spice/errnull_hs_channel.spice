@@ -7,7 +7,7 @@
 Xamp VDD VSS INP INN OUT IBIAS IMON errnull_hs_amp
 Xnetwork SENSE_P SENSE_N VREF OUT NETP NETN VSS errnull_network
 Xmux VDD VSS NETP NETN SENSE_P SENSE_N OUT ATEST IMON INP INN
-+ OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B errnull_mux
++ OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B errnull_hs_mux
 
 * tester pins
 Xpull_tck TCK VSS errnull_pulldown

@@ -250,3 +250,133 @@ def test_script_catches_a_misread_figure(tmp_path, monkeypatch, write_table):
                 np.column_stack([frequency, np.full_like(frequency, 2 * 39.93e-9)]))
     assert script.main(["--plot-only", "noise"]) == 1
     assert not (tmp_path / "noise.png").exists()
+
+
+# high side
+
+HS_SCHEMATIC = "** sch_path: xschem/errnull_hs_core.sch\n.subckt errnull_hs_core VDD VSS\n.ends\n"
+TWO_SWEEPS = [-0.1, -0.05, 0.0, 0.05, 0.1] * 2
+
+
+def fake_high_run(out, bench, corner, files=None):
+    folder = fake_run(out, bench, corner, netlist=None, files=files)
+    (out / "netlists" / "errnull_hs_core.schematic.spice").write_text(HS_SCHEMATIC)
+    return folder
+
+
+def test_sweeps_split_at_each_fall():
+    assert curves.sweeps(TWO_SWEEPS, 2) == [range(0, 5), range(5, 10)]
+    assert curves.sweeps(TWO_SWEEPS[:5], 1) == [range(0, 5)]
+
+
+@pytest.mark.parametrize("levels, count", [
+    (TWO_SWEEPS[:5], 2),
+    (TWO_SWEEPS, 1),
+    ([-0.1, -0.05, 0.0, 0.05, 0.1, -0.1, 0.1], 2),
+    ([0.1, 0.05, 0.0, -0.05, -0.1], 2),
+], ids=["one_of_two", "two_of_one", "short_second", "falling"])
+def test_sweeps_wrong_shape(levels, count):
+    with pytest.raises(MeasureError, match="rising sweeps"):
+        curves.sweeps(levels, count)
+
+
+def test_netlist_of_the_high_side(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "errnull_hs_core.schematic.spice").write_text(HS_SCHEMATIC)
+    (tmp_path / "netlists" / "errnull_network.schematic.spice").write_text("* errnull_network\n")
+    assert curves.netlist(tmp_path, curves.HIGH) == "schematic"
+    with pytest.raises(MeasureError, match="no netlist of errnull_core"):
+        curves.netlist(tmp_path)
+
+
+def test_netlist_high_side_ignores_the_low_core(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "errnull_core.spice").write_text(EXTRACTED)
+    with pytest.raises(MeasureError, match="no netlist of errnull_hs_core"):
+        curves.netlist(tmp_path, curves.HIGH)
+
+
+def test_configuration_of_the_high_side():
+    assert curves.configuration("channel", curves.HIGH) == "signoff/errnull_hs.toml"
+    assert curves.configuration("model", curves.HIGH) == "signoff/errnull_hs.toml"
+    with pytest.raises(MeasureError, match="errnull_hs.toml has no bench logic_sim"):
+        curves.configuration("logic_sim", curves.HIGH)
+
+
+def test_source_label_names_the_channel():
+    assert curves.Source("cmrr", "tt", 15, "schematic", "errnull_hs").label() == \
+        "errnull_hs, cmrr, tt, schematic, 15 seeds"
+    assert curves.Source("noise", "tt", 0, "extracted core").label() == "noise, tt, extracted core"
+
+
+def write_two_sweeps(tmp_path, write_table, channel_wave, offsets):
+    wave = channel_wave(TWO_SWEEPS, offsets, gain=10.0)
+    error = max(abs(value) for value in offsets) / 2 * 100
+    folder = fake_high_run(tmp_path / "hs_channel_tt", "channel", "tt",
+                           files={"post.log": f"error_pct_fs = {error:.6g}\ngain = 10\n"})
+    write_table(folder / "channel.dat", ["time", "out", "vsense", "vref"], np.column_stack(wave))
+
+
+# output errors of 2 mV on one sweep and 4 mV on the other, the larger in either
+@pytest.mark.parametrize("offsets, low, high", [
+    ([2e-3] * 5 + [4e-3] * 5, 0.1, 0.2),
+    ([-4e-3] * 5 + [2e-3] * 5, 0.2, 0.1),
+], ids=["worse_at_vdd", "worse_below"])
+def test_script_plots_the_high_side_transfer(tmp_path, monkeypatch, write_table, channel_wave, offsets, low, high):
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    write_two_sweeps(tmp_path, write_table, channel_wave, offsets)
+
+    assert script.main(["--side", "high", "--plot-only", "transfer"]) == 0
+    assert (tmp_path / "hs_transfer.png").stat().st_size > 5000
+    assert not (tmp_path / "transfer.png").exists()
+    with open(tmp_path / "hs_figures.csv", newline="") as file:
+        rows = {row["figure"]: row for row in csv.DictReader(file)}
+    assert float(rows["error_pct_fs_rail_low"]["value"]) == pytest.approx(low, rel=1e-3)
+    assert float(rows["error_pct_fs_rail_high"]["value"]) == pytest.approx(high, rel=1e-3)
+    assert float(rows["error_pct_fs"]["value"]) == pytest.approx(max(low, high), rel=1e-3)
+    assert float(rows["gain"]["value"]) == pytest.approx(10, rel=1e-4)
+    assert rows["gain"]["netlist"] == "schematic"
+
+
+def test_script_high_side_needs_two_sweeps(tmp_path, monkeypatch, write_table, channel_wave, capsys):
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    wave = channel_wave(TWO_SWEEPS[:5], [1e-3] * 5, gain=10.0)
+    folder = fake_high_run(tmp_path / "hs_channel_tt", "channel", "tt", files={"post.log": "error_pct_fs = 0.05\n"})
+    write_table(folder / "channel.dat", ["time", "out", "vsense", "vref"], np.column_stack(wave))
+
+    assert script.main(["--side", "high", "--plot-only", "transfer"]) == 1
+    assert not (tmp_path / "hs_transfer.png").exists()
+    assert "1 rising sweeps" in capsys.readouterr().out
+
+
+def test_script_high_side_cmrr(tmp_path, monkeypatch, write_table):
+    # seed 2 is worst at VDD - 0.15 V, seed 1 at VDD - 0.5 V
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    monkeypatch.setattr(script, "CMRR_SEEDS", 2)
+    out = tmp_path / "hs_cmrr_tt"
+    for seed, levels in ((1, [96.0, 104.0, 110.0]), (2, [108.0, 103.0, 88.0])):
+        ratio = 10 ** (np.array(levels) / 20)
+        folder = fake_run(out, "cmrr", "tt", seed, netlist=None, files={"post.log": f"cmrr_min_db = {min(levels)}\n"})
+        write_table(folder / "cmrr.dat", ["frequency", "ratio", "ratio"], *[[[100, value, 0]] for value in ratio])
+    (out / "netlists" / "errnull_hs_core.schematic.spice").write_text(HS_SCHEMATIC)
+
+    assert script.main(["--side", "high", "--plot-only", "cmrr_spread"]) == 0
+    with open(tmp_path / "hs_figures.csv", newline="") as file:
+        rows = {row["figure"]: row for row in csv.DictReader(file)}
+    assert float(rows["cmrr_lowest_db"]["value"]) == pytest.approx(88, abs=1e-6)
+    assert float(rows["cmrr_median_db"]["value"]) == pytest.approx(92, abs=1e-6)
+    assert float(rows["share_at_100_db"]["value"]) == 0
+    assert rows["cmrr_lowest_db"]["samples"] == "2"
+
+
+@pytest.mark.parametrize("side", [curves.LOW, curves.HIGH], ids=["low", "high"])
+def test_leaves_are_the_configuration_cells(side):
+    cells = [cell for data in curves.sections(side.config) for cell in data.get("library", {}).get("cells", [])]
+    assert set(side.leaves) == set(cells)
+    assert side.leaves[0].endswith("_core")

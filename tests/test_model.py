@@ -1,19 +1,24 @@
 """Model fit, step measurements and the Verilog-A model"""
 
 import importlib.util
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+from string import Template
 
 import numpy as np
 import pytest
 
-from errnull.model import (crossing, fit_loop, highest_level, loop_response, network_ratio, settling_error_pct,
-                           settling_time, slew_rate)
+from errnull.model import (crossing, fit_loop, highest_level, loop_response, lowest_level, network_ratio,
+                           settling_error_pct, settling_time, slew_rate)
 from errnull.tables import MeasureError, read_summary, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
+# the bench imports model_params from its own folder, as it does when run as a script
+sys.path.insert(0, str(ROOT / "scripts"))
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "scripts/model_bench.py")
 model_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(model_bench)
@@ -171,6 +176,33 @@ def test_highest_level_not_reached():
         highest_level(level, np.full_like(level, 1e-5), 1e-6)
 
 
+def test_lowest_level():
+    # 100 uA per volt above 1.4 V reaches 1 uA at 1.41 V
+    level = np.linspace(0, 3.3, 331)
+    current = np.maximum(level - 1.4, 0) * 100e-6
+    assert lowest_level(level, current, 1e-6) == pytest.approx(1.41, abs=1e-9)
+    assert highest_level(level, np.maximum(1.4 - level, 0) * 100e-6, 1e-6) == pytest.approx(1.39, abs=1e-9)
+
+
+def test_lowest_level_takes_the_lower_region():
+    # above 1 uA from 0.5 to 1.0 V and again from 2.0 V up
+    level = np.linspace(0, 3.3, 331)
+    current = np.where(((level >= 0.5) & (level <= 1.0)) | (level >= 2.0), 5e-6, 0.0)
+    assert lowest_level(level, current, 1e-6) == pytest.approx(0.492, abs=1e-9)
+    upper_only = np.where(level >= 2.0, 5e-6, 0.0)
+    assert lowest_level(level, upper_only, 1e-6) == pytest.approx(1.992, abs=1e-9)
+
+
+def test_lowest_level_not_reached():
+    level = np.linspace(0, 3.3, 331)
+    with pytest.raises(MeasureError, match="never reaches"):
+        lowest_level(level, np.zeros_like(level), 1e-6)
+    with pytest.raises(MeasureError, match="bottom of the sweep"):
+        lowest_level(level, np.full_like(level, 1e-5), 1e-6)
+    with pytest.raises(MeasureError, match="not increasing"):
+        lowest_level(level[::-1], np.maximum(level - 1.4, 0), 1e-6)
+
+
 def test_network_ratio():
     # 0.1 V and 1.2 V across 10 kOhm and 100 kOhm put the tap at 0.2 V
     assert network_ratio(0.1, 0.2, 1.2) == pytest.approx(10)
@@ -217,12 +249,79 @@ def test_bench_garbled_waveform(tmp_path, write_table):
         model_bench.settling_figures(tmp_path, schedule)
 
 
-def test_bench_needs_its_corner(tmp_path, monkeypatch):
+@pytest.mark.parametrize("arguments", [[], ["--side", "low"], ["--side", "high"]], ids=["default", "low", "high"])
+def test_bench_needs_its_corner(tmp_path, monkeypatch, arguments):
     for name in ("DIR", "CORNER", "VDD", "TEMP", "VDD_CORE", "HEADER", "NETLIST"):
         monkeypatch.delenv("SIGNOFF_" + name, raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert model_bench.main() == 1
+    assert model_bench.main(arguments) == 1
     assert not (tmp_path / "model_params.json").exists()
+
+
+def test_bench_refuses_an_unknown_side():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--side", "middle"])
+
+
+# each side's decks
+
+PATHS = {"header": "header.spice", "netlist": "cells.spice", "root": "/root", "stdcells": "cells.spice",
+         "output_schematic": "output_schematic.spice"}
+
+
+def side_paths(cells):
+    return {**PATHS, "amplifier": f"{cells}_amp", "channel": f"{cells}_channel", "output": f"{cells}_output",
+            "bias": f"{cells}_bias"}
+
+
+def deck_value(deck, pattern):
+    match = re.search(pattern, deck, re.MULTILINE)
+    assert match, pattern
+    return match[1]
+
+
+@pytest.mark.parametrize("side, vcm, sense_p, sense_n, driver_off, driver_on, device, sign",
+                         [("low", 0.109, 0.1, 0.0, 0.0, 3.3, "nsg13_hv_nmos", "-"),
+                          ("high", 3.0, 3.25, 3.15, 3.3, 0.0, "nsg13_hv_pmos", "")])
+def test_block_deck_of_each_side(side, vcm, sense_p, sense_n, driver_off, driver_on, device, sign):
+    cells = {"low": "errnull", "high": "errnull_hs"}[side]
+    deck = model_bench.block_deck(side_paths(cells), 3.3, model_bench.SIDES[side])
+    assert float(deck_value(deck, r"^\.param vcm=(\S+)")) == pytest.approx(vcm)
+    assert float(deck_value(deck, r"^VSP sp 0 (\S+)$")) == pytest.approx(sense_p)
+    assert float(deck_value(deck, r"^VSN sn 0 (\S+)$")) == pytest.approx(sense_n)
+    assert float(deck_value(deck, r"^VD7 d7 0 (\S+)$")) == pytest.approx(driver_off)
+    assert float(deck_value(deck, r"^VD8 d8 0 (\S+)$")) == pytest.approx(driver_on)
+    assert f"@n.xpull.xm13.{device}[ids]" in deck
+    assert f"let drive_current = {sign}i(vdrive)" in deck
+    assert f"Xpull vdd 0 b7 d7 pull vbo {cells}_output_schematic" in deck
+    assert f"Xamp1 vdd1 0 inp1 inn1 out1 ib1 imon1 {cells}_amp" in deck
+
+
+@pytest.mark.parametrize("side, vdd, inp, out", [("low", 3.3, 0.1, 0.2), ("high", 3.3, 3.0, 1.2),
+                                                 ("high", 3.0, 2.7, 1.2)])
+def test_slew_deck_rests_and_aims(side, vdd, inp, out):
+    # OUT = 8 INP - 7 VX: the input's corners rest OUT at 0.2 V and 2.5 V and aim it 1 V past either rail
+    deck = model_bench.slew_deck(side_paths("errnull"), vdd, model_bench.SIDES[side])
+    vx = float(deck_value(deck, r"^VX vx 0 (\S+)$"))
+    source = re.search(r"^VIN in 0 pwl\(([^)]*)\)", deck, re.MULTILINE)[1].replace("+", " ")
+    levels = [8 * float(value) - 7 * vx for value in source.split()[1::2]]
+    assert levels == pytest.approx([0.2, 0.2, vdd + 1, vdd + 1, 2.5, 2.5, -1.0], abs=1e-4)
+
+    # the side's input common mode: 0.1 V at 0.2 V on the low side, VDD - 0.3 V at 1.2 V on the high side
+    assert 8 * inp - 7 * vx == pytest.approx(out, abs=1e-4)
+
+
+def test_step_sources_of_each_side():
+    _, shunt, _ = model_bench.step_schedule()
+    low = Template(model_bench.SIDES["low"].shunt).substitute(shunt=shunt, rail="0")
+    high = Template(model_bench.SIDES["high"].shunt).substitute(shunt=shunt, rail="3.15")
+    # low side: the current flows into the shunt's top and to ground, SENSE_P on the top
+    assert "ISHUNT 0 shunt pwl(" in low and "RSHUNT shunt 0 {rshunt}" in low
+    assert "RTRACEP shunt sense_p 0.5" in low and "RTRACEN 0 sense_n 0.5" in low
+    # high side: the rail at VDD - 0.15 V feeds the shunt, the current leaves from its load end
+    assert "VRAIL rail 0 pwl(0 0 10u 3.15)" in high
+    assert "RSHUNT rail load {rshunt}" in high and "ISHUNT load 0 pwl(" in high
+    assert "RTRACEP rail sense_p 0.5" in high and "RTRACEN load sense_n 0.5" in high
 
 
 def test_model_card_round_trip():
@@ -271,6 +370,52 @@ def test_model_modes(compiled):
     assert value["source_low"] == pytest.approx(300e-6 - 1.0 / 110e3, rel=1e-3)
     assert value["source_high"] == pytest.approx(100e-6 - 2.5 / 110e3, rel=1e-3)
     assert value["sink"] == pytest.approx(1e-3 + 1.0 / 110e3, rel=1e-3)
+
+
+SINK_BOOST = """\
+* errnull_channel_model with its boost on the sink side, OUT held while the amplifier drives it to a rail
+
+* The known answers below take these values, not the model's defaults, which are a fitted set
+.model drive errnull_channel_model isource=1m iboost=200u boost_drop=1.3 boost_sink=1 isink=100u runit=10k
++ ratio_p=10 ratio_n=10
+VDD vdd 0 3.3
+VREF vref 0 1.2
+IBIAS 0 ib 10u
+VUP up 0 0.2
+VDOWN down 0 -0.2
+
+* sinking above and below boost_drop, and sourcing
+VHOLD1 out1 0 2.0
+Nboosted vdd 0 down 0 vref ib out1 atest1 0 0 0 0 drive
+VHOLD2 out2 0 1.0
+Nunboosted vdd 0 down 0 vref ib out2 atest2 0 0 0 0 drive
+VHOLD3 out3 0 1.0
+Nsourcing vdd 0 up 0 vref ib out3 atest3 0 0 0 0 drive
+
+.control
+pre_osdi errnull_channel.osdi
+op
+let sink_high = -i(vhold1)
+let sink_low = -i(vhold2)
+let source = i(vhold3)
+print sink_high sink_low source > sink_boost.txt
+.endc
+.end
+"""
+
+
+def test_model_sink_boost(compiled):
+    (compiled / "sink_boost.sp").write_text(SINK_BOOST)
+    result = subprocess.run(["ngspice", "-b", "sink_boost.sp"], cwd=compiled, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    value = dict(read_summary(compiled / "sink_boost.txt"))
+
+    # M12 and the boost above boost_drop above VSS, M12 alone below, and the driver without a boost,
+    # each with what OUT feeds the network's 110 kOhm
+    assert value["sink_high"] == pytest.approx(300e-6 + 2.0 / 110e3, rel=1e-3)
+    assert value["sink_low"] == pytest.approx(100e-6 + 1.0 / 110e3, rel=1e-3)
+    assert value["source"] == pytest.approx(1e-3 - 1.0 / 110e3, rel=1e-3)
 
 
 def test_model_step_and_slew(compiled):

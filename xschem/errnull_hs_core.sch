@@ -168,9 +168,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 T {M9a to M9d: tail unit, the bias diode's size, 10 uA; tail unit, 40 uA in all for gm1} -1800 -800 0 0 0.25 0.25 {}
 T {M9Ca to M9Cd: tail cascode for CMRR} -1800 -770 0 0 0.25 0.25 {}
-T {M1a to M1h: pair unit, 150 um2, the NMOS A_VT needs 2.4 times the PMOS area; pair unit, 1200 um2 per side} -1800 -740 0 0 0.25 0.25 {}
+T {M1a to M1h: pair unit, 160 um2, the NMOS A_VT needs 2.4 times the PMOS area; pair unit, 1280 um2 per side} -1800 -740 0 0 0.25 0.25 {}
 T {M2a to M2h: pair unit} -1800 -710 0 0 0.25 0.25 {}
-T {M3a to M3h: load unit, 960 um2 per side} -1800 -680 0 0 0.25 0.25 {}
+T {M3a to M3h: load unit, 1600 um2 per side} -1800 -680 0 0 0.25 0.25 {}
 T {M4a to M4h: load unit} -1800 -650 0 0 0.25 0.25 {}
 T {MC: clamp, 5 uA, source on A} -1800 -620 0 0 0.25 0.25 {}
 T {MIG: clamp current out of G, L 20 for low gm} -1800 -590 0 0 0.25 0.25 {}

@@ -69,10 +69,10 @@ C {lab_pin.sym} 2200 -20 0 1 {name=l7 lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 820 -50 0 0 {name=Cc2 model=cap_cmim w=45u l=45u spiceprefix=X m=1}
 T {inner loop} 930 -70 0 0 0.2 0.2 {}
 N 820 -80 820 -360 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 -50 0 0 {name=Cc1a model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1620 -50 0 0 {name=Cc1b model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1780 -50 0 0 {name=Cc1c model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1940 -50 0 0 {name=Cc1d model=cap_cmim w=65u l=65u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1460 -50 0 0 {name=Cc1a model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1620 -50 0 0 {name=Cc1b model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1780 -50 0 0 {name=Cc1c model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1940 -50 0 0 {name=Cc1d model=cap_cmim w=62u l=62u spiceprefix=X m=1}
 T {outer loop, unit of four} 2060 -60 0 0 0.2 0.2 {}
 N 1460 -80 1460 -110 {}
 N 1620 -80 1620 -110 {}

@@ -1,11 +1,20 @@
 # errnull
 
-errnull is an untrimmed precision current-sense channel for a battery-charger PMIC on IHP SG13G2. It amplifies
-the voltage of a low-side shunt (up to ±100 mV) by 10 around a 1.2 V reference and drives the chip's ADC
-(20 pF in parallel with 100 kΩ), so OUT = VREF + 10 (SENSE_P − SENSE_N). Its offset is low enough without trim
-because of a composite input stage: a PMOS pair on an NMOS mirror whose drains are clamped by a second PMOS pair,
-which forces the two drains to track and removes the mirror's systematic offset without common-mode feedback.
-A serial test-access port lets the tester read every die's offset on a pad.
+errnull is an untrimmed precision current-sense channel for a battery-charger PMIC on IHP SG13G2, in two
+versions. Each amplifies the voltage of a shunt (up to ±100 mV) by 10 around a 1.2 V reference and drives the
+chip's ADC (20 pF in parallel with 100 kΩ), so OUT = VREF + 10 (SENSE_P − SENSE_N). Neither has trim. The offset
+stays low because of a composite input stage: a differential pair on a current mirror whose drains are clamped
+by a second pair, which forces the two drains to track and removes the mirror's systematic offset without
+common-mode feedback. A serial test-access port lets the tester read every die's offset on a pad.
+
+| channel | senses | sense pins | input stage |
+|---|---|---|---|
+| errnull_channel (low side) | a shunt between the load and ground | −0.1 V to 0.3 V | PMOS pair on an NMOS mirror, PMOS clamp |
+| errnull_hs_channel (high side) | a shunt between a supply rail (VDD − 0.3 V to VDD) and its load | VDD − 0.4 V to VDD + 0.1 V | NMOS pair on a PMOS mirror, PMOS clamp near VDD − 0.45 V |
+
+Both channels share the network, the level shifters, the pull-downs and the decoder, cell for cell. Each has
+an amplifier of its own (errnull_amp or errnull_hs_amp, from a core, an output stage and a bias block), and
+the high side has a mux of its own whose PMOS halves are sized for inputs near VDD.
 
 ```
 SENSE_P ──┬─────────────────────┐
@@ -17,12 +26,16 @@ VREF ─────┼──┼── network ── NETP, NETN ──┐
 IBIAS ── bias ──────────── IMON ─────────┤                        │
                                          └── 10 kΩ ── ATEST ◄─────┘
 TCK TDI TLD RST_N ── pull-downs ── decoder (VDDD) ── level shifters (VDD) ── mux controls
+
+shared by both channels: network, pull-downs, decoder, level shifters
+each channel's own: amp (core, output stage, bias) and mux
 ```
 
 Every analog device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on 3.0 V to 3.6 V from −40 °C
 to 125 °C. The decoder is SystemVerilog synthesised to sg13g2_stdcell on the 1.2 V core supply, and its
-transistor netlist runs in every channel bench. A Verilog-A model of the channel, fitted to the transistors at
-each corner, serves system simulation and the records too long for transistors.
+transistor netlist runs in every channel bench. One Verilog-A model serves both channels, with a parameter set for
+each channel and corner fitted to the transistors, for system simulation and the records too long for
+transistors.
 
 The datasheet (`doc/datasheet.rst`) is the user guide for the integrator and the test engineer: pins, operating
 conditions, electrical characteristics with the run behind each figure, the main curves, and the tester
@@ -30,37 +43,51 @@ procedure of each test mode.
 
 ## Results
 
-Figures from `signoff run signoff/errnull.toml` at commit 48c7340, which ended SIGNOFF PASS. Every row simulates
-the LVS-matched extractions of all seven analog leaves, with the estimated wire loads between them (in
-errnull_amp and errnull_channel) and the decoder's gates, mismatch included where a row has samples. Each row
-holds at every corner that it names; the corner column gives the worst one. Rows that are not met, and parts not
-built yet, are listed in `signoff/pending`, which is empty.
+Low side: figures from `signoff run signoff/errnull.toml` at commit 48c7340, which ended SIGNOFF PASS. Every row
+simulates the LVS-matched extractions of all seven analog leaves, with the estimated wire loads between them (in
+errnull_amp and errnull_channel) and the decoder's gates, mismatch included where a row has samples.
 
-| row | what | limit | worst | corner |
-|---|---|---|---|---|
-| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt |
-| channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot |
-| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 403.0 uV | tt |
-| systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot |
-| dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot |
-| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 73.8 deg | ss_cold |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.67 MHz | ff_hot |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.3 deg | ff_hot |
-| cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner |
-| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 3.9 uV | ff_hot |
-| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.7 uA | tt |
-| cmrr_mode_readout | CMRR mode at 0 V, ATEST against VREF, 5 seeds | at most 16 mV | 5.47 mV | ss_cold |
-| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.33 uA | every corner |
-| offset_mode_cmrr_screen | offset-mode reading shift from 0.109 V to 0.3 V, 5 seeds | at most 18.5 uV | 4.73 uV | ff_hot |
-| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner |
-| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt |
-| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.67 nV/rtHz | tt |
-| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.16 % | ss_cold |
-| logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - |
-| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - |
-| logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow |
-| logic_hold_slack | the same | at least 0 ns | 0.17 ns | fast |
-| logic_route | routing violations of the decoder | 0 | 0 | - |
+High side: figures from `signoff run signoff/errnull_hs.toml` at commit COMMIT_A, which ended SIGNOFF PASS. Every
+row simulates the schematics of all seven analog leaves and the decoder's gates. errnull_hs_core, errnull_hs_output,
+errnull_hs_bias and errnull_hs_mux are not drawn yet, and this configuration also runs the reused network, level
+shifters and pull-downs from their schematics. offset_sigma, phase_margin, unity_gain_bandwidth and
+offset_mode_phase_margin name the extracted core, so they stand on the schematic until errnull_hs_core is drawn,
+and `signoff/pending` lists the undrawn core for that reason. It lists nothing else.
+
+Each row holds at every corner that it names; the corner columns give the worst one. The high side's amplifier
+inputs sit at VDD − 0.5 V to VDD − 0.15 V where the low side's sit at 0 V to 0.3 V, and its channel rows run with
+the rail at VDD − 0.3 V and at VDD.
+
+| row | what | limit | low side | corner | high side | corner |
+|---|---|---|---|---|---|---|
+| channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt | 0.108 %FS | tt |
+| channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot | 0.144 %FS | ff_hot |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 403.0 uV | tt | 294.7 uV | tt |
+| systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot | 35.5 uV | ff_hot |
+| dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot | 123.7 dB | ff_hot |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 73.8 deg | ss_cold | 71.0 deg | ss_cold |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.67 MHz | ff_hot | 2.72 MHz | ss_cold |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.3 deg | ff_hot | 73.8 deg | ss_cold |
+| cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner | 1 | every corner |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 3.9 uV | ff_hot | 6.3 uV | ss_cold |
+| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.7 uA | tt | 294.1 uA | tt |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 5.47 mV | ss_cold | 5.62 mV | ff_hot |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.33 uA | every corner | 9.97 to 10.36 uA | every corner |
+| offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 4.73 uV | ff_hot | 2.94 uV | ss_cold |
+| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner | 1 | every corner |
+| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt | 1 | tt |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.67 nV/rtHz | tt | 39.13 nV/rtHz | tt |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.16 % | ss_cold | 5.71 % | ss_cold |
+| logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - | the low side's | - |
+| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - | the low side's | - |
+| logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow | the low side's | - |
+| logic_hold_slack | the same | at least 0 ns | 0.17 ns | fast | the low side's | - |
+| logic_route | routing violations of the decoder | 0 | 0 | - | the low side's | - |
+
+The CMRR-mode readout is taken at 0 V on the low side and with both pins on the rail, at VDD − 0.3 V and at VDD, on
+the high side. The offset-mode CMRR screen moves SENSE_P from 0.109 V to 0.3 V on the low side and from VDD − 0.5 V
+to VDD − 0.15 V on the high side, whose wider step and 10 GOhm meters give the limit of 31.2 uV (datasheet,
+High-side channel, Tester procedures). Both channels share the decoder, so its rows are held once, by errnull.toml.
 
 signoff's table in `build/signoff/errnull/spec/table.md` labels some of these rows "met on the schematic" and
 the others "met". In a configuration of kind models the label does not tell you that the analog leaves ran from
@@ -102,9 +129,19 @@ margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and t
 | ff_hot | schematic | 2.62 MHz | 74.8 deg | 9.0 dB | 71.9 deg | 10.0 dB | 0.0645 %FS | 298.3 uA |
 | ff_hot | extracted | 2.67 MHz | 74.0 deg | 8.8 dB | 71.3 deg | 9.8 dB | 0.0645 %FS | 298.3 uA |
 
+The high side's loops and channel error at each corner, every leaf from its schematic (the run of errnull_hs.toml
+above). The clamp loop's margin comes from the same openloop run; the supply current runs at tt only.
+
+| corner | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | clamp-loop phase margin | channel error |
+|---|---|---|---|---|---|---|---|
+| tt | 2.75 MHz | 71.2 deg | 9.0 dB | 74.7 deg | 9.4 dB | 78.0 deg | 0.108 %FS |
+| ss_cold | 2.72 MHz | 71.0 deg | 10.4 dB | 73.8 deg | 10.0 dB | 78.3 deg | 0.0846 %FS |
+| ff_hot | 2.78 MHz | 71.2 deg | 7.2 dB | 75.2 deg | 8.3 dB | 77.4 deg | 0.144 %FS |
+
 The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
-VDD before VDDD, the inputs at 0 V and 0.3 V) are recorded in `doc/crossings.rst`. They were run with only the
-core drawn and have not been repeated on the extractions of the other leaves.
+VDD before VDDD, the inputs at both ends of their span) are recorded for both channels in `doc/crossings.rst`,
+with the high side's run with the rail live while VDD ramps from 0. The low side's ran with every drawn leaf
+extracted, the high side's from the schematics.
 
 ## Drawn leaves
 
@@ -152,6 +189,7 @@ and must see caught by the check named here.
 | miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | phase_margin, every leaf extracted |
 | layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
 | decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
+| hs_filter_cap_size | the high-side core's filter capacitor typed 3.6 by 3.6 um instead of 36 by 36 um, about 20 fF instead of 2 pF | unity_gain_bandwidth of errnull_hs, schematic |
 
 ## Getting started
 
@@ -172,11 +210,12 @@ Further targets run what CI leaves out or what you need while you work:
 make logic     # decoder bench, reset test and mode check with the channel model
 make flow      # decoder through the stock OpenROAD flow, and doc/errnull_decoder_layout.png
 make curves    # runs the benches behind the datasheet's curves and draws doc/*.png
+make curves-hs # the same for the high-side channel, doc/hs_*.png
 make records   # long records on the Verilog-A model, written to doc/model_records.rst
 make crossings # the crossing runs, written to doc/crossings.rst
 make pictures  # the layout pictures in doc/
 make datasheet # the datasheet's electrical table and network spread, from the last make signoff
-make model-params # fits the model at each corner and writes model/errnull_channel_CORNER.spice
+make model-params # fits the model at each corner and writes model/errnull_channel_CORNER.spice and model/errnull_hs_channel_CORNER.spice
 ```
 
 `make decoder` writes `build/errnull_decoder.spice` from the synthesised gates with OpenROAD's `write_cdl`,
@@ -211,17 +250,17 @@ errnull alone, with nothing beside it, took 1292 s, of which the spec group took
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics; errnull_output, errnull_bias, errnull_lvlshift and errnull_pulldown are drawn by hand, and errnull_core, errnull_network and errnull_mux are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
-| `spice/` | errnull_amp and errnull_channel, the hand-written levels above the leaf cells |
+| `xschem/` | leaf cells as xschem schematics; errnull_output, errnull_bias, errnull_lvlshift, errnull_pulldown, errnull_hs_output and errnull_hs_bias are drawn by hand, and errnull_core, errnull_network, errnull_mux, errnull_hs_core and errnull_hs_mux are typed out from the device table beside them by `scripts/xschem_sheet.py` (`make sheets`) |
+| `spice/` | errnull_amp, errnull_channel, errnull_hs_amp and errnull_hs_channel, the hand-written levels above the leaf cells |
 | `layout/` | one KLayout script for each drawn leaf, which places the kit's PCells, and `draw.py`, the drawing primitives they share (`make layout` writes `build/gds/BLOCK.gds`) |
 | `rtl/` | the test-access decoder |
 | `model/` | the channel's Verilog-A model (`make model` compiles it with OpenVAF), and the fitted parameter card of each corner, generated by `make model-params` |
 | `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
 | `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench and its parameter cards (`make model-params`), schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`), table and network spread, and the model's records (`make records`) |
-| `benches/` | ngspice decks, one per bench, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
-| `crossings/` | the configuration of the crossing corners and the power-up variants of the channel bench, outside CI |
+| `benches/` | ngspice decks, one per bench, the high side's named hs_BENCH, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
+| `crossings/` | each channel's configuration of the crossing corners, the power-up variants of its channel bench, and the high side's headroom and rail-first decks, outside CI |
 | `errnull/` | measurements that the benches' post scripts, the model bench, the curves and the records run |
-| `signoff/` | the channel's configuration and one for each drawn leaf, the locked limits and the pending list |
+| `signoff/` | each channel's configuration (errnull, errnull_hs) and one for each drawn leaf, the locked limits and the pending list |
 | `tests/` | pytest tests, the planted faults and the test cases |
 | `doc/` | the datasheet, the model guide and records, the design review, the design notes, the crossing runs, and the curves and layout pictures |
 
@@ -239,9 +278,16 @@ errnull alone, with nothing beside it, took 1292 s, of which the spec group took
 | errnull_lvlshift | xschem, drawn | VDD VSS IN EN EN_B |
 | errnull_pulldown | xschem, drawn | PIN VSS |
 | errnull_decoder | SystemVerilog | TCK TDI TLD RST_N TM_OFFSET TM_SHORT TM_ATEST TM_BIAS |
+| errnull_hs_channel | SPICE | VDD VSS VDDD SENSE_P SENSE_N VREF IBIAS OUT ATEST TCK TDI TLD RST_N |
+| errnull_hs_amp | SPICE | VDD VSS INP INN OUT IBIAS IMON |
+| errnull_hs_core | xschem | VDD VSS INP INN B D VBT1 VBT2 VBC VBI |
+| errnull_hs_output | xschem | VDD VSS B D OUT VBO |
+| errnull_hs_bias | xschem | VDD VSS IBIAS VBT1 VBT2 VBC VBI VBO IMON |
+| errnull_hs_mux | xschem | VDD VSS NETP NETN SENSE_P SENSE_N OUT ATEST IMON INP INN OFF OFF_B SHORT SHORT_B ATST ATST_B BIAS BIAS_B |
 | errnull_channel_model | Verilog-A | VDD VSS SENSE_P SENSE_N VREF IBIAS OUT ATEST OFF SHORT ATST BIAS |
 
-The network has a VSS port for the substrate under its rppd units. IBIAS is a 10 µA reference current that is
+The high-side channel uses the low side's errnull_network, errnull_lvlshift, errnull_pulldown and errnull_decoder,
+the same files. The network has a VSS port for the substrate under its rppd units. IBIAS is a 10 µA reference current that is
 driven into the pin, and VREF is a 1.2 V reference with up to 100 Ω of source resistance.
 
 ## Test modes
@@ -256,3 +302,8 @@ low selects normal mode.
 | offset | 01 | 10010101 | SENSE_P, OUT | shorted | OUT | forces SENSE_P at 0.109 V, reads V(ATEST) − V(SENSE_N) with meters of 1 GΩ or more |
 | CMRR | 10 | 10010110 | NETP, NETN | shorted | OUT | forces both sense pins, reads ATEST |
 | bias | 11 | 10010111 | NETP, NETN | open | IMON | holds ATEST at 1.0 V and reads the 10 µA monitor current |
+
+The high-side channel keeps the codes and frames. In offset mode the tester forces SENSE_P at
+VDD − (VDD + 0.3)/11, the amplifier's input level with the rail at VDD − 0.15 V, and reads with meters of 10 GΩ or
+more. In CMRR mode a relay ties both sense pins to one force, read at VDD − 0.3 V and at VDD. Bias mode is
+unchanged. The datasheet's High-side channel section gives each procedure.
