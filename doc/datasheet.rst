@@ -724,8 +724,8 @@ Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table is typed out as the low side's from the ``spec/values.csv`` of the run named in its last column, with
-the same min, typ and max. That run, ``signoff run signoff/errnull_hs.toml``, ended with the verdict PASS, and
-every row ran with every analog leaf from its schematic.
+the same min, typ and max. That run, ``signoff run signoff/errnull_hs.toml`` at commit ea0146c, ended SIGNOFF
+PASS, and every row ran with every analog leaf from its schematic.
 
 .. include:: electrical_hs.rst
 

@@ -253,7 +253,7 @@ The first cut took the low side's pair area in NMOS units of 100/1.5 um. At 20 u
 shape has about 2.7 times the gm of the low side's PMOS, so the unity-gain loop crossed at 7.6 MHz, beyond the
 second stage's pole, with a phase margin near 0 (openloop, tt). The pair is now 8 units of 40/4 um per side
 (1280 um2), sized from the NMOS A_VT for an offset sigma near 0.35 mV, with gm1 near 0.37 mS. The openloop
-bench gives 2.59 MHz and 75.5 degrees at tt, and the offset bench 294.6 uV of sigma over 30 seeds.
+bench then gave 2.59 MHz and 75.5 degrees at tt, and the offset bench 294.6 uV of sigma over 30 seeds.
 
 Nested-Miller resonance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -266,7 +266,7 @@ Shelf through the filter
 The gain margin was then 6.9 dB at ff_hot. As on the low side, A's signal current reaches M5 through the
 filter above the clamp loop's crossover, so the loop gain shows a shelf. The clamp MC became four times wider
 (40/1 um in 4 fingers), which moves the clamp loop's crossover up and lowers the shelf, and the bias block's
-replicas MCRa and MCRb follow it. The gain margins are now 9.3 dB at tt, 10.7 dB at ss_cold and 7.5 dB at
+replicas MCRa and MCRb follow it. The gain margins were then 9.3 dB at tt, 10.7 dB at ss_cold and 7.5 dB at
 ff_hot (openloop). Two other repairs were tried and not kept: Rc1 at 15 um raised the bandwidth instead, and Cc2
 at 55 um lowered the phase margin.
 

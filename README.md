@@ -47,7 +47,7 @@ Low side: figures from `signoff run signoff/errnull.toml` at commit 48c7340, whi
 simulates the LVS-matched extractions of all seven analog leaves, with the estimated wire loads between them (in
 errnull_amp and errnull_channel) and the decoder's gates, mismatch included where a row has samples.
 
-High side: figures from `signoff run signoff/errnull_hs.toml` at commit COMMIT_A, which ended SIGNOFF PASS. Every
+High side: figures from `signoff run signoff/errnull_hs.toml` at commit ea0146c, which ended SIGNOFF PASS. Every
 row simulates the schematics of all seven analog leaves and the decoder's gates. errnull_hs_core, errnull_hs_output,
 errnull_hs_bias and errnull_hs_mux are not drawn yet, and this configuration also runs the reused network, level
 shifters and pull-downs from their schematics. offset_sigma, phase_margin, unity_gain_bandwidth and
@@ -226,25 +226,26 @@ cell Verilog has no supply pins.
 everything from source, runs the tests and `signoff run` on each configuration, and prints `signoff/pending`.
 While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
 
-`.ci/run` starts `signoff run` on the eight configurations side by side and prints each log whole as it ends.
-The `.ci/run` of commit 3ecb4af on a clean clone with an empty HOME took 1828 s (30.5 minutes) on 8 cores, and
-its figures equal those quoted here from commit 48c7340, value for value. Installing, building, the 328 tests and
-`make rules` took about 96 s before the configurations started. Each configuration's time, all eight running
-together:
+`.ci/run` starts `signoff run` on the nine configurations side by side and prints each log whole as it ends.
+The `.ci/run` of commit ea0146c on a clean clone with an empty HOME took 2252 s (37.5 minutes) on 8 cores, under
+`/usr/bin/time -v`, and its figures equal those quoted here from commit 48c7340 (low side) and commit ea0146c
+(high side), value for value. Its summed CPU time, user plus system over every child, was 16000 s (267
+core-minutes). Installing, building, the 394 tests and `make rules` took about 81 s before the configurations
+started. Each configuration's time, all nine running together:
 
 | configuration | time |
 |---|---|
-| errnull | 1732 s |
-| errnull_output | 95 s |
-| errnull_pulldown | 91 s |
-| errnull_core | 85 s |
-| errnull_bias | 80 s |
-| errnull_network | 50 s |
-| errnull_mux | 50 s |
-| errnull_lvlshift | 47 s |
+| errnull | 2171 s |
+| errnull_hs | 1481 s |
+| errnull_pulldown | 144 s |
+| errnull_output | 132 s |
+| errnull_core | 118 s |
+| errnull_bias | 115 s |
+| errnull_network | 63 s |
+| errnull_lvlshift | 62 s |
+| errnull_mux | 56 s |
 
-errnull alone, with nothing beside it, took 1292 s, of which the spec group took 1140 s and the three faults' reruns
-150 s.
+At 267 core-minutes, a machine with 2 cores would need more than two hours for CI.
 
 ## Layout of the repository
 
