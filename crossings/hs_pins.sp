@@ -45,14 +45,15 @@ meas tran n1 avg i(VAMP_N) from=28u to=38u
 meas tran n2 avg i(VAMP_N) from=58u to=68u
 meas tran n3 avg i(VAMP_N) from=88u to=98u
 meas tran n4 avg i(VAMP_N) from=118u to=128u
-meas tran out1 avg v(out) from=28u to=38u
-meas tran out2 avg v(out) from=58u to=68u
-meas tran out3 avg v(out) from=88u to=98u
-meas tran out4 avg v(out) from=118u to=128u
 meas tran r1 avg i(VREFS) from=28u to=38u
 meas tran r2 avg i(VREFS) from=58u to=68u
 meas tran r3 avg i(VREFS) from=88u to=98u
 meas tran r4 avg i(VREFS) from=118u to=128u
+* OUT in each state, VREF + 10 times the shunt voltage when the channel works
+meas tran out1 avg v(out) from=28u to=38u
+meas tran out2 avg v(out) from=58u to=68u
+meas tran out3 avg v(out) from=88u to=98u
+meas tran out4 avg v(out) from=118u to=128u
 let sp = vector(4)
 let sp[0] = p1
 let sp[1] = p2

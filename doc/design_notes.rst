@@ -281,6 +281,17 @@ ff_hot, the gain margin least at ff_hot with 7.2 dB (``signoff sim crossings/err
 --corner CORNER``). 63 um units gave 2.09 MHz at the crossing, 4 % above the row, and the larger step was
 kept.
 
+Rail-first run stopped at ss_cold and ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crossing run rail_first ran at tt only: at ff_hot ngspice found no operating point, and at ss_cold the
+transient stopped at 132 us with 'timestep too small'. The bench's regulator is a diode with an emission
+coefficient of 0.01, whose saturation current ngspice scales with the die's temperature through exponents
+divided by n, far out of range at 125 C; and at ss_cold the rail stood at 3.3 V, above VDD + 0.3 V once VDD was
+up. The
+regulator diode now has n = 0.1 and its own temperature of 27 C, the run integrates with gear, and the rail
+stands at VDD's final level at each corner. All three corners run (``python3 scripts/crossings.py --side
+high``).
+
 Pad reading short of the offset near VDD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the low-side mux, the offset-mode pad reading came out 8 % below the amplifier's own offset at every

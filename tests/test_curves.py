@@ -37,6 +37,15 @@ def load_script():
     return module
 
 
+@pytest.fixture
+def script(tmp_path, monkeypatch):
+    """The curves script, its run folders and pictures in tmp_path"""
+    module = load_script()
+    monkeypatch.setattr(module, "OUT", tmp_path)
+    monkeypatch.setattr(module, "DOC", tmp_path)
+    return module
+
+
 # run folders
 
 def test_samples_in_seed_order(tmp_path):
@@ -205,10 +214,7 @@ def test_configuration():
 
 # whole script on fake runs
 
-def test_script_plots_noise(tmp_path, monkeypatch, write_table):
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
+def test_script_plots_noise(script, tmp_path, write_table):
     frequency = np.logspace(0, 7, 71)
     density = 39.93e-9 * np.sqrt((1 + 1e3 / frequency) / 2)
     fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
@@ -225,10 +231,7 @@ def test_script_plots_noise(tmp_path, monkeypatch, write_table):
 
 
 @pytest.mark.parametrize("text", [None, " frequency inoise_spectrum\n 1 4e-8\n 10 nan\n"], ids=["missing", "garbled"])
-def test_script_fails_without_data(tmp_path, monkeypatch, text, capsys):
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
+def test_script_fails_without_data(script, tmp_path, text, capsys):
     files = {"run.log": "en_1k_nv = 3.9930e+01\n"}
     if text is not None:
         files["noise.dat"] = text
@@ -239,11 +242,8 @@ def test_script_fails_without_data(tmp_path, monkeypatch, text, capsys):
     assert "failed: doc/noise.png" in capsys.readouterr().out
 
 
-def test_script_catches_a_misread_figure(tmp_path, monkeypatch, write_table):
+def test_script_catches_a_misread_figure(script, tmp_path, write_table):
     # a density 2 times the printed one stops the plot
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
     frequency = np.logspace(0, 7, 71)
     fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
     write_table(tmp_path / "noise_tt/spec/noise/tt/noise.dat", ["frequency", "inoise_spectrum"],
@@ -322,10 +322,7 @@ def write_two_sweeps(tmp_path, write_table, channel_wave, offsets):
     ([2e-3] * 5 + [4e-3] * 5, 0.1, 0.2),
     ([-4e-3] * 5 + [2e-3] * 5, 0.2, 0.1),
 ], ids=["worse_at_vdd", "worse_below"])
-def test_script_plots_the_high_side_transfer(tmp_path, monkeypatch, write_table, channel_wave, offsets, low, high):
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
+def test_script_plots_the_high_side_transfer(script, tmp_path, write_table, channel_wave, offsets, low, high):
     write_two_sweeps(tmp_path, write_table, channel_wave, offsets)
 
     assert script.main(["--side", "high", "--plot-only", "transfer"]) == 0
@@ -340,10 +337,7 @@ def test_script_plots_the_high_side_transfer(tmp_path, monkeypatch, write_table,
     assert rows["gain"]["netlist"] == "schematic"
 
 
-def test_script_high_side_needs_two_sweeps(tmp_path, monkeypatch, write_table, channel_wave, capsys):
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
+def test_script_high_side_needs_two_sweeps(script, tmp_path, write_table, channel_wave, capsys):
     wave = channel_wave(TWO_SWEEPS[:5], [1e-3] * 5, gain=10.0)
     folder = fake_high_run(tmp_path / "hs_channel_tt", "channel", "tt", files={"post.log": "error_pct_fs = 0.05\n"})
     write_table(folder / "channel.dat", ["time", "out", "vsense", "vref"], np.column_stack(wave))
@@ -353,11 +347,8 @@ def test_script_high_side_needs_two_sweeps(tmp_path, monkeypatch, write_table, c
     assert "1 rising sweeps" in capsys.readouterr().out
 
 
-def test_script_high_side_cmrr(tmp_path, monkeypatch, write_table):
+def test_script_high_side_cmrr(script, tmp_path, monkeypatch, write_table):
     # seed 2 is worst at VDD - 0.15 V, seed 1 at VDD - 0.5 V
-    script = load_script()
-    monkeypatch.setattr(script, "OUT", tmp_path)
-    monkeypatch.setattr(script, "DOC", tmp_path)
     monkeypatch.setattr(script, "CMRR_SEEDS", 2)
     out = tmp_path / "hs_cmrr_tt"
     for seed, levels in ((1, [96.0, 104.0, 110.0]), (2, [108.0, 103.0, 88.0])):

@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=OFF}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=INN}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VSS}
-T {in the unity-gain loop, 1 pF on INN, pole above 30 MHz} -60 320 0 0 0.2 0.2 {}
+T {off near VDD, kept as in the low-side mux} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 380 290 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 340 260 0 0 {name=l30 lab=OFF_B}
 C {lab_pin.sym} 380 230 0 1 {name=l31 lab=INN}
 C {lab_pin.sym} 380 260 0 1 {name=l32 lab=VDD}
-T {carries OUT up to 2.3 V, under 4 kOhm} 300 320 0 0 0.2 0.2 {}
+T {closes the unity-gain loop with OUT near VDD - 0.3 V} 300 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 260 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1820 290 0 1 {name=l45 lab=OUT}
 C {lab_pin.sym} 1780 260 0 0 {name=l46 lab=ATST_B}
 C {lab_pin.sym} 1820 230 0 1 {name=l47 lab=T}
 C {lab_pin.sym} 1820 260 0 1 {name=l48 lab=VDD}
-T {OUT up to 2.3 V, under 2.2 kOhm} 1740 320 0 0 0.2 0.2 {}
+T {OUT near VDD in offset mode, at VREF in CMRR mode} 1740 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
