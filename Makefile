@@ -72,7 +72,7 @@ test: requirements all
 
 # LU.b, wide-metal spacing and matched pairs under MIM and TopMetal, by the project's own script
 # The output stage, network, pull-down and shifter hold no matched transistor pair.
-PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B
+PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B --pair mirror:G
 PAIRS_errnull_mux := --pair drains:INP,INN
 PAIRS_errnull_bias := --pair mirror:IMON
 

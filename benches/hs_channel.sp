@@ -6,7 +6,7 @@
 .param vref=1.2 rshunt=10m
 * tie every node to ground through 1 TOhm: without it the operating point at ss_cold
 * converges only by ngspice's transient fallback
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u {vdd})

@@ -8,7 +8,7 @@
 .param vcm={vdd - drop}
 * tie every node to ground through 1 TOhm: without it the operating point at ss_cold
 * converges only by ngspice's transient fallback
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * supply and reference current
 VDD vdd 0 {vdd}

@@ -6,7 +6,7 @@
 .param vcm=0.109 vout=1.2
 * tie every node to ground through 1 TOhm: without it the operating point at ss_cold
 * converges only by ngspice's transient fallback
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * supply and reference current
 VDD vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* testmode: offset, CMRR and bias modes loaded through the serial port
+* testmode: offset mode loaded through the serial port
 
 .include ../spice/errnull_channel.spice
 .include loads.spice
@@ -6,7 +6,7 @@
 .param vref=1.2 vforce=0.109 vforce_high=0.3
 * trtol 7 and every node tied to ground through 1 TOhm: with trtol 20 alone the runs at
 * sf and at ss with bcs passives, both at -40 C, stop at a TCK edge with 'timestep too small'
-.option reltol=1e-5 vntol=1e-9 trtol=7 rshunt=1e12
+.option reltol=1e-5 vntol=1e-9 trtol=7 rshunt=1e12 klu
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -16,28 +16,16 @@ VREFS vrefs 0 pwl(0 0 10u {vref})
 RVREF vrefs vref 100
 
 * tester logic drivers, 1 kOhm and 5 ns edges into 1 pF pads; reset released at 15 us
-* frames at 1 MHz: offset 10010101 from 20 us, CMRR 10010110 from 62 us, bias 10010111 from 84 us
+* offset frame 10010101 at 1 MHz from 20 us
 Vtck tck_drive 0 pwl(0u 0 20.5u 0 20.505u {vdd_core} 21u {vdd_core} 21.005u 0 21.5u 0 21.505u {vdd_core} 22u
 + {vdd_core} 22.005u 0 22.5u 0 22.505u {vdd_core} 23u {vdd_core} 23.005u 0 23.5u 0 23.505u {vdd_core} 24u
 + {vdd_core} 24.005u 0 24.5u 0 24.505u {vdd_core} 25u {vdd_core} 25.005u 0 25.5u 0 25.505u {vdd_core} 26u
 + {vdd_core} 26.005u 0 26.5u 0 26.505u {vdd_core} 27u {vdd_core} 27.005u 0 27.5u 0 27.505u {vdd_core} 28u
-+ {vdd_core} 28.005u 0 28.5u 0 28.505u {vdd_core} 29u {vdd_core} 29.005u 0 62.5u 0 62.505u {vdd_core} 63u
-+ {vdd_core} 63.005u 0 63.5u 0 63.505u {vdd_core} 64u {vdd_core} 64.005u 0 64.5u 0 64.505u {vdd_core} 65u
-+ {vdd_core} 65.005u 0 65.5u 0 65.505u {vdd_core} 66u {vdd_core} 66.005u 0 66.5u 0 66.505u {vdd_core} 67u
-+ {vdd_core} 67.005u 0 67.5u 0 67.505u {vdd_core} 68u {vdd_core} 68.005u 0 68.5u 0 68.505u {vdd_core} 69u
-+ {vdd_core} 69.005u 0 69.5u 0 69.505u {vdd_core} 70u {vdd_core} 70.005u 0 70.5u 0 70.505u {vdd_core} 71u
-+ {vdd_core} 71.005u 0 84.5u 0 84.505u {vdd_core} 85u {vdd_core} 85.005u 0 85.5u 0 85.505u {vdd_core} 86u
-+ {vdd_core} 86.005u 0 86.5u 0 86.505u {vdd_core} 87u {vdd_core} 87.005u 0 87.5u 0 87.505u {vdd_core} 88u
-+ {vdd_core} 88.005u 0 88.5u 0 88.505u {vdd_core} 89u {vdd_core} 89.005u 0 89.5u 0 89.505u {vdd_core} 90u
-+ {vdd_core} 90.005u 0 90.5u 0 90.505u {vdd_core} 91u {vdd_core} 91.005u 0 91.5u 0 91.505u {vdd_core} 92u
-+ {vdd_core} 92.005u 0 92.5u 0 92.505u {vdd_core} 93u {vdd_core} 93.005u 0)
++ {vdd_core} 28.005u 0 28.5u 0 28.505u {vdd_core} 29u {vdd_core} 29.005u 0)
 Vtdi tdi_drive 0 pwl(0u 0 20u 0 20.005u {vdd_core} 21u {vdd_core} 21.005u 0 23u 0 23.005u {vdd_core} 24u
 + {vdd_core} 24.005u 0 25u 0 25.005u {vdd_core} 26u {vdd_core} 26.005u 0 27u 0 27.005u {vdd_core} 28u {vdd_core}
-+ 28.005u 0 62u 0 62.005u {vdd_core} 63u {vdd_core} 63.005u 0 65u 0 65.005u {vdd_core} 66u {vdd_core} 66.005u 0
-+ 67u 0 67.005u {vdd_core} 69u {vdd_core} 69.005u 0 84u 0 84.005u {vdd_core} 85u {vdd_core} 85.005u 0 87u 0
-+ 87.005u {vdd_core} 88u {vdd_core} 88.005u 0 89u 0 89.005u {vdd_core} 92u {vdd_core} 92.005u 0)
-Vtld tld_drive 0 pwl(0u 0 28u 0 28.005u {vdd_core} 29u {vdd_core} 29.005u 0 70u 0 70.005u {vdd_core} 71u
-+ {vdd_core} 71.005u 0 92u 0 92.005u {vdd_core} 93u {vdd_core} 93.005u 0)
++ 28.005u 0)
+Vtld tld_drive 0 pwl(0u 0 28u 0 28.005u {vdd_core} 29u {vdd_core} 29.005u 0)
 Vrst rst_drive 0 pwl(0 0 15u 0 15.005u {vdd_core})
 RTCK tck_drive tck 1k
 RTDI tdi_drive tdi 1k
@@ -48,10 +36,9 @@ CPADTDI tdi 0 1p
 CPADTLD tld 0 1p
 CPADRST rst_n 0 1p
 
-* force SENSE_P at VREF/11 through 50 Ohm and the bond, at 0.3 V from 48 us to 61 us for the
-* common-mode screen, and at the operating common mode of 0 V from 71 us for CMRR mode
-VFORCE force 0 pwl(0 0 10u {vforce} 47u {vforce} 48u {vforce_high} 60u {vforce_high} 61u {vforce}
-+ 70u {vforce} 71u 0)
+* force SENSE_P at VREF/11 through 50 Ohm and the bond, at 0.3 V from 48 us for the
+* common-mode screen
+VFORCE force 0 pwl(0 0 10u {vforce} 47u {vforce} 48u {vforce_high})
 RFORCE force bond_p 50
 RBONDP bond_p sense_p 0.5
 CPADP sense_p 0 1p
@@ -66,26 +53,14 @@ CPADA atest 0 1p
 RMETERA meter_a 0 1G
 CMETERA meter_a 0 50p
 
-* CMRR mode: a relay puts SENSE_N on the force too at 72 us, so no network current crosses the short
-VRELAYN relay_n 0 pwl(0 0 72u 0 72.01u 1)
-SRELAYN meter_n force_n relay_n 0 tester_relay
-RFORCEN force_n force 50
-
-* bias mode: a relay puts ATEST on a 1.0 V force at 94 us, VAMMETER reads the monitor current
-VRELAY relay 0 pwl(0 0 94u 0 94.01u 1)
-SRELAY meter_a hold_a relay 0 tester_relay
-.model tester_relay sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
-VAMMETER hold_a hold_b 0
-VHOLD hold_b 0 1.0
-
 Xdut vdd 0 vddd sense_p sense_n vref ib out atest tck tdi tld rst_n errnull_channel
 Xadc out 0 errnull_adc
 
 * save what the measures read
-.save v(meter_a) v(meter_n) v(xdut.inn) v(xdut.inp) v(out) v(vref) i(VAMMETER)
+.save v(meter_a) v(meter_n) v(xdut.inn) v(xdut.inp) v(out)
 
 .control
-tran 10n 106u 0 100n
+tran 10n 60u 0 100n
 
 * offset mode: pad reading against the amplifier's own pins, same instance and time
 let pad = v(meter_a) - v(meter_n)
@@ -108,17 +83,6 @@ let cm_shift_amp_uv = abs(amp_reading_high - amp_reading)*1e6
 let cm_step_v = force_high - force_low
 let cm_apparent_db = 20*log10(cm_step_v/(cm_shift_uv*1e-6 + 1e-12))
 
-* CMRR mode: ATEST shows OUT, which sits at VREF with both sense pins at 0 V, so the
-* difference is the channel's whole error at zero shunt voltage
-meas tran atest_cmrr_mode avg v(meter_a) from=78u to=83u
-meas tran vref_cmrr_mode avg v(vref) from=78u to=83u
-let cmrr_mode_error_mv = abs(atest_cmrr_mode - vref_cmrr_mode)*1e3
-
-* bias mode: the monitor current into the tester's 1.0 V
-meas tran imon avg i(VAMMETER) from=101u to=106u
-let imon_ua = imon*1e6
-
 print pad_vos_uv amp_vos_uv pad_error_uv cm_shift_uv cm_shift_amp_uv cm_step_v cm_apparent_db
-print cmrr_mode_error_mv imon_ua
 .endc
 .end

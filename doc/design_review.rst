@@ -54,7 +54,7 @@ here come from the runs named in the last column.
        path.
      - serious
      - The tester forces SENSE_P and reads SENSE_N, which the on-die short ties to the INP tap.
-     - testmode bench (50 Ohm force, 0.5 Ohm bond, 1 GOhm meters); datasheet procedure (pending)
+     - testmode bench (50 Ohm force, 0.5 Ohm bond, 1 GOhm meters); datasheet, Tester procedures
    * - R7
      - A cross-coupled level shifter keeps whatever state the supply ramp leaves.
      - minor
@@ -66,7 +66,7 @@ here come from the runs named in the last column.
      - minor
      - RST_N is the power-on reset, 200 kOhm pull-downs on the four access pins, benches hold RST_N low
        from t = 0.
-     - channel, supply and testmode benches; the Icarus reset test is pending
+     - channel, supply, testmode and modes benches; the Icarus reset test is pending
    * - R9
      - The input polarity was not named.
      - minor
@@ -82,14 +82,15 @@ here come from the runs named in the last column.
      - minor
      - reltol 1e-6 and vntol 1e-9 in the offset and drift decks. The testmode transient runs at reltol 1e-5
        and trtol 7; trtol 20 had given the same pad error to 0.1 uV at tt (seed 1) but stopped at two
-       crossing corners (Design notes, Test-mode transient at cold crossings).
-     - offset, drift and testmode benches
+       crossing corners (Design notes, Test-mode transient at cold crossings). The modes transient, whose
+       rows are millivolts and microamps, runs at reltol 3e-5.
+     - offset, drift, testmode and modes benches
    * - R12
      - CMRR mode put the inputs up to 0.38 V and measures resistor matching.
      - minor
      - CMRR mode reports channel CMRR with both sense pins driven; the amplifier's CMRR is screened in offset
        mode at 0.05 V and 0.3 V.
-     - testmode bench loads CMRR mode and prints cmrr_mode_error_mv; datasheet procedure (pending)
+     - modes bench loads CMRR mode and prints cmrr_mode_error_mv; datasheet, Tester procedures
    * - R13
      - Amplifier benches omitted the network load.
      - minor
@@ -104,7 +105,7 @@ here come from the runs named in the last column.
      - Slew near 1.3 V/us.
      - minor
      - Each channel step is held 20 us; the model will carry the slew limit.
-     - channel bench; model_settling (pending)
+     - channel bench; model bench, row model_settling
    * - R16
      - The supply bench subtracted load current that a class-A stage does not add.
      - minor
@@ -123,10 +124,10 @@ here come from the runs named in the last column.
      - The control values of the four modes were not tabulated, and bias and CMRR modes had no transistor
        bench.
      - serious
-     - The mode table below fixes TM_OFFSET, TM_SHORT, TM_ATEST and TM_BIAS for each code. The testmode bench
-       loads codes 10 and 11 after 01 and prints the ATEST voltage error in CMRR mode and the monitor current
-       in bias mode, each held by a row of the project's own.
-     - testmode bench, rows cmrr_mode_readout and bias_mode_current
+     - The mode table below fixes TM_OFFSET, TM_SHORT, TM_ATEST and TM_BIAS for each code. The modes bench
+       loads code 10, then 11, and prints the ATEST voltage error in CMRR mode and the monitor current in bias
+       mode, each held by a row of the project's own.
+     - modes bench, rows cmrr_mode_readout and bias_mode_current
    * - C3
      - The offset spread, phase margin and bandwidth rows are set on the extracted core, but the benches run
        the schematic.
@@ -244,8 +245,8 @@ here come from the runs named in the last column.
      - The tester screens the channel's error at zero shunt voltage in CMRR mode with both pins at 0 V, at
        16 mV (row cmrr_mode_readout, tightened from 25 mV and moved from 0.109 V to 0 V). The gain error keeps
        4 mV through network_gain_error (0.4 %). R1 is four 10 kOhm units, two strings of two in parallel.
-     - testmode bench, row cmrr_mode_readout (5.47 mV worst, every corner, 5 seeds, every leaf extracted);
-       network bench, row network_gain_error (0.191 % worst of 30 seeds at every corner, median 0.056 %)
+     - modes bench, row cmrr_mode_readout (README, Results); network bench, row network_gain_error (README,
+       Drawn leaves)
    * - F13
      - The gain error and the channel CMRR were reported only without mismatch.
      - minor

@@ -21,19 +21,17 @@ PAIR_PITCH_X, PAIR_PITCH_Y, PAIR_Y0 = 14.18, 11.8, 115.7
 pair_taps = [(j - 3) * PAIR_PITCH_X for j in range(7)]
 pair_rows = [PAIR_Y0 + r * PAIR_PITCH_Y for r in range(6)]
 for r, y in enumerate(pair_rows):
-    inn_y, inp_y = y - 0.43, y - 1.4
+    # Gate tracks under the straps, INN nearer in rows 1 and 3, INP in rows 2 and 4
+    near_y, far_y = y - 1.0, y - 1.8
+    inn_y, inp_y = (near_y, far_y) if r % 2 else (far_y, near_y)
     a_y, s_y, b_y = y + 1.5, y + 4.985, y + 8.47
-    if r >= 1:
-        hwire("Metal2", -X_IN, (1.5 * PAIR_PITCH_X) + 5.79, inn_y)
-        hwire("Metal2", -(1.5 * PAIR_PITCH_X) - 5.79, X_IN, inp_y)
-        via(2, -X_IN, inn_y)
-        via(2, X_IN, inp_y)
     if 1 <= r <= 4:
         hwire("Metal2", -X_A, (1.5 * PAIR_PITCH_X) + 5.79, a_y)
         hwire("Metal2", -(1.5 * PAIR_PITCH_X) - 5.79, X_A, b_y)
         hwire("Metal2", -X_S1, X_S1, s_y)
         for x, y_ in ((-X_A, a_y), (X_A, b_y), (-X_S1, s_y), (X_S1, s_y)):
             via(2, x, y_)
+    reach = {1: [], 2: []}
     for c in range(6):
         unit = Mos("pmosHV", 54, 1.5, 6, (c - 2.5) * PAIR_PITCH_X - 5.79, y)
         gate_y = unit.gate()
@@ -41,18 +39,20 @@ for r, y in enumerate(pair_rows):
             side = PATTERN[r - 1][c - 1]
             unit.tie([0, 2, 4, 6], s_y)
             unit.tie([1, 3, 5], a_y if side == 1 else b_y)
-            # Take the gate to its track, INN on the strap, INP below it
-            x = unit.finger(2)
-            if side == 1:
-                via(1, x, inn_y)
-            else:
-                vwire("Metal1", x, gate_y, inp_y, 0.3)
-                via(1, x, inp_y)
+            x, track_y = unit.strip(3), inn_y if side == 1 else inp_y
+            vwire("Metal1", x, gate_y, track_y, 0.3)
+            via(1, x, track_y)
+            reach[side].append(x)
         else:
             # Tie a dummy's gate, drain and source to the tap column on its left
             rect("Metal1", pair_taps[c], gate_y - 0.15, unit.finger(0), gate_y + 0.15)
             unit.extend(range(7), unit.top + 0.58)
             rect("Metal1", pair_taps[c], unit.top + 0.28, unit.strip(6) + 0.08, unit.top + 0.58)
+    if 1 <= r <= 4:
+        hwire("Metal2", -X_IN, max(reach[1]), inn_y, 0.3)
+        hwire("Metal2", min(reach[2]), X_IN, inp_y, 0.3)
+        via(2, -X_IN, inn_y)
+        via(2, X_IN, inp_y)
 pair_bottom, pair_top = PAIR_Y0 - 1.9, pair_rows[-1] + 9.9
 tap_grid("ntap1", pair_taps, pair_bottom, pair_top)
 
@@ -120,63 +120,87 @@ load_bottom, load_top = LOAD_Y0 - 2.0, load_rows[-1] + 10.8
 tap_grid("ptap1", load_taps, load_bottom, load_top)
 label("Metal1", "VSS", 0, load_bottom + 0.5, 0.6)
 
-# Clamp and second-stage NMOS under the loads, sources up to the p-tap strip
+# Clamp and second-stage mirror under the loads, sources up to the p-tap strip
 N_Y0 = 32.5
 clamp = Mos("nmosHV", 5, 1, 1, -20.0, N_Y0)
-m7 = Mos("nmosHV", 10.4, 0.5, 2, -4.16, N_Y0)
-m8 = Mos("nmosHV", 10.4, 0.5, 2, 2.10, N_Y0)
 clamp_gate = clamp.gate()
 label("Metal1", "VBC", clamp.finger(0), clamp_gate, 0.3)
-for device in (m7, m8):
-    device.gate()
-    device.extend([0, 2], load_bottom + 0.5)
-rect("Metal1", m7.finger(0) - 0.15, m7.y - 0.58, m8.finger(1) + 0.15, m7.y - 0.28)
-vwire("Metal1", m8.strip(1), m8.y - 0.3, m8.y + 0.1, 0.16)
 
-# Second-stage PMOS and clamp currents in their own n-well, n-tap strip between the rows
-P1_Y0, P2_Y0, STRIP_Y = 9.2, 2.0, 7.0
-m5 = Mos("pmosHV", 20, 2, 2, -5.66, P1_Y0)
-m6 = Mos("pmosHV", 20, 2, 2, 0.6, P1_Y0)
-m10 = Mos("pmosHV", 10, 2, 1, 12.0, P1_Y0)
-mig = Mos("pmosHV", 4, 20, 1, -21.28, P2_Y0)
-mib = Mos("pmosHV", 4, 20, 1, 0.6, P2_Y0)
-for device in (m5, m6, m10, mig, mib):
+# M7 and M8 interdigitated in one device: drain strips D E D, sources between them
+mirror = Mos("nmosHV", 20.8, 0.5, 4, -1.91, N_Y0)
+mirror.gate()
+mirror.extend([1, 3], load_bottom + 0.5)
+vwire("Metal1", mirror.strip(2), N_Y0 - 0.3, N_Y0 + 0.1, 0.16)
+X_D, X_E = -4.5, 4.5
+mirror_d, mirror_e = N_Y0 + 1.0, N_Y0 + 2.5
+mirror.tie([0, 4], mirror_d)
+mirror.tie([2], mirror_e)
+hwire("Metal2", X_D, mirror.strip(4), mirror_d)
+hwire("Metal2", mirror.strip(2), X_E, mirror_e)
+
+# Second pair M5 M6 M6 M5 and its tail M10, in their own n-well over the n-tap strip
+P1_Y0, P2_Y0, STRIP_Y = 9.2, 4.0, 7.0
+m5a, m6a, m6b, m5b = (Mos("pmosHV", 10, 2, 2, -11.92 + i * 6.26, P1_Y0) for i in range(4))
+m10 = Mos("pmosHV", 10, 2, 1, 14.0, P1_Y0)
+for device in (m5a, m6a, m6b, m5b, m10):
     device.gate()
 m10.extend([0], STRIP_Y + 0.5)
-mig.extend([0], STRIP_Y + 0.5)
-mib.extend([0], STRIP_Y + 0.5)
-tap("ntap1", -21.28, STRIP_Y, 21.28, STRIP_Y + 1)
-rect("NWell", -21.95, P2_Y0 - 0.7, 21.95, m5.top + 0.7)
-rect("Metal1", mig.finger(0) - 0.15, P2_Y0 - 0.58, mib.finger(0) + 0.15, P2_Y0 - 0.28)
-label("Metal1", "VBI", 0, P2_Y0 - 0.43, 0.3)
+rect("Metal1", m6a.finger(0) - 0.15, P1_Y0 - 0.58, m6b.finger(1) + 0.15, P1_Y0 - 0.28)
 
-# Join S2 over the second pair and its tail
-s2_y = P1_Y0 + 8
-hwire("Metal2", m5.strip(0), m10.strip(1), s2_y)
-m5.tie([0, 2], s2_y)
-m6.tie([0, 2], s2_y)
+# Join S2, D and E across the second pair
+s2_y, d_y, e_y = P1_Y0 + 4.0, P1_Y0 + 1.0, P1_Y0 + 2.5
+hwire("Metal2", m5a.strip(0), m10.strip(1), s2_y)
+for device in (m5a, m6a, m6b, m5b):
+    device.tie([0, 2], s2_y)
+    device.tie([1], d_y if device in (m5a, m5b) else e_y)
 m10.tie([1], s2_y)
+hwire("Metal2", m5a.strip(1), m5b.strip(1), d_y)
+hwire("Metal2", m6a.strip(1), X_E, e_y)
 
-# Run D and E straight up from the second pair to M7 and M8
-for upper, lower in ((m7, m5), (m8, m6)):
-    x = lower.strip(1)
-    stack(x, lower.y + 3, 1, 3)
-    stack(x, upper.y + 2.6, 1, 3)
-    vwire("Metal3", x, lower.y + 3, upper.y + 2.6)
-label("Metal3", "D", m5.strip(1), 24.0, 0.4)
+# Run D and E straight up to the mirror
+for x, y_from, y_to in ((X_D, d_y, mirror_d), (X_E, e_y, mirror_e)):
+    via(2, x, y_from)
+    via(2, x, y_to)
+    vwire("Metal3", x, y_from, y_to)
+label("Metal3", "D", X_D, 24.0, 0.4)
+
+# Clamp currents G B B G between dummies, mirrored about the row's centre
+CURRENT_X0, CURRENT_PITCH = -78.4, 21.88
+currents = [Mos("pmosHV", 2, 20, 1, CURRENT_X0 + i * CURRENT_PITCH, P2_Y0) for i in range(6)]
+current_g, current_b = P2_Y0 + 0.5, P2_Y0 + 1.5
+X_CURRENT = (currents[0].x + currents[-1].right) / 2
+for i, unit in enumerate(currents):
+    gate_y = unit.gate()
+    source, drain = (0, 1) if i < 3 else (1, 0)
+    if i in (0, 5):
+        unit.extend([0, 1], STRIP_Y + 0.5)
+        x = unit.strip(source)
+        vwire("Metal1", x, gate_y - 0.15, P2_Y0 + 0.1, 0.16)
+        hwire("Metal1", x, unit.finger(0), gate_y, 0.3)
+    else:
+        unit.extend([source], STRIP_Y + 0.5)
+        unit.tie([drain], current_g if i in (1, 4) else current_b)
+hwire("Metal1", currents[1].finger(0), currents[4].finger(0), P2_Y0 - 0.43, 0.3)
+hwire("Metal2", currents[1].strip(1), currents[4].strip(0), current_g)
+hwire("Metal2", currents[2].strip(1), 0, current_b)
+label("Metal1", "VBI", X_CURRENT, P2_Y0 - 0.43, 0.3)
+tap("ntap1", currents[0].x, STRIP_Y, currents[-1].right, STRIP_Y + 1)
+rect("NWell", currents[0].x - 0.67, P2_Y0 - 0.7, currents[-1].right + 0.67, STRIP_Y + 1.7)
+rect("NWell", m5a.x - 0.67, STRIP_Y, m10.right + 0.67, m10.top + 0.7)
 
 # Channel on Metal4 between the NMOS and PMOS rows
 G_Y, AB_Y, VBT1_Y, AF_Y = 30.0, 28.6, 27.2, 25.8
 hwire("Metal4", -X_G, X_G, G_Y)
 hwire("Metal4", -X_FILTER, clamp.strip(0), AB_Y)
-hwire("Metal4", m6.finger(1), X_A, AB_Y)
-hwire("Metal4", -X_FILTER - 2, 0, AF_Y)
+hwire("Metal4", 0, X_A, AB_Y)
+hwire("Metal4", -X_FILTER - 2, m5b.finger(1), AF_Y)
 hwire("Metal4", -X_BIAS, m10.finger(0), VBT1_Y)
-for x, y_from, y_to in (
-        (m5.finger(0), m5.y - 0.43, AF_Y), (m6.finger(1), m6.y - 0.43, AB_Y),
-        (m10.finger(0), m10.y - 0.43, VBT1_Y), (mig.strip(1), mig.y + 2, G_Y), (mib.strip(1), mib.y + 2, AB_Y),
-        (clamp.strip(0), clamp.y + 2.5, AB_Y), (clamp.strip(1), clamp.y + 2.5, G_Y)):
-    stack(x, y_from, 1, 3)
+stack(0, P1_Y0 - 0.43, 1, 3)
+for x, y_from, y_to, low in (
+        (m5a.finger(0), P1_Y0 - 0.43, AF_Y, 1), (m5b.finger(1), P1_Y0 - 0.43, AF_Y, 1),
+        (m10.finger(0), P1_Y0 - 0.43, VBT1_Y, 1), (X_CURRENT, current_g, G_Y, 2), (0, current_b, AB_Y, 2),
+        (clamp.strip(0), clamp.y + 2.5, AB_Y, 1), (clamp.strip(1), clamp.y + 2.5, G_Y, 1)):
+    stack(x, y_from, low, 3)
     vwire("Metal3", x, y_from, y_to)
     via(3, x, y_to)
 
@@ -206,7 +230,7 @@ via(4, cap_x, AF_Y)
 # Trunks from the arrays to the channel and the tail
 trunks = (
     (-X_A, AB_Y, pair_rows[4] + 8.47), (X_A, AB_Y, pair_rows[4] + 8.47),
-    (-X_IN, pair_rows[1] - 0.43, pair_rows[5] - 0.43), (X_IN, pair_rows[1] - 1.4, pair_rows[5] - 1.4),
+    (-X_IN, pair_rows[1] - 1.0, pair_rows[4] - 1.8), (X_IN, pair_rows[1] - 1.8, pair_rows[4] - 1.0),
     (-X_S1, pair_rows[1] + 4.985, tail_s1), (X_S1, pair_rows[1] + 4.985, tail_s1),
     (-X_G, G_Y, load_rows[5] - 0.43), (X_G, G_Y, load_rows[5] - 0.43),
     (-X_BIAS, VBT1_Y, tail_vbt1), (X_BIAS, STRIP_Y + 0.5, top_strip + 0.5))
@@ -223,6 +247,7 @@ label("Metal3", "VDD", X_BIAS, 100.0, 0.4)
 label("Metal3", "INN", -X_IN, pair_rows[3], 0.4)
 label("Metal3", "INP", X_IN, pair_rows[3], 0.4)
 label("Metal3", "B", X_A, 60.0, 0.4)
+label("Metal3", "G", X_G, 60.0, 0.4)
 label("Metal3", "VBT1", -X_BIAS, 100.0, 0.4)
 label("Metal2", "VBT2", 0, tail_vbt2, 0.4)
 

@@ -63,7 +63,8 @@ FIGURES = {
     "channel_no_vddd": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
     "hs_channel_vdd_first": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
     "hs_channel_no_vddd": ["error_pct_fs", "en_max_v", "en_b_drop_v"],
-    "testmode": ["pad_error_uv", "cmrr_mode_error_mv", "imon_ua"],
+    "testmode": ["pad_error_uv"],
+    "modes": ["cmrr_mode_error_mv", "imon_ua"],
     "headroom": [f"margin_{device}" for device in HEADROOM],
     "rail_first": ["vdd_reached", "sense_p_peak_ua", "sense_n_peak_ua", "sense_p_low_ua", "sense_n_low_ua",
                    "sense_p_on_ua", "sense_n_on_ua"],
@@ -154,7 +155,7 @@ class Run:
 
 def crossing_runs(side):
     runs = [Run(corner, bench, side=side) for corner in CROSSING_CORNERS
-            for bench in ("testmode", "channel", "openloop", "offset")]
+            for bench in ("testmode", "modes", "channel", "openloop", "offset")]
     runs += [Run(corner, bench, side=side) for corner in POWER_UP_CORNERS for bench in side.power_up]
     runs += [Run(corner, bench, f"vcm={vcm}", side=side) for corner, levels in side.common_modes.items()
              for bench in ("openloop", "offset") for vcm in levels]
@@ -308,9 +309,9 @@ BENCHES = {
         "``offset`` (offset without mismatch). A transistor of the core that leaves saturation shows as "
         "lost gain, since the drawn core's devices can't be probed by name. The network, the decoder, the "
         "level shifters and the mux in normal mode are covered by ``channel``. The mux in its test modes is "
-        "covered by ``testmode``, run once at every crossing corner without mismatch (``--samples 0``), so "
-        "its figures are those of the nominal die. The netlists line under each run names the blocks that "
-        "ran from their schematics.",
+        "covered by ``testmode`` (offset mode) and ``modes`` (CMRR and bias modes), each run once at every "
+        "crossing corner without mismatch (``--samples 0``), so their figures are those of the nominal die. "
+        "The netlists line under each run names the blocks that ran from their schematics.",
         "",
         "Two variants of the channel bench check power-up. In ``channel_vdd_first``, VDDD ramps 20 us "
         "after VDD, and reset is released at 40 us. In ``channel_no_vddd``, VDDD stays at 0 V and the "
@@ -321,10 +322,10 @@ BENCHES = {
     ],
     "high": [
         "The high-side channel runs the same benches from ``signoff/errnull_hs.toml``: ``openloop``, "
-        "``offset``, ``channel`` with the rail at both ends of its range, and ``testmode`` without "
-        "mismatch. Its amplifier benches also run with the inputs at both ends of their range, VDD - 0.5 V "
-        "and VDD - 0.15 V (``--at vcm=...``), at ss_cold and ff_hot, and ``headroom`` prints VDS - VDSsat "
-        "of every device of the amplifier there from its schematic, against 0.1 V.",
+        "``offset``, ``channel`` with the rail at both ends of its range, and ``testmode`` and ``modes`` "
+        "without mismatch. Its amplifier benches also run with the inputs at both ends of their range, "
+        "VDD - 0.5 V and VDD - 0.15 V (``--at vcm=...``), at ss_cold and ff_hot, and ``headroom`` prints "
+        "VDS - VDSsat of every device of the amplifier there from its schematic, against 0.1 V.",
         "",
         "``hs_channel_vdd_first`` and ``hs_channel_no_vddd`` are the power-up variants of the low side "
         "with the rail ramped beside VDD. ``rail_first`` breaks the datasheet's sequencing rule: the rail "

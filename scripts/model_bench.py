@@ -89,7 +89,7 @@ BLOCKS = Template("""\
 .include $root/benches/loads.spice
 .param vcm=$vcm vout=$vout
 * tie every node to ground through 1 TOhm, as the other benches do, for the operating point at ss_cold
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 VDD vdd 0 $vdd
 VDD1 vdd1 0 $vdd
@@ -174,7 +174,7 @@ SLEW = Template("""\
 .include $netlist
 .include $root/spice/$amplifier.spice
 .include $root/benches/loads.spice
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 VDD vdd 0 $vdd
 IBIAS 0 ib $iref
@@ -201,7 +201,7 @@ wrdata model_slew.dat out
 
 STEP_SOURCES = Template("""\
 .param rshunt=10m
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u $vdd)
