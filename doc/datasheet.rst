@@ -446,7 +446,7 @@ resistance of VREF. This is the screen that keeps the channel inside its 20 mV.
 5. For the channel CMRR, force both pins at 0.2 V, wait 10 µs and read V(ATEST) again. The channel CMRR is
    20 log10(10 × 0.2 V / \|ΔV(ATEST)\|). The specification reports it and does not gate it.
 
-The testmode bench runs steps 2 to 4 at 0 V at every corner on 5 seeds (row cmrr_mode_readout, at most 16 mV).
+The modes bench runs steps 2 to 4 at 0 V at every corner on 5 seeds (row cmrr_mode_readout, at most 16 mV).
 The two-level drive of step 5 was not run on the whole channel. The network bench gives the channel CMRR, the
 zero-signal error and the gain error of the drawn network alone over 30 seeds at every corner (Network spread,
 below).

@@ -241,6 +241,54 @@ The testmode bench read CMRR mode with both sense pins at 0.109 V, which is not 
 common mode, and against a 25 mV limit that left the gain error no budget. The bench now forces both pins at
 0 V, where ATEST − VREF is the channel's whole error at zero shunt voltage, and the row holds it to 16 mV.
 
+INN over the pair's gate straps
+-------------------------------
+In the core's pair rows the INN track on Metal2 ran on the strap line of every unit, over 88.7 um2 of Metal1 and
+136.2 um2 of gate poly, while INP ran below the straps over 11.9 um2 of Metal1 and no poly. Both tracks now run
+below the straps, 1.0 um and 1.8 um under each row, with INN on the nearer line in rows 1 and 3 and INP on it in
+rows 2 and 4. Each unit's gate drops on Metal1 from its strap to its own track. Each input's Metal2 now covers
+6.1 um2 of Metal1 over the pair and no poly. The extracted capacitances from the core's pex netlist, before the
+repair (the script of commit 7a7cda7 drawn into a scratch copy) and after it:
+
+================  ==========  ==========
+Capacitance       Before      After
+================  ==========  ==========
+C(INP)            177.75 fF   150.29 fF
+C(INN)            175.16 fF   149.83 fF
+INP to INN        30.94 fF    13.70 fF
+INN to A          29.56 fF    24.03 fF
+INP to B          28.65 fF    23.55 fF
+================  ==========  ==========
+
+The two totals were within 2.6 fF before, but 30.9 fF of each was coupling between the inputs. They are now
+within 0.5 fF, and the coupling is less than half (``signoff run signoff/errnull_core.toml``, pex).
+
+Clamp currents 21.9 um apart
+----------------------------
+MIG and MIB were single 4/20 um devices 21.9 um apart, so a gradient across them became a current offset between
+A and B that no mismatch run shows. Each is now two 2/20 um units in one row, G B B G with a dummy tied to VDD at
+each end, and the net G carries a label, so ``make rules`` compares MIG with MIB as the pair ``mirror:G`` (80.00
+against 80.00 um2 of gate, none under MIM or TopMetal). ``drains:G,B`` would not do, because it adds MC on the G
+side and the M4 loads on the B side. In the same pass M5 and M6 became four 10/2 um units, M5 M6 M6 M5, and M7
+and M8 one four-finger device, M7 M8 M8 M7.
+
+Core offset sigma after the repair
+----------------------------------
+core_offset_sigma read 402.5 uV before the repair and 326.4 uV after it, on the same 30 seeds at tt
+(``signoff run signoff/errnull_core.toml``, before in the scratch copy). The repaired core extracts M5, M6, MIG
+and MIB as more devices, each with a mismatch draw of its own, so the seeds no longer draw the same offsets. A
+sigma from 30 samples is itself uncertain by about 13 %, so treat the change as a new draw, not as a gain.
+
+Planted faults after the repair
+-------------------------------
+The layout fault of errnull_core and the clamp fault of errnull edit lines of the core's script that the repair
+rewrote, so their patches no longer applied ("1 out of 1 hunk FAILED"). Both are made again against the new
+script. In the layout fault one INN unit in the third row and column takes its gate to the INP track, and the
+core's LVS catches it. In the clamp fault both B units of the clamp row are 16 um long and MIB is typed 4/16 um
+in the core's device table. The offset bench then gives -3500.7, -3015.5 and -4235.1 uV at tt, ss_cold and
+ff_hot against a 200 uV limit, where the repaired core gives -5.4, -5.5 and -6.8 uV (``signoff sim
+signoff/errnull.toml offset --samples 0``, in a patched scratch copy and in the project).
+
 High-side channel
 -----------------
 

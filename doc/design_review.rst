@@ -5,8 +5,10 @@ The plan was read against the specification in independent passes, each working 
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
 R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
 reviews of the landed design added F1 to F18, fixed in the design, and the review of the plan for the high-side
-channel added P3. This table keeps each finding with its fix and the bench or run that covers it. Figures quoted
-here come from the runs named in the last column.
+channel added P3. The review of the drawn leaves added L1 to L5, and the review of the plan for the drawn
+high-side leaves and CI's CPU time added H1 to H5 (that review's C1 to C5, renamed here because C1 to C3 are
+taken). This table keeps each finding with its fix and the bench or run that covers it. Figures quoted here come
+from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +301,75 @@ here come from the runs named in the last column.
        SENSE_P on the rail, the amplifier's span VDD - 0.5 V to VDD - 0.15 V, the channel rows at both ends of
        the rail and a sequencing rule in the datasheet.
      - channel and CMRR benches of signoff/errnull_hs.toml, the high side's crossing run rail_first
+   * - L1
+     - INN ran over every pair unit's gate strap (88.7 um2 of Metal1 and 136.2 um2 of poly) and INP beside them
+       (11.9 um2 and none), so the inputs' capacitances differed and INN coupled to INP's gates.
+     - minor
+     - Both tracks run below the straps, INN on the nearer line in rows 1 and 3 and INP in rows 2 and 4, each
+       over 6.1 um2 of Metal1 and no poly.
+     - ``signoff run signoff/errnull_core.toml`` (pex); C(INP), C(INN) and their coupling before and after in
+       the design notes (INN over the pair's gate straps)
+   * - L2
+     - The clamp currents MIG and MIB sat 21.9 um apart and were not in the kit-rule pair list.
+     - minor
+     - MIG and MIB as two 2/20 um units each, G B B G between dummies in one row, checked as the pair
+       ``mirror:G``. M5 and M6 as M5 M6 M6 M5, and M7 and M8 as one device with fingers M7 M8 M8 M7.
+     - ``make rules`` on errnull_core (pairs gates:INN,INP, mirror:B and mirror:G); core_offset_sigma in
+       ``signoff run signoff/errnull_core.toml``
+   * - L3
+     - The low side's Miller capacitors have their bottom plates on N1 and D, the high-impedance side.
+     - minor
+     - None for the low side, whose extracted loops meet their rows. The high-side output stage is to put the
+       bottom plates on OUT.
+     - open: errnull_hs_output is not drawn yet and stands in signoff/pending; its extracted double-injection
+       run (hs_output_phase_margin) covers it once drawn
+   * - L4
+     - The noise and the offset sigma were stated with two values each in different documents.
+     - minor
+     - Each figure of the sign-off stands once, in the README's results with the run that made it, and the
+       datasheet's electrical table is written from the same run. Other documents refer to them, and a figure
+       of an earlier design step names its own run.
+     - reading the README, the datasheet, the design notes and this table
+   * - L5
+     - The crossings ran with only the core extracted.
+     - minor
+     - The crossings repeated for both channels with every drawn leaf extracted, the high side's shared network,
+       level shifters and pull-downs included.
+     - ``python3 scripts/crossings.py --side low`` and ``--side high`` (Crossing runs)
+   * - H1
+     - CI's summed CPU time could not fit 2 cores in 120 minutes: three serial mode loads in each of 30
+       testmode transients cost most of it.
+     - serious
+     - The testmode decks keep the offset-mode frame at reltol 1e-5, and the modes decks take the CMRR and bias
+       frames at reltol 3e-5. The transient and loop decks use the KLU solver. .ci/run starts configurations
+       only as far as the cores allow. Rows, corners, seeds and faults stay.
+     - ``/usr/bin/time -v bash .ci/run``, summed CPU time and each configuration's share in the README
+       (Continuous integration); timings in the design notes (Test-mode decks' CPU time)
+   * - H2
+     - The high-side readings sit near 3 V, where reltol 1e-5 allows about 30 uV.
+     - minor
+     - One run at reltol 1e-6 outside CI repeats the high side's offset-mode deck with the sign-off's seeds and
+       corners.
+     - ``signoff sim crossings/errnull_hs_crossings.toml testmode_fine``, compared in the design notes
+       (High-side readings at reltol 1e-6)
+   * - H3
+     - A 1 GOhm meter near 3 V draws up to 3.2 nA, which the pad and short paths turn into tens of uV.
+     - minor
+     - The high side's bench and tester procedure use meters of 10 GOhm or more.
+     - hs_testmode bench, rows pad_agreement and offset_mode_cmrr_screen of errnull_hs; datasheet, High-side
+       channel, Tester procedures
+   * - H4
+     - A p-tap ring alone can't meet LU.b for the high-side NMOS pair.
+     - minor
+     - p-tap columns between the unit columns, the ring outside.
+     - open: errnull_hs_core is not drawn yet and stands in signoff/pending; ``make rules`` (LU.b) covers it
+       once drawn
+   * - H5
+     - The core repairs broke the patches of two planted faults.
+     - minor
+     - Both patches made again against the repaired script.
+     - fault layout_pair_gate_on_inp of errnull_core (caught by LVS) and fault clamp_source_width of errnull
+       (caught by systematic_offset)
 
 Mode controls
 -------------

@@ -53,8 +53,8 @@ ROWS = {
 }
 
 
-# high-side rows: parameter, conditions; every row ran from the schematics
-HIGH_SOURCE = "schematic"
+# high-side rows: parameter, conditions; the high side's own leaves ran from their schematics
+HIGH_SOURCE = "own leaves from schematics, shared leaves extracted"
 HIGH_ROWS = {
     "channel_typical": ("Channel error", "Vsense -100 to +100 mV, rail at VDD - 0.3 V and at VDD, share of the 2 V "
                         "span"),

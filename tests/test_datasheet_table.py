@@ -96,11 +96,11 @@ def high_values():
     return values
 
 
-def test_high_side_rows_are_schematic_with_their_conditions():
+def test_high_side_rows_name_their_netlists_with_their_conditions():
     text = datasheet_table.table(high_values(), datasheet_table.SIDES["high"])
     sources = [line for line in text.splitlines() if "case run" in line]
     assert len(sources) == len(high_values())
-    assert all("; schematic; case run" in line for line in sources)
+    assert all("; own leaves from schematics, shared leaves extracted; case run" in line for line in sources)
     assert "100 Hz, inputs VDD - 0.5 to VDD - 0.15 V, 15 seeds" in text
     assert "both sense pins at VDD - 0.3 V and at VDD" in text
     assert "every leaf extracted" not in text
@@ -168,7 +168,7 @@ def test_command_types_the_high_side(tmp_path):
     text = out.read_text()
     assert "(noise_1khz), misses the stretch limit" in text
     assert "(dc_gain)" in text and "123.7" in text and "127.8" in text
-    assert "; schematic; case run" in text
+    assert "; own leaves from schematics, shared leaves extracted; case run" in text
 
 
 def test_command_fails_on_low_side_rows_as_high(tmp_path):
