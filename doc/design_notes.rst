@@ -77,9 +77,10 @@ lengthened to 4/20 um, which lowers their gm and so the noise current they put i
 became 54/1.5 um in 6 fingers (648 um2 per side, from 480) and the load units 10/12 um (960 um2 per side, from
 640), with A raised to 0.45 V to keep the loads saturated. The channel then gave 39.93 nV/rtHz and the
 amplifier 30.36; the pair is 20.0 nV/rtHz per side, R1P and R1N 13.4 each and M4 12.0 (noise, tt, schematic).
-On the extracted core the channel gives 39.93 nV/rtHz again (noise, tt); there the pair's units carry the
-extraction's device numbers, so the bench lists them one by one (the largest at 4.2 nV/rtHz) and the network
-resistors come first. Summed over its units the pair is still the largest part (schematic run above), and the
+With the core alone extracted the channel gave 39.93 nV/rtHz again (noise, tt, the core's first drawing).
+There the pair's units carry the extraction's device numbers, so the bench lists them one by one (the largest
+at 4.2 nV/rtHz) and the network resistors come first. The figure with every leaf extracted is the sign-off's
+(README, Results). Summed over its units the pair is still the largest part (schematic run above), and the
 network's 10 kOhm input resistors are set by the gain and the input range.
 
 Headroom probes lost on the extraction

@@ -48,9 +48,9 @@ from the runs named in the last column.
      - Input noise at 1 kHz came out near 76 nV/rtHz with small input devices.
      - serious
      - 648 um2 of pair and 960 um2 of load per side (first 480 and 640, see F2), rppd units 2 um wide.
-     - noise bench, row noise_1khz (stretch, 39.93 nV/rtHz at tt on the extracted core); the same bench shows
-       that one rppd unit makes thermal noise (12.87 nV/rtHz for 10 kOhm at rest) and flicker noise with
-       current (13.34 nV/rtHz at 10 uA)
+     - noise bench, row noise_1khz (stretch, README, Results); the same bench shows that one rppd unit makes
+       thermal noise (12.87 nV/rtHz for 10 kOhm at rest) and flicker noise with current (13.34 nV/rtHz at
+       10 uA)
    * - R6
      - The 9.9 uA that the VREF half of the network pushes out of SENSE_P drops 0.5 mV across a 50 Ohm force
        path.
@@ -156,8 +156,8 @@ from the runs named in the last column.
      - The noise bench prints the five largest input-referred contributions. The pair and the load mirror led;
        the pair units became 54/1.5 um (648 um2 per side) and the loads 10/12 um (960 um2 per side), with A at
        0.45 V.
-     - noise bench: 39.93 nV/rtHz for the channel at tt, schematic and extracted core (Design notes, Noise
-       above 40 nV/rtHz)
+     - noise bench, row noise_1khz (README, Results; the design step in Design notes, Noise above 40
+       nV/rtHz)
    * - F3
      - Drift was taken from the two end temperatures, so an offset that bows between them reads as flat.
      - minor

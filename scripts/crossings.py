@@ -203,6 +203,10 @@ def parse_figures(output, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{len(lines)} figure lines for {bench} at {corner}, expected 1")
 
+    # signoff reports a simulator error on the figure line
+    if lines[0]["items"].startswith("ngspice:"):
+        raise CrossingError(f"the run stopped: {lines[0]['items'][len('ngspice:'):].strip()}")
+
     figures = {}
     for item in lines[0]["items"].split(", "):
         name, equals, text = item.partition("=")
@@ -293,8 +297,9 @@ INTRO = [
     "3.6 V and 125 C). The specification's ranges also allow crossings of them, and each block's "
     "shortest bench runs once at every crossing before the corners count as closed. These runs stay "
     "outside CI. You start them from the project's root with ``make crossings`` (or "
-    "``python3 scripts/crossings.py --side low`` and ``--side high``) after ``make netlists decoder``. "
-    "Each side's run rewrites its own part of this file and keeps the other's.",
+    "``python3 scripts/crossings.py --side low`` and ``--side high``) after ``make netlists decoder layout``, "
+    "since every drawn leaf runs from its extraction. Each side's run rewrites its own part of this file and "
+    "keeps the other's.",
     "",
     "Limits are the specification's rows of the same figure. Both loops must keep 6 dB of gain "
     "margin, the clamp loop 45 degrees of phase margin, and the mode controls must stay within 0.3 V "
@@ -343,10 +348,10 @@ BENCHES = {
 }
 
 CORNERS_TEXT = ("The crossing corners are added to the sign-off configuration in ``{config}``. Every corner at "
-                "3.0 V takes the 1.2 V core supply at its low end as well, so that the level shifters see their "
-                "weakest input. Fast transistors against slow passives are taken hot, and slow transistors "
-                "against fast passives cold, both at 3.0 V, because the headroom of the input pair and of the "
-                "output stage is least there.")
+                "3.0 V whose transistors are not typical takes the 1.2 V core supply at its low end as well, so "
+                "that the level shifters see their weakest input. Fast transistors against slow passives are "
+                "taken hot, and slow transistors against fast passives cold, both at 3.0 V, because the headroom "
+                "of the input pair and of the output stage is least there.")
 
 
 def side_text(side, runs, corners, minutes):

@@ -35,6 +35,13 @@ def test_garbled_figure_fails():
         crossings.parse_figures("offset tt: vos_abs_uv=12..4", "offset", "tt")
 
 
+def test_stopped_run_is_named_as_such():
+    output = ('modes fs_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.35038e-05, '
+              'timestep = 1.25e-19: trouble with node "tck", tran simulation(s) aborted\n')
+    with pytest.raises(crossings.CrossingError, match="the run stopped: doAnalyses: TRAN:  Timestep too small"):
+        crossings.parse_figures(output, "modes", "fs_cold")
+
+
 def test_two_figure_lines_fail():
     with pytest.raises(crossings.CrossingError, match="2 figure lines"):
         crossings.parse_figures("offset tt: vos_abs_uv=1\noffset tt: vos_abs_uv=2\n", "offset", "tt")
