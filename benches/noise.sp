@@ -92,13 +92,5 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise_offset.dat onoise_spectrum
-
-* channel density against frequency, for the datasheet
-noise v(out) VSENSE dec 10 1 10meg
-* a swept noise run ends on its integrated plot, one after the densities
-setplot previous
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat inoise_spectrum
 .endc
 .end

@@ -290,10 +290,52 @@ in the core's device table. The offset bench then gives -3500.7, -3015.5 and -42
 ff_hot against a 200 uV limit, where the repaired core gives -5.4, -5.5 and -6.8 uV (``signoff sim
 signoff/errnull.toml offset --samples 0``, in a patched scratch copy and in the project).
 
+Test-mode decks' CPU time
+-------------------------
+CI summed 267 core-minutes of CPU with both channels (README, Continuous integration), most of it in the 30
+testmode transients, each loading the offset, CMRR and bias frames at reltol 1e-5 in about 310 s. The time goes
+to the logic edges, not to the quiet spans. In a run of the offset frame alone, with every timepoint written
+out, about 140 timepoints follow each edge (steps of 10 ps while the decoder's gates switch), against 10 a
+microsecond between edges, and each timepoint costs about 25 ms (4244 timepoints in 109 s, ``ngspice -b`` on
+the run folder's deck at tt). Shorter quiet spans therefore save little, and each frame costs the same wherever
+it is loaded.
+
+The testmode decks now load the offset frame alone at reltol 1e-5, and the modes decks load the CMRR and bias
+frames. The CPU time of one run at tt, from ``/usr/bin/time`` on ``ngspice -b`` with the run folder's deck, or
+on ``signoff sim ... --samples 0``, which adds about 8 s of extraction on the low side:
+
+===============================================  ====================  ====================
+Deck and settings                                Low side              High side
+===============================================  ====================  ====================
+testmode, three frames, reltol 1e-5              310 s (landed deck)
+testmode, offset frame, reltol 1e-5              117 s (signoff sim)   82 s (signoff sim)
+testmode, offset frame, reltol 1e-5, KLU         102 s (ngspice)
+modes, reltol 1e-5, KLU                          184 s (ngspice)
+modes, reltol 3e-5, trtol 7, KLU                 124 s (ngspice)       88 s (signoff sim)
+modes, reltol 3e-5, trtol 3, KLU                 147 s (ngspice)
+===============================================  ====================  ====================
+
+The three-frame figure is the landed deck's, 1548 s of user time for 5 seeds at tt (Tool facts for errnull,
+Found at the review of the drawn leaves).
+
+At reltol 1e-4 the modes decks stopped with 'timestep too small' at a TCK edge (25.0 us on the low side, 59.5 us
+on the high side). At 3e-5 with trtol 7 they ran at tt, ss_cold and ff_hot but stopped at a TCK edge of the bias
+frame at fs_cold on the low side and at ss_bcs_cold on the high side (``python3 scripts/crossings.py``). More
+Newton iterations (itl4 50) and reltol 2e-5 stopped as well, and trtol 3 carried both, so the modes decks run at
+reltol 3e-5 and trtol 3, which finishes at all ten corners of either channel (``signoff sim
+crossings/errnull_crossings.toml modes --samples 0`` at every corner, and the same for the high side). A charge
+tolerance of 1e-12 halved the offset frame's time with the same pad error but stopped the modes deck at its first
+frame, so no deck uses it.
+
+KLU solves the extracted netlists faster than the default solver: the openloop deck took 46 s in place of 58 s
+with the same figures to the last digit, and the model bench 87 s in place of 105 s (tt). It is not used for
+the CMRR deck, whose six operating points ran slower with it (46 s against 41 s for two seeds at tt, signoff
+sim), nor for .noise, which it breaks.
+
 High-side channel
 -----------------
 
-The notes below come from the high-side channel, whose leaves run from their schematics. Figures name the
+The notes below come from the high-side channel, whose own leaves run from their schematics. Figures name the
 bench and corner of ``signoff sim signoff/errnull_hs.toml BENCH --corner CORNER``.
 
 High-side pair sized like the low side's

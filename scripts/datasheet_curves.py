@@ -24,7 +24,7 @@ OUT = Path("build/curves")
 DOC = Path("doc")
 TRANSFER = Path("build/records/transfer/transfer.dat")
 RUNS = [("channel", "tt"), ("openloop", "tt"), ("openloop", "ss_cold"), ("openloop", "ff_hot"),
-        ("offset", "tt"), ("cmrr", "tt"), ("noise", "tt"), ("model", "tt")]
+        ("offset", "tt"), ("cmrr", "tt"), ("noise_curve", "tt"), ("model", "tt")]
 PARALLEL = 2
 LARGEST_PNG = 80_000
 OFFSET_SEEDS = 30
@@ -252,8 +252,8 @@ def cmrr_spread():
 
 
 def noise():
-    origin = source("noise", "tt")
-    run = curves.nominal(ROOT / folder("noise", "tt"), "noise", "tt")
+    origin = source("noise_curve", "tt")
+    run = curves.nominal(ROOT / folder("noise_curve", "tt"), "noise_curve", "tt")
     frequency, density = curves.noise_density(run.folder / "noise.dat")
     density = density * 1e9
     at_1k = 10 ** np.interp(3, np.log10(frequency), np.log10(density))
@@ -315,7 +315,7 @@ def step():
 
 PLOTS = {"transfer": (transfer, ["channel"]), "openloop": (openloop, ["openloop"]),
          "offset_histogram": (offset_histogram, ["offset"]), "cmrr_spread": (cmrr_spread, ["cmrr"]),
-         "noise": (noise, ["noise"]), "step": (step, ["model"])}
+         "noise": (noise, ["noise_curve"]), "step": (step, ["model"])}
 
 
 # runs

@@ -217,8 +217,8 @@ def test_configuration():
 def test_script_plots_noise(script, tmp_path, write_table):
     frequency = np.logspace(0, 7, 71)
     density = 39.93e-9 * np.sqrt((1 + 1e3 / frequency) / 2)
-    fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
-    write_table(tmp_path / "noise_tt/spec/noise/tt/noise.dat", ["frequency", "inoise_spectrum"],
+    fake_run(tmp_path / "noise_curve_tt", "noise_curve", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
+    write_table(tmp_path / "noise_curve_tt/spec/noise_curve/tt/noise.dat", ["frequency", "inoise_spectrum"],
                 np.column_stack([frequency, density]))
 
     assert script.main(["--plot-only", "noise"]) == 0
@@ -235,7 +235,7 @@ def test_script_fails_without_data(script, tmp_path, text, capsys):
     files = {"run.log": "en_1k_nv = 3.9930e+01\n"}
     if text is not None:
         files["noise.dat"] = text
-    fake_run(tmp_path / "noise_tt", "noise", "tt", files=files)
+    fake_run(tmp_path / "noise_curve_tt", "noise_curve", "tt", files=files)
 
     assert script.main(["--plot-only", "noise"]) == 1
     assert not (tmp_path / "noise.png").exists()
@@ -245,8 +245,8 @@ def test_script_fails_without_data(script, tmp_path, text, capsys):
 def test_script_catches_a_misread_figure(script, tmp_path, write_table):
     # a density 2 times the printed one stops the plot
     frequency = np.logspace(0, 7, 71)
-    fake_run(tmp_path / "noise_tt", "noise", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
-    write_table(tmp_path / "noise_tt/spec/noise/tt/noise.dat", ["frequency", "inoise_spectrum"],
+    fake_run(tmp_path / "noise_curve_tt", "noise_curve", "tt", files={"run.log": "en_1k_nv = 3.9930e+01\n"})
+    write_table(tmp_path / "noise_curve_tt/spec/noise_curve/tt/noise.dat", ["frequency", "inoise_spectrum"],
                 np.column_stack([frequency, np.full_like(frequency, 2 * 39.93e-9)]))
     assert script.main(["--plot-only", "noise"]) == 1
     assert not (tmp_path / "noise.png").exists()

@@ -92,7 +92,7 @@ High-side channel, Tester procedures). Both channels share the decoder, so its r
 signoff's table in `build/signoff/errnull/spec/table.md` labels some of these rows "met on the schematic" and
 the others "met". In a configuration of kind models the label does not tell you that the analog leaves ran from
 their schematics. In this run the rows labelled "met on the schematic" are exactly those whose bench instantiates
-errnull_channel (channel, testmode, supply, noise), and their runs also hold the decoder's sg13g2_stdcell gates,
+errnull_channel (channel, testmode, modes, supply, noise), and their runs also hold the decoder's sg13g2_stdcell gates,
 which enter as the kit's transistor netlists and have no layout here. The rows of the amplifier benches (offset,
 openloop, cmrr, drift) read "met". To confirm which netlist a run used, open that run's `cells.spice` (for
 example `build/signoff/errnull/spec/channel/tt/cells.spice`): an extracted leaf is a flat list of devices with
@@ -140,8 +140,8 @@ above). The clamp loop's margin comes from the same openloop run; the supply cur
 
 The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
 VDD before VDDD, the inputs at both ends of their span) are recorded for both channels in `doc/crossings.rst`,
-with the high side's run with the rail live while VDD ramps from 0. The low side's ran with every drawn leaf
-extracted, the high side's from the schematics.
+with the high side's run with the rail live while VDD ramps from 0. Both ran with every drawn leaf extracted,
+the high side's own leaves from their schematics.
 
 ## Drawn leaves
 
@@ -151,7 +151,7 @@ at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by i
 
 | leaf | size | matching |
 |---|---|---|
-| errnull_core | 150.9 x 200.7 um | pair and loads each a 4 by 4 common centroid in common centroid with a dummy ring; the filter cmim left of the filter strips, off both arrays |
+| errnull_core | 151.0 x 198.7 um | pair and loads each a 4 by 4 common centroid in common centroid with a dummy ring; INP and INN tracks alike against the gate straps; clamp currents G B B G between dummies in one row; M5 M6 M6 M5 and M7 M8 M8 M7; the filter cmim left of the filter strips, off both arrays |
 | errnull_output | 196.8 x 145.4 um | M11 in 38 fingers over a wide source strip; Cc1 as four 65 um cmim units (the kit allows 5625 um2 a MIM); D and B off OUT's wide metal |
 | errnull_bias | 77.2 x 47.8 um | NMOS mirror units in one row about the diode MN0 with dummies; the monitor copy MIM beside MP1; MCRa/b drawn like the core's MC |
 | errnull_network | 94.1 x 108.0 um | 28 units of 10 kOhm in one row, P and N in mirrored slots, R1 and R2 of each side centred on the row, a dummy at each end |
@@ -185,8 +185,8 @@ and must see caught by the check named here.
 
 | fault | slip | caught by |
 |---|---|---|
-| clamp_source_width | the clamp current source into B drawn and typed 16 um long instead of 20 um | systematic_offset, every leaf extracted |
-| miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | phase_margin, every leaf extracted |
+| clamp_source_width | the clamp current source into B (both its units in the clamp row) drawn and typed 16 um long instead of 20 um | systematic_offset, every leaf extracted |
+| miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | output_phase_margin of errnull_output, the output stage extracted |
 | layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
 | decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
 | hs_filter_cap_size | the high-side core's filter capacitor typed 3.6 by 3.6 um instead of 36 by 36 um, about 20 fF instead of 2 pF | unity_gain_bandwidth of errnull_hs, schematic |
