@@ -5,10 +5,11 @@
 
 * rail levels near VDD
 .param vref=1.2 rail_low={vdd - 0.3} rail_high={vdd}
-* the figures here are millivolts and microamps, so reltol 3e-5 serves. A TCK edge stops the run with
-* 'timestep too small' at reltol 1e-4, and at 3e-5 with trtol 7 at fs_cold (low side) and ss_bcs_cold
-* (high side), so trtol is 5. Every node is tied to ground through 1 TOhm, as in the offset-mode deck.
-.option reltol=3e-5 trtol=5 rshunt=1e12 klu
+* the figures here are millivolts and microamps, so reltol 3e-5 serves. A logic edge stops the run with
+* 'timestep too small' at reltol 1e-4, at 3e-5 with trtol 7 at fs_cold (low side) and ss_bcs_cold (high
+* side), and with trtol 5 in one high-side sample at ss_cold, so trtol is 3. Every node is tied to ground
+* through 1 TOhm, as in the offset-mode deck.
+.option reltol=3e-5 trtol=3 rshunt=1e12 klu
 
 * supplies ramp up together, reference current and VREF with them
 VDD vdd 0 pwl(0 0 10u {vdd})
