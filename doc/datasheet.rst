@@ -258,8 +258,9 @@ Every analog leaf is drawn from the kit's PCells by a script of its own (``make 
      - Size
      - Matching
    * - errnull_core
-     - 150.9 × 200.7 µm
-     - pair and loads each a common centroid in common centroid with a dummy ring, the filter cmim off both arrays
+     - 151.0 × 198.7 µm
+     - pair and loads each a common centroid in common centroid with a dummy ring, the input tracks alike against the
+       gate straps, the clamp currents interleaved between dummies, the filter cmim off both arrays
    * - errnull_output
      - 196.8 × 145.4 µm
      - M11 in 38 fingers, Cc1 as four 65 µm cmim units, D and B kept off OUT's wide metal
@@ -425,8 +426,8 @@ of CMRR. The testmode bench runs exactly this sequence at every corner on 5 seed
 without mismatch it read shifts of 2.72 µV at tt, 2.73 µV at ss_cold and 3.65 µV at ff_hot, of which 0.79, 0.58
 and 1.89 µV appear at the amplifier's own pins and the rest is the meters' loading
 (``signoff sim signoff/errnull.toml testmode --corner CORNER --samples 0``, extracted core). On the 5 seeds
-with every leaf extracted the largest shift is 4.73 µV at ff_hot, which sits 5.2 sigmas of the 100 µs
-difference noise under the limit.
+with every leaf extracted the largest shift (Electrical characteristics, offset_mode_cmrr_screen) sits more
+than 5 sigmas of the 100 µs difference noise under the limit.
 
 CMRR mode
 ~~~~~~~~~

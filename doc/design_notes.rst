@@ -292,13 +292,13 @@ signoff/errnull.toml offset --samples 0``, in a patched scratch copy and in the 
 
 Test-mode decks' CPU time
 -------------------------
-CI summed 267 core-minutes of CPU with both channels (README, Continuous integration), most of it in the 30
-testmode transients, each loading the offset, CMRR and bias frames at reltol 1e-5 in about 310 s. The time goes
-to the logic edges, not to the quiet spans. In a run of the offset frame alone, with every timepoint written
-out, about 140 timepoints follow each edge (steps of 10 ps while the decoder's gates switch), against 10 a
-microsecond between edges, and each timepoint costs about 25 ms (4244 timepoints in 109 s, ``ngspice -b`` on
-the run folder's deck at tt). Shorter quiet spans therefore save little, and each frame costs the same wherever
-it is loaded.
+The ``.ci/run`` of commit ea0146c summed 267 core-minutes of CPU with both channels (16000 s on 8 cores, every
+configuration side by side), most of it in the 30 testmode transients, each loading the offset, CMRR and bias
+frames at reltol 1e-5 in about 310 s. The time goes to the logic edges, not to the quiet spans. In a run of the
+offset frame alone, with every timepoint written out, about 140 timepoints follow each edge (steps of 10 ps
+while the decoder's gates switch), against 10 a microsecond between edges, and each timepoint costs about
+25 ms (4244 timepoints in 109 s, ``ngspice -b`` on the run folder's deck at tt). Shorter quiet spans therefore
+save little, and each frame costs the same wherever it is loaded.
 
 The testmode decks now load the offset frame alone at reltol 1e-5, and the modes decks load the CMRR and bias
 frames. The CPU time of one run at tt, from ``/usr/bin/time`` on ``ngspice -b`` with the run folder's deck, or
@@ -312,7 +312,8 @@ testmode, offset frame, reltol 1e-5              117 s (signoff sim)   82 s (sig
 testmode, offset frame, reltol 1e-5, KLU         102 s (ngspice)
 modes, reltol 1e-5, KLU                          184 s (ngspice)
 modes, reltol 3e-5, trtol 7, KLU                 124 s (ngspice)       88 s (signoff sim)
-modes, reltol 3e-5, trtol 3, KLU                 147 s (ngspice)
+modes, reltol 3e-5, trtol 5, KLU                 117 s (ngspice)
+modes, reltol 3e-5, trtol 3, KLU                 137 s (ngspice)
 ===============================================  ====================  ====================
 
 The three-frame figure is the landed deck's, 1548 s of user time for 5 seeds at tt (Tool facts for errnull,
@@ -321,9 +322,14 @@ Found at the review of the drawn leaves).
 At reltol 1e-4 the modes decks stopped with 'timestep too small' at a TCK edge (25.0 us on the low side, 59.5 us
 on the high side). At 3e-5 with trtol 7 they ran at tt, ss_cold and ff_hot but stopped at a TCK edge of the bias
 frame at fs_cold on the low side and at ss_bcs_cold on the high side (``python3 scripts/crossings.py``). More
-Newton iterations (itl4 50) and reltol 2e-5 stopped as well, and trtol 3 carried both, so the modes decks run at
-reltol 3e-5 and trtol 3, which finishes at all ten corners of either channel (``signoff sim
-crossings/errnull_crossings.toml modes --samples 0`` at every corner, and the same for the high side). A charge
+Newton iterations (itl4 50) and reltol 2e-5 stopped as well, while trtol 3 and trtol 5 carried both, and both
+finish at all ten corners of either channel (``signoff sim crossings/errnull_crossings.toml modes --samples 0``
+at every corner, and the same for the high side). With trtol 5 the CI run of commit bd4b0c4 still stopped in
+one of its 30 modes runs, the high side's sample 1 at ss_cold, at 58.0 us in the bias frame (trouble with node
+ib). With trtol 3 every modes run of the CI runs of commits 252178b and c3a08f2 finished, so
+the modes decks run at reltol 3e-5 and trtol 3. The
+offset frame at trtol 10 took 93 s in place of 96 s, too little to trade against the margin that trtol 7 keeps
+at the cold crossings, and supplies ramped in 2 us in place of 10 us saved 2 s. A charge
 tolerance of 1e-12 halved the offset frame's time with the same pad error but stopped the modes deck at its first
 frame, so no deck uses it.
 
@@ -331,6 +337,14 @@ KLU solves the extracted netlists faster than the default solver: the openloop d
 with the same figures to the last digit, and the model bench 87 s in place of 105 s (tt). It is not used for
 the CMRR deck, whose six operating points ran slower with it (46 s against 41 s for two seeds at tt, signoff
 sim), nor for .noise, which it breaks.
+
+Two more changes shorten CI without touching a row. The Miller-capacitor fault reran the channel's openloop
+bench, with all seven leaves extracted, at three corners (230 s). It is now aimed at output_phase_margin of
+errnull_output, whose openloop run holds the drawn output stage and the other leaves' schematics, and which
+catches it at every corner with phase margins of 4.5 to 9.7 degrees in 23 s (``signoff run
+signoff/errnull_output.toml``). The noise bench's 71-point sweep of the channel's density fed only the
+datasheet's curve, so it moved to a bench of its own, noise_curve, which no row reads and ``make curves`` runs.
+The README gives the three CI runs that measured these changes together (Continuous integration).
 
 High-side channel
 -----------------
@@ -398,3 +412,13 @@ nV/rtHz at 1 kHz (signoff run signoff/errnull_hs.toml, testmode and noise). Its 
 sit in an n-well at VDD as in the low-side mux, so a rail above VDD + 0.3 V forward-biases them into the VDD
 domain. The datasheet states the sequencing rule, and the high side's crossing run rail_first gives the pin
 currents with the rail live before VDD.
+
+High-side readings at reltol 1e-6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Near 3 V, reltol 1e-5 lets each node move by about 30 uV, six times the 5 uV budgeted for the pad reading. The
+offset-mode deck was therefore run again at reltol 1e-6 with the sign-off's 5 seeds at tt, ss_cold and ff_hot
+(``signoff sim crossings/errnull_hs_crossings.toml testmode_fine``, 15 runs, 2132 s of CPU). Against the same
+deck at reltol 1e-5 in the CI run of commit 252178b, the pad error of every run agrees within 0.0002 uV (worst
+6.3589 uV at 1e-5 and 6.3587 uV at 1e-6, ss_cold, sample 5) and the common-mode screen's reading shift within
+0.039 uV (worst 2.964 uV at 1e-5 and 2.992 uV at 1e-6, ss_cold, sample 2). Both readings are differences of
+nodes that move together, so most of the node tolerance cancels in them, and the CI deck keeps reltol 1e-5.

@@ -226,8 +226,8 @@ from the runs named in the last column.
      - serious
      - The noise bench prints the rms of one reading and of the difference of two, for averaging times of 5,
        100 and 200 us. Both offset-mode procedures now average for 100 us: 2.63 uV rms on the difference, so
-       the largest shift of the screen's seeds (4.73 uV) sits 5.2 of those sigmas under 18.5 uV. The limit is
-       unchanged.
+       the largest shift of the screen's seeds (README, Results) sits more than 5 of those sigmas under
+       18.5 uV. The limit is unchanged.
      - noise bench at tt (offset_reading_100us_uv, offset_difference_100us_uv), tests of
        errnull.measure.reading_noise on white and flicker noise; the datasheet's offset-mode procedure
    * - F11
