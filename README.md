@@ -43,16 +43,19 @@ procedure of each test mode.
 
 ## Results
 
-Low side: figures from `signoff run signoff/errnull.toml` at commit 48c7340, which ended SIGNOFF PASS. Every row
-simulates the LVS-matched extractions of all seven analog leaves, with the estimated wire loads between them (in
-errnull_amp and errnull_channel) and the decoder's gates, mismatch included where a row has samples.
+Every figure here comes from the `.ci/run` of commit c3a08f2 on a clean clone with an empty HOME (Continuous
+integration, below), in which every configuration ended SIGNOFF PASS.
 
-High side: figures from `signoff run signoff/errnull_hs.toml` at commit ea0146c, which ended SIGNOFF PASS. Every
-row simulates the schematics of all seven analog leaves and the decoder's gates. errnull_hs_core, errnull_hs_output,
-errnull_hs_bias and errnull_hs_mux are not drawn yet, and this configuration also runs the reused network, level
-shifters and pull-downs from their schematics. offset_sigma, phase_margin, unity_gain_bandwidth and
-offset_mode_phase_margin name the extracted core, so they stand on the schematic until errnull_hs_core is drawn,
-and `signoff/pending` lists the undrawn core for that reason. It lists nothing else.
+Low side (`signoff run signoff/errnull.toml`): every row simulates the LVS-matched extractions of all seven analog
+leaves, with the estimated wire loads between them (in errnull_amp and errnull_channel) and the decoder's gates,
+mismatch included where a row has samples.
+
+High side (`signoff run signoff/errnull_hs.toml`): every row simulates the schematics of the high side's own
+leaves (errnull_hs_core, errnull_hs_output, errnull_hs_bias and errnull_hs_mux, not drawn yet), the LVS-matched
+extractions of the network, level shifters and pull-downs that it shares with the low side, and the decoder's
+gates. offset_sigma, phase_margin, unity_gain_bandwidth and offset_mode_phase_margin name the extracted core, so
+they stand on the schematic until errnull_hs_core is drawn, and `signoff/pending` lists the undrawn core, output
+stage and bias block. It lists nothing else.
 
 Each row holds at every corner that it names; the corner columns give the worst one. The high side's amplifier
 inputs sit at VDD − 0.5 V to VDD − 0.15 V where the low side's sit at 0 V to 0.3 V, and its channel rows run with
@@ -62,22 +65,22 @@ the rail at VDD − 0.3 V and at VDD.
 |---|---|---|---|---|---|---|
 | channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt | 0.108 %FS | tt |
 | channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot | 0.144 %FS | ff_hot |
-| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 403.0 uV | tt | 294.7 uV | tt |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 326.3 uV | tt | 294.7 uV | tt |
 | systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot | 35.5 uV | ff_hot |
-| dc_gain | open-loop DC gain | at least 90 dB | 107.1 dB | ff_hot | 123.7 dB | ff_hot |
-| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 73.8 deg | ss_cold | 71.0 deg | ss_cold |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.67 MHz | ff_hot | 2.72 MHz | ss_cold |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.3 deg | ff_hot | 73.8 deg | ss_cold |
+| dc_gain | open-loop DC gain | at least 90 dB | 107.0 dB | ff_hot | 123.7 dB | ff_hot |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 74.1 deg | ss_cold | 71.0 deg | ss_cold |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot | 2.72 MHz | ss_cold |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.5 deg | ff_hot | 73.8 deg | ss_cold |
 | cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner | 1 | every corner |
-| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 3.9 uV | ff_hot | 6.3 uV | ss_cold |
-| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.7 uA | tt | 294.1 uA | tt |
-| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 5.47 mV | ss_cold | 5.62 mV | ff_hot |
-| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.03 to 10.33 uA | every corner | 9.97 to 10.36 uA | every corner |
-| offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 4.73 uV | ff_hot | 2.94 uV | ss_cold |
-| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 1 | every corner | 1 | every corner |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.44 uV | ff_hot | 6.36 uV | ss_cold |
+| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.9 uA | tt | 294.1 uA | tt |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 4.84 mV | ff_hot | 6.73 mV | ff_hot |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 9.94 to 10.41 uA | every corner | 9.97 to 10.36 uA | every corner |
+| offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 4.87 uV | ff_hot | 2.96 uV | ss_cold |
+| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.93 | ff_hot | 1 | every corner |
 | offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt | 1 | tt |
-| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.67 nV/rtHz | tt | 39.13 nV/rtHz | tt |
-| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.16 % | ss_cold | 5.71 % | ss_cold |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.70 nV/rtHz | tt | 39.13 nV/rtHz | tt |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.13 % | ss_cold | 5.90 % | ss_cold |
 | logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - | the low side's | - |
 | logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - | the low side's | - |
 | logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow | the low side's | - |
@@ -100,12 +103,12 @@ example `build/signoff/errnull/spec/channel/tt/cells.spice`): an extracted leaf 
 of its xschem sheet. In this run all seven analog leaves are extracted in every bench.
 
 Each drawn leaf has a configuration of its own, with the kit's DRC, LVS and one row simulated on its extraction
-(the other leaves from their schematics). Figures from `signoff run signoff/errnull_BLOCK.toml` at commit 48c7340,
+(the other leaves from their schematics). Figures from `signoff run signoff/errnull_BLOCK.toml` in the same CI run,
 each SIGNOFF PASS:
 
 | configuration | row | limit | worst | corner | area |
 |---|---|---|---|---|---|
-| errnull_core | core_offset_sigma, 30 seeds | at most 1500 uV | 402.5 uV | tt | 30286 um2 |
+| errnull_core | core_offset_sigma, 30 seeds | at most 1500 uV | 326.4 uV | tt | 29994 um2 |
 | errnull_output | output_phase_margin | at least 50 deg | 74.0 deg | ss_cold | 28617 um2 |
 | errnull_bias | bias_dc_gain | at least 90 dB | 107.1 dB | ff_hot | 3695 um2 |
 | errnull_network | network_gain_error, 30 seeds | at most 0.4 % | 0.191 % | ff_hot | 10155 um2 |
@@ -114,9 +117,9 @@ each SIGNOFF PASS:
 | errnull_pulldown | pulldown_open_pin | at most 0.1 V | 0.034 V | ss_cold | 1450 um2 |
 
 The loops, the channel error and the supply current with every leaf from its schematic (`signoff sim
-signoff/errnull.toml BENCH --corner CORNER --schematic`) and with every leaf extracted (the run of errnull.toml
-above, and `signoff sim` without `--schematic` for the supply current at ss_cold and ff_hot, whose row runs at tt
-only), all at commit 48c7340. Both loops are measured by double injection, with gain margins beside the phase
+signoff/errnull.toml BENCH --corner CORNER --schematic`) and with every leaf extracted (`signoff run
+signoff/errnull.toml`, and `signoff sim` without `--schematic` for the supply current at ss_cold and ff_hot, whose
+row runs at tt only), all at commit 48c7340, before the core's layout repairs. Both loops are measured by double injection, with gain margins beside the phase
 margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and the phase margins by under
 0.9 degrees, and leaves the channel error and the supply current unchanged at the figures shown.
 
@@ -129,8 +132,8 @@ margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and t
 | ff_hot | schematic | 2.62 MHz | 74.8 deg | 9.0 dB | 71.9 deg | 10.0 dB | 0.0645 %FS | 298.3 uA |
 | ff_hot | extracted | 2.67 MHz | 74.0 deg | 8.8 dB | 71.3 deg | 9.8 dB | 0.0645 %FS | 298.3 uA |
 
-The high side's loops and channel error at each corner, every leaf from its schematic (the run of errnull_hs.toml
-above). The clamp loop's margin comes from the same openloop run; the supply current runs at tt only.
+The high side's loops and channel error at each corner, its own leaves from their schematics (the run of
+errnull_hs.toml above). The clamp loop's margin comes from the same openloop run; the supply current runs at tt only.
 
 | corner | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | clamp-loop phase margin | channel error |
 |---|---|---|---|---|---|---|---|
@@ -226,26 +229,78 @@ cell Verilog has no supply pins.
 everything from source, runs the tests and `signoff run` on each configuration, and prints `signoff/pending`.
 While you design, run one bench at one corner with `signoff sim signoff/errnull.toml BENCH --corner tt`.
 
-`.ci/run` starts `signoff run` on the nine configurations side by side and prints each log whole as it ends.
-The `.ci/run` of commit ea0146c on a clean clone with an empty HOME took 2252 s (37.5 minutes) on 8 cores, under
-`/usr/bin/time -v`, and its figures equal those quoted here from commit 48c7340 (low side) and commit ea0146c
-(high side), value for value. Its summed CPU time, user plus system over every child, was 16000 s (267
-core-minutes). Installing, building, the 394 tests and `make rules` took about 81 s before the configurations
-started. Each configuration's time, all nine running together:
+## Continuous integration
 
-| configuration | time |
-|---|---|
-| errnull | 2171 s |
-| errnull_hs | 1481 s |
-| errnull_pulldown | 144 s |
-| errnull_output | 132 s |
-| errnull_core | 118 s |
-| errnull_bias | 115 s |
-| errnull_network | 63 s |
-| errnull_lvlshift | 62 s |
-| errnull_mux | 56 s |
+`.ci/run` installs the packages, builds everything from source, runs the tests and `make rules`, then runs
+`signoff run` on each configuration in `signoff/`, the two channels first and the blocks after them, and prints
+`signoff/pending` last. It starts configurations only as far as the cores allow: two at a time with half the
+cores each on a machine of 4 cores or more, and one at a time on all of them below that, because signoff's `-j`
+counts the cores of one configuration only. Each log is printed whole as it ends, with the configuration's wall
+time and CPU time.
 
-At 267 core-minutes, a machine with 2 cores would need more than two hours for CI.
+The `.ci/run` of commit c3a08f2 on a clean clone with `../shared` beside it and an empty HOME, under
+`/usr/bin/time -v` on 8 cores, took 26.0 minutes of wall time and 9505 s of CPU time, user plus system over
+every child (158.4 core-minutes). Every configuration ended SIGNOFF PASS, and `signoff/pending` held the three
+undrawn high-side leaves. Installing, building, the 395 tests and `make rules` took 130 s of that CPU time. Each
+configuration's wall time and CPU time, from its own log line:
+
+| configuration | wall | CPU | share of CI's CPU |
+|---|---|---|---|
+| errnull | 1483 s | 5726 s | 60.2 % |
+| errnull_hs | 847 s | 3242 s | 34.1 % |
+| errnull_core | 31 s | 108 s | 1.1 % |
+| errnull_output | 40 s | 105 s | 1.1 % |
+| errnull_pulldown | 23 s | 55 s | 0.6 % |
+| errnull_network | 14 s | 48 s | 0.5 % |
+| errnull_bias | 20 s | 46 s | 0.5 % |
+| errnull_mux | 9 s | 32 s | 0.3 % |
+| errnull_lvlshift | 6 s | 15 s | 0.2 % |
+
+Runs times CPU for every bench of the two channels in the same run. A run is one ngspice process (or one
+command bench) on one core, and its time is the span of its run folder's files, which the CPU time follows
+because no core ran two of them at once. A fault reruns its row at every corner that the row names.
+
+| bench | errnull runs | per run | CPU | errnull_hs runs | per run | CPU |
+|---|---|---|---|---|---|---|
+| modes | 15 | 155 s | 2327 s | 15 | 108 s | 1626 s |
+| testmode | 15 | 103 s | 1547 s | 15 | 74 s | 1110 s |
+| cmrr | 45 | 18.7 s | 842 s | 45 | 3.1 s | 140 s |
+| noise | 1 | 243 s | 243 s | 1 | 48 s | 48 s |
+| model | 3 | 77 s | 232 s | 3 | 43 s | 129 s |
+| openloop | 3 | 48 s | 143 s | 3 | 8.3 s | 25 s |
+| offset | 33 | 3.0 s | 101 s | 33 | 0.6 s | 20 s |
+| channel | 3 | 27 s | 80 s | 3 | 28 s | 83 s |
+| drift | 15 | 3.9 s | 58 s | 15 | 1.3 s | 20 s |
+| logic_flow | 1 | 45 s | 45 s | - | - | - |
+| logic_sim | 1 | 26 s | 25 s | - | - | - |
+| supply | 1 | 20 s | 20 s | 1 | 13 s | 13 s |
+| fault clamp_source_width (offset) | 3 | 3.7 s | 11 s | - | - | - |
+| fault decoder_key_bit (logic_sim) | 1 | 32 s | 32 s | - | - | - |
+| fault hs_filter_cap_size (openloop) | - | - | - | 3 | 8.2 s | 25 s |
+
+The blocks' benches are short: errnull_core's core bench 30 runs of 3.2 s, errnull_output's openloop 3 runs of
+16.5 s and its fault miller_cap_units 3 of 15.2 s, errnull_network's network bench 90 runs of 0.5 s, errnull_bias's
+openloop 3 of 12.8 s, errnull_pulldown's pulldown bench 3 of 12.3 s, errnull_mux's mux bench 15 of 1.9 s and
+errnull_lvlshift's shifter bench 6 of 0.9 s. The rest of each configuration's CPU time is the kit's DRC, LVS and
+extraction and signoff itself.
+
+CI's summed CPU time is held to 160 core-minutes, so that a machine with 2 cores finishes in about 80 minutes.
+Three attempts were recorded, each a `.ci/run` of the commit named on a clean clone on 8 cores:
+
+| commit | change | CPU | wall | verdict |
+|---|---|---|---|---|
+| 252178b | testmode decks split into the offset frame and the modes decks (reltol 3e-5, trtol 3), KLU for the transient and loop decks, configurations started only as far as the cores allow | 170.9 core-minutes | 29.7 min | every configuration SIGNOFF PASS |
+| bd4b0c4 | modes decks at trtol 5, the Miller-capacitor fault on errnull_output's loop, the noise curve's sweep out of the noise bench | 160.8 core-minutes | 26.3 min | errnull_hs SIGNOFF FAIL: one modes run stopped with 'timestep too small' |
+| c3a08f2 | modes decks back at trtol 3 | 158.4 core-minutes | 26.0 min | every configuration SIGNOFF PASS |
+
+The same decks took about 10 % more or less time per run from one CI run to the next (the low side's testmode
+113 s per run in the first and 103 s in the third), so 158.4 core-minutes is within the 160 by less than that
+spread. The same commit's `.ci/run` pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc` gives 2 and one
+configuration runs at a time with `-j 2`) took 87.4 minutes of wall time and summed 168.2 core-minutes of CPU,
+above the 160, with every configuration SIGNOFF PASS. 2 cores therefore finish CI within its 120 minutes, but not
+within about 80. errnull took 2967 s of that wall time and errnull_hs 1944 s, and the other six cores ran the
+crossings during its first 20 minutes.
+The design notes give the timings behind each change (Test-mode decks' CPU time).
 
 ## Layout of the repository
 
@@ -259,7 +314,7 @@ At 267 core-minutes, a machine with 2 cores would need more than two hours for C
 | `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
 | `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench and its parameter cards (`make model-params`), schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`), table and network spread, and the model's records (`make records`) |
 | `benches/` | ngspice decks, one per bench, the high side's named hs_BENCH, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
-| `crossings/` | each channel's configuration of the crossing corners, the power-up variants of its channel bench, and the high side's headroom and rail-first decks, outside CI |
+| `crossings/` | each channel's configuration of the crossing corners, the power-up variants of its channel bench, the high side's headroom, rail-first and pin-current decks, and its offset-mode deck at reltol 1e-6, outside CI |
 | `errnull/` | measurements that the benches' post scripts, the model bench, the curves and the records run |
 | `signoff/` | each channel's configuration (errnull, errnull_hs) and one for each drawn leaf, the locked limits and the pending list |
 | `tests/` | pytest tests, the planted faults and the test cases |
