@@ -18,7 +18,8 @@ VREFS vrefs 0 pwl(0 0 10u {vref})
 RVREF vrefs vref 100
 
 * tester logic drivers, 1 kOhm and 5 ns edges into 1 pF pads; reset released at 15 us
-* frames at 1 MHz: CMRR 10010110 from 20 us, bias 10010111 from 42 us
+* frames at 1 MHz: CMRR 10010110 from 20 us, bias 10010111 from 42 us, the three sources typed
+* out by python3 scripts/frame_pwl.py 20:cmrr 42:bias
 Vtck tck_drive 0 pwl(0u 0 20.5u 0 20.505u {vdd_core} 21u {vdd_core} 21.005u 0 21.5u 0 21.505u {vdd_core}
 + 22u {vdd_core} 22.005u 0 22.5u 0 22.505u {vdd_core} 23u {vdd_core} 23.005u 0 23.5u 0 23.505u {vdd_core}
 + 24u {vdd_core} 24.005u 0 24.5u 0 24.505u {vdd_core} 25u {vdd_core} 25.005u 0 25.5u 0 25.505u {vdd_core}

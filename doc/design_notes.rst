@@ -346,6 +346,12 @@ signoff/errnull_output.toml``). The noise bench's 71-point sweep of the channel'
 datasheet's curve, so it moved to a bench of its own, noise_curve, which no row reads and ``make curves`` runs.
 The README gives the three CI runs that measured these changes together (Continuous integration).
 
+Crossing run's stop read as a figure
+------------------------------------
+When a modes run stopped at a crossing corner, scripts/crossings.py reported "unreadable figure 'timestep =
+1.25e-19 ...'", because signoff prints ngspice's error on the bench's figure line. The script now names such a
+line as a stopped run with ngspice's message, and tests/test_crossings.py holds the case.
+
 High-side channel
 -----------------
 
