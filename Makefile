@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists decoder layout sheets requirements sim test rules crossings signoff clean
 
-all: netlists decoder layout model
+all: netlists decoder layout merged model
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,17 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py,$(wildcard layout/
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 layout: $(LAYOUTS)
+
+# Magic's extraction of each drawn leaf with every unit's fingers joined into its schematic device and the
+# shorted dummies left out, which the channels' configurations simulate
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
+.PHONY: merged
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds build/%.spice signoff/%.toml scripts/merge_extraction.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_extraction.py build/extracted/$*.spice build/$*.spice $@
 
 # schematics typed out from their device tables
 sheets: $(SHEETS:%=xschem/%.sch)
@@ -60,6 +71,9 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
+# the high-side mux is the low-side one with wider PMOS switches
+build/gds/errnull_hs_mux.gds: layout/errnull_mux.py
+
 # Python packages of the measurements and tests
 requirements:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -71,10 +85,13 @@ test: requirements all
 	$(PYTHON) -m pytest -v tests
 
 # LU.b, wide-metal spacing and matched pairs under MIM and TopMetal, by the project's own script
-# The output stage, network, pull-down and shifter hold no matched transistor pair.
+# The output stages, network, pull-down and shifter hold no matched transistor pair.
 PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B --pair mirror:G
+PAIRS_errnull_hs_core := --pair gates:INN,INP --pair mirror:B --pair mirror:G
 PAIRS_errnull_mux := --pair drains:INP,INN
+PAIRS_errnull_hs_mux := --pair drains:INP,INN
 PAIRS_errnull_bias := --pair mirror:IMON
+PAIRS_errnull_hs_bias := --pair mirror:IMON --pair mirror:IBIAS --pair mirror:VBI
 
 rules: $(DRAWN:%=rules-%)
 
@@ -107,8 +124,11 @@ datasheet:
 		build/signoff/errnull_$(block)/spec/values.csv "signoff run signoff/errnull_$(block).toml at $(AT)")
 	$(PYTHON) scripts/network_spread.py build/signoff/errnull_network/spec/network \
 		"signoff run signoff/errnull_network.toml at $(AT)" doc/network_spread.rst
-	$(PYTHON) scripts/datasheet_table.py --side high --limits signoff/errnull_hs.toml doc/electrical_hs.rst \
-		build/signoff/errnull_hs/spec/values.csv "signoff run signoff/errnull_hs.toml at $(AT)"
+	$(PYTHON) scripts/datasheet_table.py --side high --limits signoff/errnull_hs.toml \
+		$(foreach block,core output bias mux,--limits signoff/errnull_hs_$(block).toml) doc/electrical_hs.rst \
+		build/signoff/errnull_hs/spec/values.csv "signoff run signoff/errnull_hs.toml at $(AT)" \
+		$(foreach block,core output bias mux,\
+		build/signoff/errnull_hs_$(block)/spec/values.csv "signoff run signoff/errnull_hs_$(block).toml at $(AT)")
 
 .PHONY: curves curves-hs records
 

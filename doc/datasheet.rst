@@ -247,38 +247,69 @@ current drops across the 100 Ω of the VREF source.
 Drawn leaves
 ------------
 
-Every analog leaf is drawn from the kit's PCells by a script of its own (``make layout`` writes
-``build/gds/BLOCK.gds``, ``make pictures`` these pictures).
+Every analog leaf of both channels is drawn from the kit's PCells by a script of its own (``make layout`` writes
+``build/gds/BLOCK.gds``, ``make pictures`` these pictures). The area is signoff's figure for the cell
+(``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml``). The high side shares the network, the level shifters
+and the pull-downs with the low side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 66
+   :widths: 18 16 10 56
 
    * - Leaf
      - Size
+     - Area
      - Matching
    * - errnull_core
      - 151.0 × 198.7 µm
+     - 29994 µm²
      - pair and loads each a common centroid in common centroid with a dummy ring, the input tracks alike against the
        gate straps, the clamp currents interleaved between dummies, the filter cmim off both arrays
    * - errnull_output
      - 196.8 × 145.4 µm
+     - 28617 µm²
      - M11 in 38 fingers, Cc1 as four 65 µm cmim units, D and B kept off OUT's wide metal
    * - errnull_bias
      - 77.2 × 47.8 µm
+     - 3695 µm²
      - NMOS mirror units in one row about the diode, the monitor copy beside MP1, MCRa/b drawn like MC
    * - errnull_network
      - 94.1 × 108.0 µm
+     - 10155 µm²
      - 28 rppd units in one row, P and N mirrored, R1 and R2 of each side centred, dummies at the ends
    * - errnull_mux
      - 26.0 × 85.8 µm
+     - 2233 µm²
      - the INP gates a mirror image of the INN gates
    * - errnull_lvlshift
      - 15.9 × 16.9 µm
+     - 270 µm²
      - one shifter, placed four times at the level above
    * - errnull_pulldown
      - 17.6 × 82.6 µm
+     - 1450 µm²
      - five 40 kΩ units in series with a dummy at each end
+   * - errnull_hs_core
+     - 213.9 × 201.3 µm
+     - 43060 µm²
+     - NMOS pair and PMOS loads each a common centroid in common centroid with a dummy ring, p-tap columns between
+       the pair's unit columns and a p-tap ring round them, the loads in one n-well, the clamp currents G B B G
+       between dummies, M5 M6 M6 M5 and M7 M8 M8 M7, the input tracks alike against the gate straps, the filter
+       cmim left of both arrays
+   * - errnull_hs_output
+     - 209.9 × 140.0 µm
+     - 29388 µm²
+     - M11 (PMOS) in 64 fingers over a wide source strip at VDD, Cc1 as four 62 µm cmim units and Cc2, every
+       bottom plate on OUT, D and B kept off OUT's wide metal
+   * - errnull_hs_bias
+     - 204.0 × 48.3 µm
+     - 9863 µm²
+     - PMOS mirror units in one row with the diode MP1 at the centre and the monitor copy beside it, the VBI
+       diode and the clamp-reference sinks interleaved between dummies, MCRa/b drawn like MC
+   * - errnull_hs_mux
+     - 26.0 × 85.8 µm
+     - 2233 µm²
+     - the low-side mux's drawing with the NETP, NETN and short PMOS switches widened
 
 .. image:: errnull_core_layout.png
    :alt: layout of errnull_core
@@ -300,6 +331,18 @@ Every analog leaf is drawn from the kit's PCells by a script of its own (``make 
 
 .. image:: errnull_pulldown_layout.png
    :alt: layout of errnull_pulldown
+
+.. image:: errnull_hs_core_layout.png
+   :alt: layout of errnull_hs_core
+
+.. image:: errnull_hs_output_layout.png
+   :alt: layout of errnull_hs_output
+
+.. image:: errnull_hs_bias_layout.png
+   :alt: layout of errnull_hs_bias
+
+.. image:: errnull_hs_mux_layout.png
+   :alt: layout of errnull_hs_mux
 
 Test-access port
 ----------------

@@ -428,3 +428,60 @@ deck at reltol 1e-5 in the CI run of commit 252178b, the pad error of every run 
 6.3589 uV at 1e-5 and 6.3587 uV at 1e-6, ss_cold, sample 5) and the common-mode screen's reading shift within
 0.039 uV (worst 2.964 uV at 1e-5 and 2.992 uV at 1e-6, ss_cold, sample 2). Both readings are differences of
 nodes that move together, so most of the node tolerance cancels in them, and the CI deck keeps reltol 1e-5.
+
+High-side leaves drawn
+----------------------
+
+The notes below come from drawing errnull_hs_core, errnull_hs_output, errnull_hs_bias and errnull_hs_mux. Each
+was found by the block's own configuration (``signoff run signoff/errnull_hs_BLOCK.toml``) or by ``make rules``.
+
+G label off its trunk
+~~~~~~~~~~~~~~~~~~~~~
+The core's G label sat at y = 100 um, above the end of the G trunk at 93.6 um. LVS passed, since G is not a
+port, but the kit-rule script stopped with 'no net labelled G' and so could not check the clamp currents as a
+pair. The label now sits on the trunk at y = 60 um.
+
+Output stage's n-well round its tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first n-well of the high-side output stage reached 0.5 um past the n-tap strip, under the 0.62 um that NW.e1
+asks under thick oxide. It now reaches 0.7 um.
+
+Miller capacitors side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 62 um cmim's top plate sits 0.13 um inside its MIM, so four units placed with their bottom plates abutting would
+leave 1.46 um between top plates, under the 1.64 um of TM1.b. The units now sit on a 63.8 um pitch, and Metal5
+fills the 0.6 um gaps, so the bottom plates still form one sheet on OUT.
+
+Notch on VBP in the bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+MN1's riser and the riser from the PMOS gate strap were two Metal3 lines 0.57 um apart, both landing on the VBP
+track, and left an M3.b notch. VBP now drops from the strap at MN1's x, as one straight line.
+
+pSD notch beside the high-side short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The high-side mux is the low-side mux's script with wider PMOS switches. The short's PMOS has two fingers of 5 um,
+and its second finger brought its pSD within 0.31 um of M3's (pSD.b, at -4.86, 11.67 um). The short's column
+now moves left by 0.8 um for each added finger, and the low-side mux is drawn as before (its GDS compares equal
+layer by layer).
+
+Fingers one by one in the channel runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic extracts every finger of a drawn device as a device of its own, and every dummy too: the high-side core's
+52 schematic devices became 296 (142 of them dummies with all four terminals on one net) and the output stage's 9
+became 84. With the high side's leaves drawn, one modes run took 160.4 s of CPU against 100.3 s with the same
+leaves from their schematics, and one CMRR run 18.1 s against 2.7 s (``signoff sim signoff/errnull_hs.toml modes``
+and ``cmrr``, tt, ``--samples 0``, run alone). The first ``signoff run signoff/errnull_hs.toml`` with every leaf
+drawn took 6054 s of CPU against 3242 s in the CI run of commit c3a08f2, and CI's 160 core-minutes could not hold.
+
+``make merged`` now writes ``build/merged/CELL.spice`` for each drawn leaf with ``scripts/merge_extraction.py``,
+and both channels' configurations simulate it (``extracted`` of each cell). It takes Magic's netlist from
+``signoff extract``, leaves out the devices whose four terminals share one net, and joins the fingers of each
+schematic device back into that device, with the finger width that Magic drew, the schematic's name and the
+junction areas and perimeters that Magic gave each net summed over the fingers. Every extracted capacitor stays.
+It stops when any finger matches no schematic device or the count of fingers differs. signoff's pex check compares
+such a netlist with the schematic and with Magic's capacitance, and each drawn leaf's own configuration still
+simulates Magic's netlist as it is. On the joined netlists the same modes run took 105.3 s and the CMRR run 6.3 s.
+At tt the systematic offset was 17.47 uV against 17.44 uV on the fingers one by one, the phase margin 71.24 against
+71.25 degrees and the unity-gain bandwidth 2.7650 against 2.7648 MHz (offset and openloop of errnull_hs). The
+offset sigma over the 30 seeds was 280.5 against 278.7 uV, since a joined unit draws its mismatch once as the
+schematic's unit does.

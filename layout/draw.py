@@ -108,6 +108,59 @@ class Mos:
             vwire("Metal1", self.strip(k), self.top if y > self.top else self.y, y, 0.16)
 
 
+def thin_gate(device, end):
+    """Poly strap under the fingers, one contact, a Metal1 line to the gate's track
+
+    The line is 0.16 um wide, narrower than the strap of Mos.gate, so that the source and
+    drain strips of an L = 0.4 um device can run past it at the Metal1 spacing.
+    """
+    x, y = device.finger(0), device.y - 0.43
+    rect("GatPoly", device.x + 0.34, device.y - 0.68, device.finger(device.ng - 1) + device.l / 2, device.y - 0.18)
+    square("Cont", x, y, 0.16)
+    vwire("Metal1", x, min(y - 0.13, end), max(y + 0.13, end), 0.16)
+    return x
+
+
+class Rows:
+    """Rows of a transmission-gate array: device rows, gate tracks and gate stubs"""
+
+    def __init__(self, nmos_y, pmos_y, nmos_tracks, pmos_tracks, nmos_stub, pmos_stub):
+        self.nmos_y, self.pmos_y = nmos_y, pmos_y
+        self.nmos_tracks, self.pmos_tracks = nmos_tracks, pmos_tracks
+        self.nmos_stub, self.pmos_stub = nmos_stub, pmos_stub
+
+
+def pass_gate(rows, center, nmos, pmos, tracks, controls, mirror=False):
+    """One transmission gate, NMOS under PMOS, both strips joined on their channel tracks
+
+    nmos and pmos are (w, l) or (w, l, fingers). A PMOS of two fingers keeps its first two strips
+    over the NMOS strips, and its third strip joins the first track on Metal2.
+    """
+    first, second = tracks[::-1] if mirror else tracks
+    lower = Mos("nmosHV", nmos[0], nmos[1], 1, center - (nmos[1] + 0.68) / 2, rows.nmos_y)
+    fingers = pmos[2] if len(pmos) > 2 else 1
+    upper = Mos("pmosHV", pmos[0], pmos[1], fingers, center - (pmos[1] + 0.68) / 2, rows.pmos_y)
+    for k, track in enumerate((first, second)):
+        lower.extend([k], track)
+        upper.extend([k], track)
+        via(1, lower.strip(k), track)
+    if fingers == 2:
+        upper.extend([2], first)
+        via(1, upper.strip(2), first)
+        hwire("Metal2", upper.strip(0), upper.strip(2), first, 0.3)
+
+    # Take the gates down to the NMOS tracks and up to the PMOS tracks, or to a labelled stub
+    for device, control, rails, stub, inside in ((lower, controls[0], rows.nmos_tracks, rows.nmos_stub, 0.1),
+                                                 (upper, controls[1], rows.pmos_tracks, rows.pmos_stub, -0.1)):
+        if control in rails:
+            x = thin_gate(device, rails[control])
+            via(1, x, rails[control])
+        else:
+            x = thin_gate(device, stub)
+            label("Metal1", control, x, stub + inside, 0.16)
+    return lower
+
+
 def tap(kind, x1, y1, x2, y2):
     place(kind, x1, y1, w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u")
 

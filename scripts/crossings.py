@@ -332,6 +332,12 @@ BENCHES = {
         "VDD - 0.5 V and VDD - 0.15 V (``--at vcm=...``), at ss_cold and ff_hot, and ``headroom`` prints "
         "VDS - VDSsat of every device of the amplifier there from its schematic, against 0.1 V.",
         "",
+        "Every other run simulates the extractions of all seven analog leaves. The drawn high-side leaves' own "
+        "benches are these decks: errnull_hs_output and errnull_hs_bias run ``hs_openloop`` as ``openloop`` does "
+        "here, errnull_hs_core runs the operating point of ``hs_offset`` with its servo, and errnull_hs_mux the "
+        "offset-mode operating point that ``testmode`` reaches by its transient, so the crossings below are "
+        "those blocks' crossings with every other leaf extracted too.",
+        "",
         "``hs_channel_vdd_first`` and ``hs_channel_no_vddd`` are the power-up variants of the low side "
         "with the rail ramped beside VDD. ``rail_first`` breaks the datasheet's sequencing rule: the rail "
         "is live at VDD's final level from t = 0 while VDD is left to a regulator that starts at 50 us and "

@@ -53,8 +53,8 @@ ROWS = {
 }
 
 
-# high-side rows: parameter, conditions; the high side's own leaves ran from their schematics
-HIGH_SOURCE = "own leaves from schematics, shared leaves extracted"
+# high-side rows: parameter, conditions
+HIGH_SOURCE = "every leaf extracted"
 HIGH_ROWS = {
     "channel_typical": ("Channel error", "Vsense -100 to +100 mV, rail at VDD - 0.3 V and at VDD, share of the 2 V "
                         "span"),
@@ -81,8 +81,18 @@ HIGH_ROWS = {
                              "125 C, box method, 15 seeds"),
     "model_settling": ("Model against transistors", "1% settling of a gain-of-10 step, rail at VDD - 0.15 V"),
 }
-SIDES = {"low": ROWS, "high": {row: (parameter, conditions, HIGH_SOURCE)
-                               for row, (parameter, conditions) in HIGH_ROWS.items()}}
+HIGH_BLOCK_ROWS = {
+    "hs_core_offset_sigma": ("Input offset sigma, drawn core alone", "inputs at VDD - 0.3 V, 30 fixed seeds",
+                             "extracted core"),
+    "hs_output_phase_margin": ("Phase margin, drawn output stage", "unity gain, 20 pF and 100 kOhm",
+                               "extracted output stage"),
+    "hs_bias_dc_gain": ("Open-loop DC gain, drawn bias block", "inputs at VDD - 0.3 V, OUT at 1.2 V, ADC load",
+                        "extracted bias block"),
+    "hs_mux_pad_agreement": ("Offset-mode pad error, drawn mux", "operating point, SENSE_P at VDD - (VDD + 0.3)/11, "
+                             "5 seeds", "extracted mux"),
+}
+SIDES = {"low": ROWS, "high": {**{row: (parameter, conditions, HIGH_SOURCE)
+                                  for row, (parameter, conditions) in HIGH_ROWS.items()}, **HIGH_BLOCK_ROWS}}
 
 
 class TableError(Exception):
@@ -118,10 +128,10 @@ def read_values(path):
     return values
 
 
-def read_limits(path):
-    """Limits and the stretch mark of each row of a signoff configuration and the files that it includes."""
+def read_limits(*paths):
+    """Limits and the stretch mark of each row of signoff configurations and the files that they include."""
     limits = {}
-    pending = [path]
+    pending = list(paths)
     while pending:
         name = pending.pop(0)
         try:
@@ -137,7 +147,7 @@ def read_limits(path):
             limits[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
                                     "stretch": bool(spec.get("stretch", False))}
     if not limits:
-        raise TableError(f"{path}: no [[spec]] rows")
+        raise TableError(f"{', '.join(paths)}: no [[spec]] rows")
     return limits
 
 
@@ -223,19 +233,19 @@ def table(values, rows=ROWS, limits=None):
 def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet_table.py", description="Type out the electrical table.")
     parser.add_argument("--side", choices=list(SIDES), default="low", help="low-side or high-side channel's rows")
-    parser.add_argument("--limits", metavar="CONFIG.toml",
-                        help="signoff configuration whose limits mark a row that is not met")
+    parser.add_argument("--limits", metavar="CONFIG.toml", action="append",
+                        help="signoff configuration whose limits mark a row that is not met; may be repeated")
     parser.add_argument("out", metavar="OUT.rst")
     parser.add_argument("pairs", nargs="+", metavar="VALUES.csv RUN")
     options = parser.parse_args(argv[1:])
     if len(options.pairs) % 2:
-        print("usage: datasheet_table.py [--side low|high] [--limits CONFIG.toml] OUT.rst VALUES.csv RUN "
+        print("usage: datasheet_table.py [--side low|high] [--limits CONFIG.toml ...] OUT.rst VALUES.csv RUN "
               "[VALUES.csv RUN ...]", file=sys.stderr)
         return 2
     out = options.out
     merged = {}
     try:
-        limits = read_limits(options.limits) if options.limits else None
+        limits = read_limits(*options.limits) if options.limits else None
         for path, run in zip(options.pairs[::2], options.pairs[1::2]):
             print(f"datasheet_table: reading {path}", flush=True)
             for row, entry in read_values(path).items():

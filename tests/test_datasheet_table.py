@@ -100,10 +100,10 @@ def test_high_side_rows_name_their_netlists_with_their_conditions():
     text = datasheet_table.table(high_values(), datasheet_table.SIDES["high"])
     sources = [line for line in text.splitlines() if "case run" in line]
     assert len(sources) == len(high_values())
-    assert all("; own leaves from schematics, shared leaves extracted; case run" in line for line in sources)
+    assert all("; every leaf extracted; case run" in line for line in sources)
     assert "100 Hz, inputs VDD - 0.5 to VDD - 0.15 V, 15 seeds" in text
     assert "both sense pins at VDD - 0.3 V and at VDD" in text
-    assert "every leaf extracted" not in text
+    assert "own leaves from schematics" not in text
 
 
 def test_high_side_has_no_decoder_rows(tmp_path):
@@ -118,6 +118,23 @@ def test_limits_follow_the_include():
     assert limits["noise_1khz"] == {"min": None, "max": 40, "stretch": True}
     assert limits["offset_mode_cmrr_screen"]["max"] == 31.2
     assert limits["bias_mode_current"] == {"min": 9, "max": 11, "stretch": False}
+
+
+def test_limits_of_several_configurations_merge():
+    limits = datasheet_table.read_limits(HIGH_CONFIG, "signoff/errnull_hs_core.toml", "signoff/errnull_hs_mux.toml")
+    assert limits["hs_core_offset_sigma"] == {"min": None, "max": 1500, "stretch": False}
+    assert limits["hs_mux_pad_agreement"]["max"] == 50
+    assert limits["offset_mode_cmrr_screen"]["max"] == 31.2
+
+
+def test_high_side_block_rows_name_their_extraction(tmp_path):
+    values = datasheet_table.read_values(write(tmp_path, "hs_core_offset_sigma,tt,301.5,uV,x\n"
+                                                         "hs_output_phase_margin,ss_cold,71.6,deg,x\n"))
+    for entry in values.values():
+        entry["run"] = "case run"
+    text = datasheet_table.table(values, datasheet_table.SIDES["high"])
+    assert "tt; extracted core; case run" in text
+    assert "ss_cold; extracted output stage; case run" in text
 
 
 def test_missed_stretch_row_is_marked():
@@ -168,7 +185,7 @@ def test_command_types_the_high_side(tmp_path):
     text = out.read_text()
     assert "(noise_1khz), misses the stretch limit" in text
     assert "(dc_gain)" in text and "123.7" in text and "127.8" in text
-    assert "; own leaves from schematics, shared leaves extracted; case run" in text
+    assert "; every leaf extracted; case run" in text
 
 
 def test_command_fails_on_low_side_rows_as_high(tmp_path):
