@@ -5,6 +5,10 @@
 
 .param vcm=0.109 vout=1.2 dm=1 cm=0
 
+* tie every node to ground through 1 TOhm: without it one seed's operating point at ss_cold
+* fails on the joined extraction
+.option rshunt=1e12
+
 * supply and reference current
 VDD vdd 0 {vdd}
 IBIAS 0 ib 10u

@@ -485,3 +485,11 @@ At tt the systematic offset was 17.47 uV against 17.44 uV on the fingers one by 
 71.25 degrees and the unity-gain bandwidth 2.7650 against 2.7648 MHz (offset and openloop of errnull_hs). The
 offset sigma over the 30 seeds was 280.5 against 278.7 uV, since a joined unit draws its mismatch once as the
 schematic's unit does.
+
+CMRR operating point at ss_cold on the joined extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the CI run of commit 0b26e2d, the low side's CMRR run of sample 13 at ss_cold found no operating point: the
+fallback transient stopped with 'timestep too small' at the 0.3 V input level, so cmrr_median had no value and
+errnull failed. The other 44 runs and every other row passed. The CMRR decks of both channels now tie every node
+to ground through 1 TOhm, as the loop decks do, and all 15 samples at ss_cold give a value
+(``signoff sim signoff/errnull.toml cmrr --corner ss_cold``).

@@ -161,6 +161,10 @@ at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by i
 | errnull_mux | 26.0 x 85.8 um | M1 to M4 (to INP) the mirror image of M5 to M8 (to INN) with mirrored tracks |
 | errnull_lvlshift | 15.9 x 16.9 um | one shifter, to be placed four times at the level above |
 | errnull_pulldown | 17.6 x 82.6 um | five 40 kOhm units in series with a dummy at each end |
+| errnull_hs_core | 213.9 x 201.3 um | NMOS pair and PMOS loads each a 4 by 4 common centroid in common centroid with a dummy ring; p-tap columns between the pair's unit columns and a p-tap ring round them; the loads, the clamp and M7 M8 M8 M7 in one n-well; clamp currents G B B G between dummies; M5 M6 M6 M5; INP and INN tracks alike against the gate straps; the filter cmim left of both arrays |
+| errnull_hs_output | 209.9 x 140.0 um | M11 (PMOS) in 64 fingers over a wide source strip at VDD; Cc1 as four 62 um cmim units and Cc2 with every bottom plate on OUT; D and B off OUT's wide metal |
+| errnull_hs_bias | 204.0 x 48.3 um | PMOS mirror units in one row with the diode MP1 at the centre, the monitor copy MIM and MP4 beside it, dummies at the ends; the VBI diode and the clamp-reference sinks interleaved between dummies; MCRa/b drawn like the core's MC |
+| errnull_hs_mux | 26.0 x 85.8 um | the low-side mux's script with the NETP and NETN PMOS at 4/0.4 um and the short's PMOS at 10/0.4 um in two fingers |
 
 The core's pair (16 units of 54/1.5 um in 6 fingers) forms a 4 by 4 common centroid in common centroid: each
 quad of two M1 and two M2 units is a common centroid of its own, and the two kinds of quad sit crosswise. A and B
@@ -168,6 +172,12 @@ leave the arrays on mirrored Metal2 tracks and Metal3 trunks of the same length.
 of two units in parallel on each side, which brings the gain error's sigma under 0.1 %.
 
 ![errnull_core layout](doc/errnull_core_layout.png)
+
+The high-side core is the low-side core's arrangement with NMOS and PMOS exchanged. Its pair of 16 units of
+40/4 um in 5 fingers sits on the substrate, so a p-tap column runs beside every unit column and a p-tap ring
+encloses the array alike on every side, which keeps every N+ point within 11.9 um of a tie (LU.b allows 20 um).
+
+![errnull_hs_core layout](doc/errnull_hs_core_layout.png)
 
 ```
 make layout                               # writes build/gds/BLOCK.gds for every drawn leaf
@@ -177,9 +187,17 @@ make rules                                # LU.b, wide-metal spacing and matched
 ```
 
 `make rules` runs `scripts/kit_rules.py` on every drawn leaf. It finds the farthest N+ point from a substrate tie
-(LU.b allows 20 um), the space beside each wide line, and, for the core, the mux and the bias block, the gate
-area of each side of a matched pair under MIM and under TopMetal, which must be equal: a MIM plate shifts the
-thresholds under it, which the kit's models do not carry. Every leaf passes with 0 violations.
+(LU.b allows 20 um), the space beside each wide line, and, for both channels' cores, muxes and bias blocks, the
+gate area of each side of a matched pair under MIM and under TopMetal, which must be equal: a MIM plate shifts
+the thresholds under it, which the kit's models do not carry. Every leaf passes with 0 violations.
+
+Each drawn leaf's own configuration simulates Magic's extraction as `signoff extract` writes it, one device a
+finger. Both channels' configurations simulate the same extraction with each schematic device's fingers joined
+back into it and the dummies whose four terminals share one net left out (`make merged`, by
+`scripts/merge_extraction.py`, into `build/merged/`). Every extracted capacitor stays, the junction areas are
+summed over the fingers, and signoff's pex check compares each joined netlist with the schematic and with
+Magic's capacitance. The fingers one by one took the transient decks about 1.6 times as long and the amplifier
+decks up to 7 times (design notes, Fingers one by one in the channel runs).
 
 ## Planted faults
 
@@ -192,7 +210,8 @@ and must see caught by the check named here.
 | miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | output_phase_margin of errnull_output, the output stage extracted |
 | layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
 | decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
-| hs_filter_cap_size | the high-side core's filter capacitor typed 3.6 by 3.6 um instead of 36 by 36 um, about 20 fF instead of 2 pF | unity_gain_bandwidth of errnull_hs, schematic |
+| hs_filter_cap_size | the high-side core's filter capacitor typed and drawn 3.6 by 3.6 um instead of 36 by 36 um, about 20 fF instead of 2 pF | unity_gain_bandwidth of errnull_hs, every leaf extracted |
+| hs_layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn high-side core | LVS of errnull_hs_core |
 
 ## Getting started
 
