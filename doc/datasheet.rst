@@ -601,9 +601,9 @@ the high side has a mux of its own, errnull_hs_mux, with wider PMOS switches on 
 short. The gain, the ADC load, the supplies, the temperature range, the test-access port and the mode codes are the
 low side's, and you connect every other pin as on the low side (Pins).
 
-Every figure in this section comes from runs in which every analog leaf ran from its schematic ("schematic").
-errnull_hs_core, errnull_hs_output, errnull_hs_bias and errnull_hs_mux have no layout yet, and the reused
-network, level shifters and pull-downs also run from their schematics in this configuration.
+Every figure in this section comes from runs in which every analog leaf of the channel ran from its extraction
+("every leaf extracted"), the high side's own core, output stage, bias block and mux as well as the network,
+level shifters and pull-downs that it shares with the low side.
 
 Pins
 ~~~~
@@ -718,8 +718,8 @@ live at VDD's final level from the start, and VDD came from a regulator that onl
      - 23.7 µA
      - 23.7 µA
 
-The figures come from ``python3 scripts/crossings.py --side high`` (doc/crossings.rst), with every leaf from its
-schematic. After power-up the channel works and the pins draw their normal currents, but before it the rail
+The figures come from ``python3 scripts/crossings.py --side high`` (doc/crossings.rst) at commit b715f71, with every
+leaf extracted. After power-up the channel works and the pins draw their normal currents, but before it the rail
 powers everything else on VDD as well through the sense pins. The channel is not rated for this state.
 
 Sense-pin and VREF currents
@@ -760,8 +760,8 @@ source it raises the VREF pin by about 2 mV, which is most of the channel's erro
 
 With typical resistors each pin draws 3.6 µA to 31.8 µA over its range, and VREF sinks up to 21.8 µA. The
 passive corners widen this to 3.3 µA to 34.6 µA and 23.7 µA. The figures come from the high side's crossing run
-pins (``python3 scripts/crossings.py --side high``, doc/crossings.rst): errnull_hs_channel in normal mode with
-its leaves from their schematics, the rail at VDD − 0.3 V and at VDD and the shunt voltage at −100 mV and
+pins (``python3 scripts/crossings.py --side high``, doc/crossings.rst, at commit b715f71): errnull_hs_channel in
+normal mode with every leaf extracted, the rail at VDD − 0.3 V and at VDD and the shunt voltage at −100 mV and
 +100 mV, at each corner in the table.
 
 Electrical characteristics
@@ -787,39 +787,39 @@ Figures outside the sign-off rows:
      - Run
    * - Amplifier CMRR at 100 Hz, median of seeds
      - each seed's worst of VDD − 0.5, VDD − 0.325 and VDD − 0.15 V, 15 seeds
-     - 103.3 dB
-     - cmrr, tt, schematic
+     - 102.7 dB
+     - cmrr, tt, every leaf extracted
    * - Amplifier CMRR at 100 Hz, lowest seed
      - as above
-     - 101.9 dB
-     - cmrr, tt, schematic
+     - 98.3 dB
+     - cmrr, tt, every leaf extracted
    * - Input offset, largest of 30 seeds
      - magnitude, inputs at VDD − 0.3 V
-     - 590.6 µV
-     - offset, tt, schematic
+     - 700.8 µV
+     - offset, tt, every leaf extracted
    * - Input noise density at 10 Hz
      - at the sense pins, rail at VDD − 0.15 V
-     - 330 nV/√Hz
-     - noise, tt, schematic
+     - 329 nV/√Hz
+     - noise_curve, tt, every leaf extracted
    * - Input noise density at 100 kHz
      - as above
      - 23.8 nV/√Hz
-     - noise, tt, schematic
+     - noise_curve, tt, every leaf extracted
    * - Channel gain
      - best fit over both rail levels
      - 9.9994
-     - channel, tt, schematic
+     - channel, tt, every leaf extracted
    * - Gain margin, unity gain
      - 20 pF and 100 kΩ
-     - 7.2 to 10.4 dB
-     - openloop, every corner, schematic
+     - 7.5 to 10.8 dB
+     - openloop, every corner, every leaf extracted
    * - 1% settling, gain-of-10 step
      - −50 mV to +50 mV, OUT 0.7 V to 1.7 V
-     - 2.95 µs
-     - model bench, tt, schematic
+     - 2.93 µs
+     - model bench, tt, every leaf extracted
 
 These runs are the benches of ``make curves-hs`` (``signoff sim signoff/errnull_hs.toml BENCH --corner
-CORNER``).
+CORNER``) at commit b715f71.
 
 Typical curves
 ~~~~~~~~~~~~~~
@@ -830,37 +830,38 @@ Typical curves
    :alt: OUT and its error against the shunt voltage, at both rail levels
 
 The high-side channel's transfer on transistors at five levels with the rail at VDD − 0.3 V and again at VDD
-(channel bench, tt, schematic). The error is 0.089 to 0.094 %FS with the rail at VDD − 0.3 V and 0.102 to
-0.108 %FS with the rail at VDD, an output offset of 1.8 mV to 2.2 mV. Most of it is the network's current into
+(channel bench, tt, every leaf extracted). The error is at most 0.0945 %FS with the rail at VDD − 0.3 V and at
+most 0.108 %FS with the rail at VDD, an output offset of about 2 mV. Most of it is the network's current into
 VREF through the 100 Ω of the VREF source, which grows with the rail.
 
 .. image:: hs_openloop.png
    :alt: loop gain and phase at three corners
 
 The unity-gain loop with the ADC and the network's load, inputs at VDD − 0.3 V, at the three corners (openloop
-bench, schematic).
+bench, every leaf extracted).
 
 .. image:: hs_offset_histogram.png
    :alt: offset of 30 seeds
 
-The input offset of the 30 fixed seeds with the inputs at VDD − 0.3 V (offset bench, tt, schematic).
+The input offset of the 30 fixed seeds with the inputs at VDD − 0.3 V (offset bench, tt, every leaf extracted).
 
 .. image:: hs_cmrr_spread.png
    :alt: CMRR of 15 seeds
 
-The amplifier's CMRR at 100 Hz for each of 15 seeds at its three input levels (cmrr bench, tt, schematic).
+The amplifier's CMRR at 100 Hz for each of 15 seeds at its three input levels (cmrr bench, tt, every leaf
+extracted).
 
 .. image:: hs_step.png
    :alt: gain-of-10 step of transistors and model
 
 Three gain-of-10 steps on the transistors and on the Verilog-A model with the high-side parameters fitted at the
-same corner, the rail at VDD − 0.15 V (model bench, tt, schematic).
+same corner, the rail at VDD − 0.15 V (model bench, tt, every leaf extracted).
 
 .. image:: hs_noise.png
    :alt: input noise density
 
-The input-referred noise density at the sense pins with the rail at VDD − 0.15 V (noise bench, tt, schematic),
-from ngspice's .noise.
+The input-referred noise density at the sense pins with the rail at VDD − 0.15 V (noise_curve bench, tt, every
+leaf extracted), from ngspice's .noise.
 
 Tester procedures
 ~~~~~~~~~~~~~~~~~

@@ -457,6 +457,14 @@ Notch on VBP in the bias block
 MN1's riser and the riser from the PMOS gate strap were two Metal3 lines 0.57 um apart, both landing on the VBP
 track, and left an M3.b notch. VBP now drops from the strap at MN1's x, as one straight line.
 
+High-side mux left off the pending list
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+errnull_hs_mux, the high side's own mux, was an analog leaf with no layout, yet ``signoff/pending`` listed only
+the core, the output stage and the bias block, and the specification locks no file for it. It is now drawn, and
+its configuration ``signoff/errnull_hs_mux.toml`` holds the kit's DRC and LVS and a row of the project's own,
+hs_mux_pad_agreement, with the limit of mux_pad_agreement (offset mode as an operating point, 5 seeds, every
+corner, the tester's meters at 10 GOhm as on the high side).
+
 pSD notch beside the high-side short
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The high-side mux is the low-side mux's script with wider PMOS switches. The short's PMOS has two fingers of 5 um,

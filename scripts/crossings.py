@@ -257,9 +257,10 @@ def check_netlists(side):
     data = tomllib.loads((ROOT / side.channel).read_text())
     pattern = data["library"]["schematic"]
     wanted = [pattern.format(cell=cell) for cell in data["library"]["cells"]] + ["build/errnull_decoder.spice"]
+    wanted += [cell["extracted"] for cell in data.get("cell", []) if "extracted" in cell]
     missing = [name for name in wanted if not (ROOT / name).is_file()]
     if missing:
-        raise CrossingError(f"missing {', '.join(missing)}; run 'make netlists decoder' first")
+        raise CrossingError(f"missing {', '.join(missing)}; run 'make all' first")
 
 
 def table(rows, header):
@@ -297,7 +298,7 @@ INTRO = [
     "3.6 V and 125 C). The specification's ranges also allow crossings of them, and each block's "
     "shortest bench runs once at every crossing before the corners count as closed. These runs stay "
     "outside CI. You start them from the project's root with ``make crossings`` (or "
-    "``python3 scripts/crossings.py --side low`` and ``--side high``) after ``make netlists decoder layout``, "
+    "``python3 scripts/crossings.py --side low`` and ``--side high``) after ``make all``, "
     "since every drawn leaf runs from its extraction. Each side's run rewrites its own part of this file and "
     "keeps the other's.",
     "",

@@ -135,3 +135,20 @@ def test_one_side_keeps_the_other(tmp_path, monkeypatch):
     assert "old high" not in text and "old intro" not in text
     assert text.index(".. side low") < text.index(".. side high")
     assert "High-side channel" in text
+
+
+# netlists the runs need
+
+def test_missing_joined_netlist_stops_the_runs(tmp_path, monkeypatch):
+    (tmp_path / "build").mkdir()
+    for name in ("build/leaf.spice", "build/errnull_decoder.spice"):
+        (tmp_path / name).write_text("* netlist\n")
+    (tmp_path / "channel.toml").write_text('[library]\ncells = ["leaf"]\nschematic = "build/{cell}.spice"\n\n'
+                                           '[[cell]]\nname = "leaf"\nextracted = "build/merged/leaf.spice"\n')
+    side = crossings.Side("low", "Low", "config.toml", "channel.toml", "build/out", (), {})
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    with pytest.raises(crossings.CrossingError, match="missing build/merged/leaf.spice; run 'make all' first"):
+        crossings.check_netlists(side)
+    (tmp_path / "build/merged").mkdir()
+    (tmp_path / "build/merged/leaf.spice").write_text("* joined\n")
+    crossings.check_netlists(side)

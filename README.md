@@ -46,16 +46,11 @@ procedure of each test mode.
 Every figure here comes from the `.ci/run` of commit c3a08f2 on a clean clone with an empty HOME (Continuous
 integration, below), in which every configuration ended SIGNOFF PASS.
 
-Low side (`signoff run signoff/errnull.toml`): every row simulates the LVS-matched extractions of all seven analog
-leaves, with the estimated wire loads between them (in errnull_amp and errnull_channel) and the decoder's gates,
-mismatch included where a row has samples.
-
-High side (`signoff run signoff/errnull_hs.toml`): every row simulates the schematics of the high side's own
-leaves (errnull_hs_core, errnull_hs_output, errnull_hs_bias and errnull_hs_mux, not drawn yet), the LVS-matched
-extractions of the network, level shifters and pull-downs that it shares with the low side, and the decoder's
-gates. offset_sigma, phase_margin, unity_gain_bandwidth and offset_mode_phase_margin name the extracted core, so
-they stand on the schematic until errnull_hs_core is drawn, and `signoff/pending` lists the undrawn core, output
-stage and bias block. It lists nothing else.
+Both channels (`signoff run signoff/errnull.toml` and `signoff run signoff/errnull_hs.toml`): every row
+simulates the LVS-matched extractions of all seven analog leaves of its channel, with each unit's fingers joined
+into its schematic device (Drawn leaves, below), the estimated wire loads between the leaves (in errnull_amp,
+errnull_hs_amp and the two channel netlists), which stand for the wiring of a top level that is not drawn, and
+the decoder's gates, mismatch included where a row has samples. `signoff/pending` is empty.
 
 Each row holds at every corner that it names; the corner columns give the worst one. The high side's amplifier
 inputs sit at VDD − 0.5 V to VDD − 0.15 V where the low side's sit at 0 V to 0.3 V, and its channel rows run with
