@@ -14,9 +14,11 @@ A serial test-access port on three tester pins and a reset selects four modes th
 so that you can read the offset, the CMRR and the bias current of every die on the tester.
 
 Every figure in this datasheet names the run that made it. "Every leaf extracted" means that the run simulated
-the LVS-matched extractions of all seven drawn analog leaves (errnull_core, errnull_output, errnull_bias,
-errnull_network, errnull_mux, errnull_lvlshift and errnull_pulldown), with the estimated wire loads between them,
-the decoder's gates, and the kit's mismatch models where a row has seeds. "Extracted core" marks a figure from an
+the LVS-matched extractions of all seven drawn analog leaves of the channel (errnull_core, errnull_output,
+errnull_bias, errnull_network, errnull_mux, errnull_lvlshift and errnull_pulldown on the low side), with the
+estimated wire loads between them, the decoder's gates, and the kit's mismatch models where a row has seeds. From
+commit 0b26e2d on, each extraction has its fingers joined into the schematic's devices (``make merged``), and a
+run named by an earlier commit simulated every finger as a device of its own. "Extracted core" marks a figure from an
 earlier run in which only errnull_core was drawn and the other leaves ran from their schematics. "Model" means
 the channel's Verilog-A model.
 
@@ -249,7 +251,7 @@ Drawn leaves
 
 Every analog leaf of both channels is drawn from the kit's PCells by a script of its own (``make layout`` writes
 ``build/gds/BLOCK.gds``, ``make pictures`` these pictures). The area is signoff's figure for the cell
-(``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml``). The high side shares the network, the level shifters
+(``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml`` in the ``.ci/run`` of commit b2fd036). The high side shares the network, the level shifters
 and the pull-downs with the low side.
 
 .. list-table::
@@ -768,8 +770,10 @@ Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table is typed out as the low side's from the ``spec/values.csv`` of the run named in its last column, with
-the same min, typ and max. That run, ``signoff run signoff/errnull_hs.toml`` at commit ea0146c, ended SIGNOFF
-PASS, and every row ran with every analog leaf from its schematic.
+the same min, typ and max. The runs are those of the ``.ci/run`` of commit b2fd036, which ended SIGNOFF PASS for
+every configuration. The channel's rows ran with every analog leaf extracted, and the four rows of the drawn
+high-side leaves (hs_core_offset_sigma, hs_output_phase_margin, hs_bias_dc_gain and hs_mux_pad_agreement) come
+from each leaf's own configuration, its extraction with the channel's other leaves from their schematics.
 
 .. include:: electrical_hs.rst
 
@@ -883,8 +887,9 @@ Force SENSE_P at VDD − (VDD + 0.3)/11 in place of 0.109 V. This is the amplifi
 the rail at VDD − 0.15 V. OUT follows it, near VDD − 0.30 V at 3.0 V and VDD − 0.36 V at 3.6 V (testmode bench of
 the sign-off run, ss_cold and ff_hot). Use meters of at least 10 GΩ on SENSE_N and ATEST. Near 3 V a 1 GΩ meter
 draws 3 nA through the short and the 10 kΩ ATEST path, which moves the reading by about 30 µV. At 10 GΩ the ATEST
-meter leaves the reading about 3 µV low. Averaged over 100 µs, one reading has 3.30 µV rms of noise and the
-difference of two readings 2.61 µV rms (noise bench of the sign-off run, tt, schematic).
+meter leaves the reading about 3 µV low. Averaged over 100 µs, one reading has 3.29 µV rms of noise and the
+difference of two readings 2.60 µV rms (noise bench of the ``.ci/run`` of commit b2fd036, tt, every leaf
+extracted).
 
 The CMRR screen forces SENSE_P at VDD − 0.5 V, then at VDD − 0.15 V, in place of 0.109 V and 0.300 V. Reject a
 die whose shift exceeds 31.2 µV (row offset_mode_cmrr_screen), an apparent CMRR of 81.0 dB over the 0.35 V step.

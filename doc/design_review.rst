@@ -68,7 +68,8 @@ from the runs named in the last column.
      - minor
      - RST_N is the power-on reset, 200 kOhm pull-downs on the four access pins, benches hold RST_N low
        from t = 0.
-     - channel, supply, testmode and modes benches; the Icarus reset test is pending
+     - channel, supply, testmode and modes benches; row logic_reset, the Icarus reset test, in
+       ``signoff run signoff/errnull.toml``
    * - R9
      - The input polarity was not named.
      - minor
@@ -319,10 +320,13 @@ from the runs named in the last column.
    * - L3
      - The low side's Miller capacitors have their bottom plates on N1 and D, the high-impedance side.
      - minor
-     - None for the low side, whose extracted loops meet their rows. The high-side output stage is to put the
-       bottom plates on OUT.
-     - open: errnull_hs_output is not drawn yet and stands in signoff/pending; its extracted double-injection
-       run (hs_output_phase_margin) covers it once drawn
+     - None for the low side, whose extracted loops meet their rows. The high-side output stage puts the
+       bottom plates of Cc1's four units and of Cc2 on OUT: its extraction lists OUT as the second terminal of
+       all five cap_cmim, and OUT carries about 0.21 pF of their plates' and wiring's capacitance against the
+       20 pF load.
+     - closed: hs_output_phase_margin of ``signoff run signoff/errnull_hs_output.toml``, 71.6 to 72.1 degrees
+       on the extracted stage, and phase_margin of errnull_hs with every leaf extracted, 70.7 to 71.2 degrees,
+       both in the ``.ci/run`` of commit b2fd036
    * - L4
      - The noise and the offset sigma were stated with two values each in different documents.
      - minor
@@ -361,9 +365,11 @@ from the runs named in the last column.
    * - H4
      - A p-tap ring alone can't meet LU.b for the high-side NMOS pair.
      - minor
-     - p-tap columns between the unit columns, the ring outside.
-     - open: errnull_hs_core is not drawn yet and stands in signoff/pending; ``make rules`` (LU.b) covers it
-       once drawn
+     - p-tap columns between every two unit columns of the pair, alike on every side, and a p-tap ring round
+       the array.
+     - closed: ``make rules`` on errnull_hs_core finds every N+ point within 11.90 um of a substrate tie (LU.b
+       allows 20 um), and the kit's DRC passes in ``signoff run signoff/errnull_hs_core.toml``, both in the
+       ``.ci/run`` of commit b2fd036
    * - H5
      - The core repairs broke the patches of two planted faults.
      - minor

@@ -43,7 +43,7 @@ procedure of each test mode.
 
 ## Results
 
-Every figure here comes from the `.ci/run` of commit c3a08f2 on a clean clone with an empty HOME (Continuous
+Every figure here comes from the `.ci/run` of commit b2fd036 on a clean clone with an empty HOME (Continuous
 integration, below), in which every configuration ended SIGNOFF PASS.
 
 Both channels (`signoff run signoff/errnull.toml` and `signoff run signoff/errnull_hs.toml`): every row
@@ -59,23 +59,23 @@ the rail at VDD − 0.3 V and at VDD.
 | row | what | limit | low side | corner | high side | corner |
 |---|---|---|---|---|---|---|
 | channel_typical | error against VREF + 10 Vsense, share of 2 V | at most 1 %FS | 0.0583 %FS | tt | 0.108 %FS | tt |
-| channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot | 0.144 %FS | ff_hot |
-| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 326.3 uV | tt | 294.7 uV | tt |
-| systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot | 35.5 uV | ff_hot |
-| dc_gain | open-loop DC gain | at least 90 dB | 107.0 dB | ff_hot | 123.7 dB | ff_hot |
-| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 74.1 deg | ss_cold | 71.0 deg | ss_cold |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot | 2.72 MHz | ss_cold |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.5 deg | ff_hot | 73.8 deg | ss_cold |
+| channel_corners | the same at every corner | at most 1 %FS | 0.0645 %FS | ff_hot | 0.143 %FS | ff_hot |
+| offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 330.9 uV | tt | 280.5 uV | tt |
+| systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot | 34.6 uV | ff_hot |
+| dc_gain | open-loop DC gain | at least 90 dB | 107.0 dB | ff_hot | 123.9 dB | ff_hot |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 74.1 deg | ss_cold | 70.7 deg | ff_hot |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot | 2.71 MHz | ss_cold |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.5 deg | ff_hot | 73.4 deg | ss_cold |
 | cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner | 1 | every corner |
-| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.44 uV | ff_hot | 6.36 uV | ss_cold |
-| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.9 uA | tt | 294.1 uA | tt |
-| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 4.84 mV | ff_hot | 6.73 mV | ff_hot |
-| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 9.94 to 10.41 uA | every corner | 9.97 to 10.36 uA | every corner |
-| offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 4.87 uV | ff_hot | 2.96 uV | ss_cold |
-| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.93 | ff_hot | 1 | every corner |
+| pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.57 uV | ff_hot | 5.40 uV | ss_cold |
+| quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.9 uA | tt | 293.7 uA | tt |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 8.78 mV | ff_hot | 6.77 mV | ss_cold |
+| bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.01 to 10.38 uA | every corner | 9.88 to 10.25 uA | every corner |
+| offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 3.87 uV | ff_hot | 2.79 uV | ss_cold |
+| cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.93 | ff_hot | 0.93 | ff_hot |
 | offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt | 1 | tt |
-| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.70 nV/rtHz | tt | 39.13 nV/rtHz | tt |
-| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.13 % | ss_cold | 5.90 % | ss_cold |
+| noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.70 nV/rtHz | tt | 39.08 nV/rtHz | tt |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.13 % | ss_cold | 6.45 % | ss_cold |
 | logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - | the low side's | - |
 | logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - | the low side's | - |
 | logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow | the low side's | - |
@@ -87,15 +87,16 @@ the high side. The offset-mode CMRR screen moves SENSE_P from 0.109 V to 0.3 V o
 to VDD − 0.15 V on the high side, whose wider step and 10 GOhm meters give the limit of 31.2 uV (datasheet,
 High-side channel, Tester procedures). Both channels share the decoder, so its rows are held once, by errnull.toml.
 
-signoff's table in `build/signoff/errnull/spec/table.md` labels some of these rows "met on the schematic" and
-the others "met". In a configuration of kind models the label does not tell you that the analog leaves ran from
-their schematics. In this run the rows labelled "met on the schematic" are exactly those whose bench instantiates
-errnull_channel (channel, testmode, modes, supply, noise), and their runs also hold the decoder's sg13g2_stdcell gates,
-which enter as the kit's transistor netlists and have no layout here. The rows of the amplifier benches (offset,
-openloop, cmrr, drift) read "met". To confirm which netlist a run used, open that run's `cells.spice` (for
-example `build/signoff/errnull/spec/channel/tt/cells.spice`): an extracted leaf is a flat list of devices with
-`pre_layout=0` and the extraction's capacitors (`Cw0`, `Cw1`, ...), and a schematic leaf keeps the device names
-of its xschem sheet. In this run all seven analog leaves are extracted in every bench.
+signoff's tables in `build/signoff/errnull/spec/table.md` and `build/signoff/errnull_hs/spec/table.md` label
+some of these rows "met on the schematic" and the others "met". In a configuration of kind models the label does
+not tell you that the analog leaves ran from their schematics. In this run the rows labelled "met on the schematic"
+are exactly those whose bench instantiates the channel (channel, testmode, modes, supply, noise), and their runs
+also hold the decoder's sg13g2_stdcell gates, which enter as the kit's transistor netlists and have no layout here.
+The rows of the amplifier benches (offset, openloop, cmrr, drift) read "met". To confirm which netlist a run used,
+open that run's `cells.spice` (for example `build/signoff/errnull_hs/spec/channel/tt/cells.spice`): an extracted
+leaf has `pre_layout=0` on every device and the extraction's capacitors (`Cw0`, `Cw1`, ...), and keeps the
+schematic's device names because its fingers are joined into them, while a schematic leaf has neither. In this
+run all seven analog leaves of each channel are extracted in every bench.
 
 Each drawn leaf has a configuration of its own, with the kit's DRC, LVS and one row simulated on its extraction
 (the other leaves from their schematics). Figures from `signoff run signoff/errnull_BLOCK.toml` in the same CI run,
@@ -110,6 +111,10 @@ each SIGNOFF PASS:
 | errnull_mux | mux_pad_agreement, 5 seeds | at most 50 uV | 5.46 uV | ff_hot | 2233 um2 |
 | errnull_lvlshift | lvlshift_levels, VDD 3.0 and 3.6 V | at most 0.1 V | 0.67 uV | ff_hot, 3.0 V | 270 um2 |
 | errnull_pulldown | pulldown_open_pin | at most 0.1 V | 0.034 V | ss_cold | 1450 um2 |
+| errnull_hs_core | hs_core_offset_sigma, 30 seeds | at most 1500 uV | 278.8 uV | tt | 43060 um2 |
+| errnull_hs_output | hs_output_phase_margin | at least 50 deg | 71.6 deg | ss_cold | 29388 um2 |
+| errnull_hs_bias | hs_bias_dc_gain | at least 90 dB | 123.7 dB | ff_hot | 9863 um2 |
+| errnull_hs_mux | hs_mux_pad_agreement, 5 seeds (the project's own row, with the limit of mux_pad_agreement) | at most 50 uV | 6.33 uV | ss_cold | 2233 um2 |
 
 The loops, the channel error and the supply current with every leaf from its schematic (`signoff sim
 signoff/errnull.toml BENCH --corner CORNER --schematic`) and with every leaf extracted (`signoff run
@@ -127,19 +132,25 @@ margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and t
 | ff_hot | schematic | 2.62 MHz | 74.8 deg | 9.0 dB | 71.9 deg | 10.0 dB | 0.0645 %FS | 298.3 uA |
 | ff_hot | extracted | 2.67 MHz | 74.0 deg | 8.8 dB | 71.3 deg | 9.8 dB | 0.0645 %FS | 298.3 uA |
 
-The high side's loops and channel error at each corner, its own leaves from their schematics (the run of
-errnull_hs.toml above). The clamp loop's margin comes from the same openloop run; the supply current runs at tt only.
+The high side's loops and channel error at each corner, first with its own core, output stage, bias block and mux
+from their schematics (the CI run of commit c3a08f2), then with every leaf extracted (the run of errnull_hs.toml
+above). The clamp loop's margin comes from the same openloop run; the supply current runs at tt only.
 
-| corner | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | clamp-loop phase margin | channel error |
-|---|---|---|---|---|---|---|---|
-| tt | 2.75 MHz | 71.2 deg | 9.0 dB | 74.7 deg | 9.4 dB | 78.0 deg | 0.108 %FS |
-| ss_cold | 2.72 MHz | 71.0 deg | 10.4 dB | 73.8 deg | 10.0 dB | 78.3 deg | 0.0846 %FS |
-| ff_hot | 2.78 MHz | 71.2 deg | 7.2 dB | 75.2 deg | 8.3 dB | 77.4 deg | 0.144 %FS |
+| corner | netlist | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | clamp-loop phase margin | channel error |
+|---|---|---|---|---|---|---|---|---|
+| tt | own leaves from schematics | 2.75 MHz | 71.2 deg | 9.0 dB | 74.7 deg | 9.4 dB | 78.0 deg | 0.108 %FS |
+| tt | every leaf extracted | 2.77 MHz | 71.2 deg | 9.3 dB | 74.1 deg | 9.4 dB | 77.8 deg | 0.108 %FS |
+| ss_cold | own leaves from schematics | 2.72 MHz | 71.0 deg | 10.4 dB | 73.8 deg | 10.0 dB | 78.3 deg | 0.0846 %FS |
+| ss_cold | every leaf extracted | 2.71 MHz | 71.2 deg | 10.8 dB | 73.4 deg | 10.0 dB | 78.1 deg | 0.0848 %FS |
+| ff_hot | own leaves from schematics | 2.78 MHz | 71.2 deg | 7.2 dB | 75.2 deg | 8.3 dB | 77.4 deg | 0.144 %FS |
+| ff_hot | every leaf extracted | 2.82 MHz | 70.7 deg | 7.5 dB | 74.1 deg | 8.3 dB | 77.2 deg | 0.143 %FS |
 
 The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
 VDD before VDDD, the inputs at both ends of their span) are recorded for both channels in `doc/crossings.rst`,
-with the high side's run with the rail live while VDD ramps from 0. Both ran with every drawn leaf extracted,
-the high side's own leaves from their schematics.
+with the high side's run with the rail live while VDD ramps from 0. Both ran at commit b715f71 with every leaf
+extracted and joined, 51 and 63 runs with no miss. The drawn high-side leaves' own benches are the decks that
+those runs hold (openloop for the output stage and the bias block, the offset deck's operating point for the core,
+and the offset-mode frame of testmode for the mux), so these are their crossings too.
 
 ## Drawn leaves
 
@@ -252,23 +263,27 @@ cores each on a machine of 4 cores or more, and one at a time on all of them bel
 counts the cores of one configuration only. Each log is printed whole as it ends, with the configuration's wall
 time and CPU time.
 
-The `.ci/run` of commit c3a08f2 on a clean clone with `../shared` beside it and an empty HOME, under
-`/usr/bin/time -v` on 8 cores, took 26.0 minutes of wall time and 9505 s of CPU time, user plus system over
-every child (158.4 core-minutes). Every configuration ended SIGNOFF PASS, and `signoff/pending` held the three
-undrawn high-side leaves. Installing, building, the 395 tests and `make rules` took 130 s of that CPU time. Each
+The `.ci/run` of commit b2fd036 on a clean clone with `../shared` beside it and an empty HOME, under
+`/usr/bin/time -v` on 8 cores, took 18.4 minutes of wall time and 7406 s of CPU time, user plus system over
+every child (123.4 core-minutes). Every one of the 13 configurations ended SIGNOFF PASS, and `signoff/pending`
+was empty. Installing, building, the 417 tests and `make rules` took 171 s of that CPU time. Each
 configuration's wall time and CPU time, from its own log line:
 
 | configuration | wall | CPU | share of CI's CPU |
 |---|---|---|---|
-| errnull | 1483 s | 5726 s | 60.2 % |
-| errnull_hs | 847 s | 3242 s | 34.1 % |
-| errnull_core | 31 s | 108 s | 1.1 % |
-| errnull_output | 40 s | 105 s | 1.1 % |
-| errnull_pulldown | 23 s | 55 s | 0.6 % |
-| errnull_network | 14 s | 48 s | 0.5 % |
-| errnull_bias | 20 s | 46 s | 0.5 % |
-| errnull_mux | 9 s | 32 s | 0.3 % |
-| errnull_lvlshift | 6 s | 15 s | 0.2 % |
+| errnull | 926 s | 3435 s | 46.4 % |
+| errnull_hs | 868 s | 3266 s | 44.1 % |
+| errnull_output | 35 s | 96 s | 1.3 % |
+| errnull_core | 28 s | 95 s | 1.3 % |
+| errnull_hs_core | 20 s | 64 s | 0.9 % |
+| errnull_pulldown | 20 s | 49 s | 0.7 % |
+| errnull_hs_output | 16 s | 47 s | 0.6 % |
+| errnull_network | 12 s | 41 s | 0.5 % |
+| errnull_bias | 13 s | 39 s | 0.5 % |
+| errnull_hs_bias | 11 s | 35 s | 0.5 % |
+| errnull_mux | 7 s | 26 s | 0.4 % |
+| errnull_hs_mux | 7 s | 25 s | 0.3 % |
+| errnull_lvlshift | 6 s | 16 s | 0.2 % |
 
 Runs times CPU for every bench of the two channels in the same run. A run is one ngspice process (or one
 command bench) on one core, and its time is the span of its run folder's files, which the CPU time follows
@@ -276,44 +291,45 @@ because no core ran two of them at once. A fault reruns its row at every corner 
 
 | bench | errnull runs | per run | CPU | errnull_hs runs | per run | CPU |
 |---|---|---|---|---|---|---|
-| modes | 15 | 155 s | 2327 s | 15 | 108 s | 1626 s |
-| testmode | 15 | 103 s | 1547 s | 15 | 74 s | 1110 s |
-| cmrr | 45 | 18.7 s | 842 s | 45 | 3.1 s | 140 s |
-| noise | 1 | 243 s | 243 s | 1 | 48 s | 48 s |
-| model | 3 | 77 s | 232 s | 3 | 43 s | 129 s |
-| openloop | 3 | 48 s | 143 s | 3 | 8.3 s | 25 s |
-| offset | 33 | 3.0 s | 101 s | 33 | 0.6 s | 20 s |
-| channel | 3 | 27 s | 80 s | 3 | 28 s | 83 s |
-| drift | 15 | 3.9 s | 58 s | 15 | 1.3 s | 20 s |
-| logic_flow | 1 | 45 s | 45 s | - | - | - |
-| logic_sim | 1 | 26 s | 25 s | - | - | - |
-| supply | 1 | 20 s | 20 s | 1 | 13 s | 13 s |
-| fault clamp_source_width (offset) | 3 | 3.7 s | 11 s | - | - | - |
-| fault decoder_key_bit (logic_sim) | 1 | 32 s | 32 s | - | - | - |
-| fault hs_filter_cap_size (openloop) | - | - | - | 3 | 8.2 s | 25 s |
+| modes | 15 | 110 s | 1643 s | 15 | 111 s | 1661 s |
+| testmode | 15 | 74 s | 1109 s | 15 | 75 s | 1128 s |
+| cmrr | 45 | 4.0 s | 180 s | 45 | 2.5 s | 112 s |
+| model | 3 | 45 s | 135 s | 3 | 40 s | 120 s |
+| noise | 1 | 116 s | 116 s | 1 | 59 s | 59 s |
+| channel | 3 | 21 s | 64 s | 3 | 31 s | 93 s |
+| openloop | 3 | 9.7 s | 29 s | 3 | 8.1 s | 24 s |
+| offset | 33 | 0.7 s | 24 s | 33 | 0.5 s | 17 s |
+| drift | 15 | 1.4 s | 20 s | 15 | 1.2 s | 18 s |
+| logic_flow | 1 | 51 s | 51 s | - | - | - |
+| logic_sim | 1 | 22 s | 21 s | - | - | - |
+| supply | 1 | 12 s | 12 s | 1 | 15 s | 15 s |
+| faults | 2 | - | 26 s | 1 | - | 16 s |
 
-The blocks' benches are short: errnull_core's core bench 30 runs of 3.2 s, errnull_output's openloop 3 runs of
-16.5 s and its fault miller_cap_units 3 of 15.2 s, errnull_network's network bench 90 runs of 0.5 s, errnull_bias's
-openloop 3 of 12.8 s, errnull_pulldown's pulldown bench 3 of 12.3 s, errnull_mux's mux bench 15 of 1.9 s and
-errnull_lvlshift's shifter bench 6 of 0.9 s. The rest of each configuration's CPU time is the kit's DRC, LVS and
-extraction and signoff itself.
+The blocks' benches are short: errnull_core's core bench 30 runs of 2.8 s, errnull_hs_core's 30 of 1.7 s, the
+openloop of errnull_output, errnull_bias, errnull_hs_output and errnull_hs_bias 3 runs each of 15.4, 10.7, 13.2
+and 8.9 s, errnull_network's network bench 90 runs of 0.4 s, errnull_pulldown's pulldown bench 3 of 11.4 s, the
+mux benches of both muxes 15 runs of 1.5 s and errnull_lvlshift's shifter bench 6 of 0.8 s. The rest of each
+configuration's CPU time is the kit's DRC, LVS and extraction and signoff itself.
 
 CI's summed CPU time is held to 160 core-minutes, so that a machine with 2 cores finishes in about 80 minutes.
-Three attempts were recorded, each a `.ci/run` of the commit named on a clean clone on 8 cores:
+Each attempt was a `.ci/run` of the commit named on a clean clone on 8 cores:
 
 | commit | change | CPU | wall | verdict |
 |---|---|---|---|---|
 | 252178b | testmode decks split into the offset frame and the modes decks (reltol 3e-5, trtol 3), KLU for the transient and loop decks, configurations started only as far as the cores allow | 170.9 core-minutes | 29.7 min | every configuration SIGNOFF PASS |
 | bd4b0c4 | modes decks at trtol 5, the Miller-capacitor fault on errnull_output's loop, the noise curve's sweep out of the noise bench | 160.8 core-minutes | 26.3 min | errnull_hs SIGNOFF FAIL: one modes run stopped with 'timestep too small' |
 | c3a08f2 | modes decks back at trtol 3 | 158.4 core-minutes | 26.0 min | every configuration SIGNOFF PASS |
+| 8d22387 | the mode frames' generator and documents, the decks unchanged | 214.6 core-minutes | not recorded | every configuration SIGNOFF PASS |
+| 0b26e2d | the high side's four own leaves drawn with their configurations, both channels on the joined extractions | 127.6 core-minutes | 19.1 min | errnull SIGNOFF FAIL: one CMRR seed at ss_cold found no operating point |
+| b2fd036 | CMRR decks with every node tied to ground through 1 TOhm | 123.4 core-minutes | 18.4 min | every configuration SIGNOFF PASS |
 
-The same decks took about 10 % more or less time per run from one CI run to the next (the low side's testmode
-113 s per run in the first and 103 s in the third), so 158.4 core-minutes is within the 160 by less than that
-spread. The same commit's `.ci/run` pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc` gives 2 and one
-configuration runs at a time with `-j 2`) took 87.4 minutes of wall time and summed 168.2 core-minutes of CPU,
-above the 160, with every configuration SIGNOFF PASS. 2 cores therefore finish CI within its 120 minutes, but not
-within about 80. errnull took 2967 s of that wall time and errnull_hs 1944 s, and the other six cores ran the
-crossings during its first 20 minutes.
+The run of commit 8d22387 took 30 to 40 % more CPU time in every configuration than the same decks in the run of
+commit c3a08f2 on the same machine, for no reason found. With the high side's own leaves drawn and every finger
+simulated as a device of its own, one errnull_hs run took 6054 s of CPU, and CI could not have held its 160
+core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
+in the channel runs). The run of commit c3a08f2 pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc`
+gives 2 and one configuration runs at a time with `-j 2`) took 87.4 minutes of wall time and summed 168.2
+core-minutes, with every configuration SIGNOFF PASS. No 2-core run of the current commits was made.
 The design notes give the timings behind each change (Test-mode decks' CPU time).
 
 ## Layout of the repository
@@ -326,7 +342,7 @@ The design notes give the timings behind each change (Test-mode decks' CPU time)
 | `rtl/` | the test-access decoder |
 | `model/` | the channel's Verilog-A model (`make model` compiles it with OpenVAF), and the fitted parameter card of each corner, generated by `make model-params` |
 | `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
-| `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench and its parameter cards (`make model-params`), schematic typing, the kit-rule check (`make rules`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`), table and network spread, and the model's records (`make records`) |
+| `scripts/` | decoder synthesis and its SPICE netlist by OpenROAD's CDL writer, the decoder's bench (`make logic`) and flow (`make flow`), the model bench and its parameter cards (`make model-params`), schematic typing, the kit-rule check (`make rules`), the extractions with their fingers joined (`make merged`), the crossing runs (`make crossings`), the datasheet's curves (`make curves`), table and network spread, and the model's records (`make records`) |
 | `benches/` | ngspice decks, one per bench, the high side's named hs_BENCH, and the bench loads; `benches/logic/` holds the decoder's SystemVerilog bench, reset test and mode deck |
 | `crossings/` | each channel's configuration of the crossing corners, the power-up variants of its channel bench, the high side's headroom, rail-first and pin-current decks, and its offset-mode deck at reltol 1e-6, outside CI |
 | `errnull/` | measurements that the benches' post scripts, the model bench, the curves and the records run |
