@@ -329,7 +329,11 @@ simulated as a device of its own, one errnull_hs run took 6054 s of CPU, and CI 
 core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
 in the channel runs). The run of commit c3a08f2 pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc`
 gives 2 and one configuration runs at a time with `-j 2`) took 87.4 minutes of wall time and summed 168.2
-core-minutes, with every configuration SIGNOFF PASS. No 2-core run of the current commits was made.
+core-minutes, with every configuration SIGNOFF PASS. The `.ci/run` of commit c8d45b8, which holds the same design
+and benches as commit b2fd036, pinned the same way to 2 cores took 62.4 minutes of wall time and summed 7049 s of
+CPU (117.5 core-minutes), with every one of the 13 configurations SIGNOFF PASS and `signoff/pending` empty:
+errnull took 1641 s of that wall time, errnull_hs 1663 s and the eleven leaves 325 s. A machine of 2 cores
+therefore finishes CI within its 120 minutes.
 The design notes give the timings behind each change (Test-mode decks' CPU time).
 
 ## Layout of the repository
