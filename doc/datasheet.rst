@@ -17,8 +17,9 @@ Every figure in this datasheet names the run that made it. "Every leaf extracted
 the LVS-matched extractions of all seven drawn analog leaves of the channel (errnull_core, errnull_output,
 errnull_bias, errnull_network, errnull_mux, errnull_lvlshift and errnull_pulldown on the low side), with the
 estimated wire loads between them, the decoder's gates, and the kit's mismatch models where a row has seeds. From
-commit 0b26e2d on, each extraction has its fingers joined into the schematic's devices (``make merged``), and a
-run named by an earlier commit simulated every finger as a device of its own. "Extracted core" marks a figure from an
+commit 0b26e2d on, the channels' runs simulate each extraction with its fingers joined into the schematic's
+devices (``make merged``), and a channel run named by an earlier commit simulated every finger as a device of its
+own. A drawn leaf's own row ("extracted core" and the like) always simulates every finger. "Extracted core" marks a figure from an
 earlier run in which only errnull_core was drawn and the other leaves ran from their schematics. "Model" means
 the channel's Verilog-A model.
 

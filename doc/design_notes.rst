@@ -475,20 +475,22 @@ layer by layer).
 Fingers one by one in the channel runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Magic extracts every finger of a drawn device as a device of its own, and every dummy too: the high-side core's
-52 schematic devices became 296 (142 of them dummies with all four terminals on one net) and the output stage's 9
-became 84. With the high side's leaves drawn, one modes run took 160.4 s of CPU against 100.3 s with the same
+49 schematic transistors became 296 (142 of them dummies with all four terminals on one net) and the output
+stage's 6 became 84. With the high side's leaves drawn, one modes run took 160.4 s of CPU against 100.3 s with the same
 leaves from their schematics, and one CMRR run 18.1 s against 2.7 s (``signoff sim signoff/errnull_hs.toml modes``
 and ``cmrr``, tt, ``--samples 0``, run alone). The first ``signoff run signoff/errnull_hs.toml`` with every leaf
-drawn took 6054 s of CPU against 3242 s in the CI run of commit c3a08f2, and CI's 160 core-minutes could not hold.
+drawn took 6054 s of CPU, beside the high side's crossing runs on the other four cores, against 3242 s in the CI
+run of commit c3a08f2, and CI's 160 core-minutes could not hold.
 
 ``make merged`` now writes ``build/merged/CELL.spice`` for each drawn leaf with ``scripts/merge_extraction.py``,
 and both channels' configurations simulate it (``extracted`` of each cell). It takes Magic's netlist from
 ``signoff extract``, leaves out the devices whose four terminals share one net, and joins the fingers of each
 schematic device back into that device, with the finger width that Magic drew, the schematic's name and the
 junction areas and perimeters that Magic gave each net summed over the fingers. Every extracted capacitor stays.
-It stops when any finger matches no schematic device or the count of fingers differs. signoff's pex check compares
-such a netlist with the schematic and with Magic's capacitance, and each drawn leaf's own configuration still
-simulates Magic's netlist as it is. On the joined netlists the same modes run took 105.3 s and the CMRR run 6.3 s.
+It stops when any finger matches no schematic device or the count of fingers differs. signoff matches such a
+netlist against the schematic before it simulates it: with MN0 left out of errnull_hs_bias's joined netlist, the
+run gave no value and reported that the netlist is not an extraction of the cell. Each drawn leaf's own
+configuration still simulates Magic's netlist as it is. On the joined netlists the same modes run took 105.3 s and the CMRR run 6.3 s.
 At tt the systematic offset was 17.47 uV against 17.44 uV on the fingers one by one, the phase margin 71.24 against
 71.25 degrees and the unity-gain bandwidth 2.7650 against 2.7648 MHz (offset and openloop of errnull_hs). The
 offset sigma over the 30 seeds was 280.5 against 278.7 uV, since a joined unit draws its mismatch once as the

@@ -50,13 +50,13 @@ class Device:
 
 def parse(text, origin):
     """Subcircuit header, MOS devices and every other line of one subcircuit"""
-    lines, joined = [], []
+    joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
-    header, devices = None, []
+    header, devices, lines = None, [], []
     for line in joined:
         words = line.split()
         if not words:

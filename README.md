@@ -201,9 +201,9 @@ Each drawn leaf's own configuration simulates Magic's extraction as `signoff ext
 finger. Both channels' configurations simulate the same extraction with each schematic device's fingers joined
 back into it and the dummies whose four terminals share one net left out (`make merged`, by
 `scripts/merge_extraction.py`, into `build/merged/`). Every extracted capacitor stays, the junction areas are
-summed over the fingers, and signoff's pex check compares each joined netlist with the schematic and with
-Magic's capacitance. The fingers one by one took the transient decks about 1.6 times as long and the amplifier
-decks up to 7 times (design notes, Fingers one by one in the channel runs).
+summed over the fingers, and signoff matches each joined netlist against the schematic before it simulates it. With the fingers one by one, a modes run of the high side took 160 s of CPU against 105 s
+on the joined netlists, and a CMRR run 18.1 s against 6.3 s (design notes, Fingers one by one in the channel
+runs).
 
 ## Planted faults
 
@@ -325,8 +325,8 @@ Each attempt was a `.ci/run` of the commit named on a clean clone on 8 cores:
 
 The run of commit 8d22387 took 30 to 40 % more CPU time in every configuration than the same decks in the run of
 commit c3a08f2 on the same machine, for no reason found. With the high side's own leaves drawn and every finger
-simulated as a device of its own, one errnull_hs run took 6054 s of CPU, and CI could not have held its 160
-core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
+simulated as a device of its own, one errnull_hs run took 6054 s of CPU beside the high side's crossing runs,
+and CI could not have held its 160 core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
 in the channel runs). The run of commit c3a08f2 pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc`
 gives 2 and one configuration runs at a time with `-j 2`) took 87.4 minutes of wall time and summed 168.2
 core-minutes, with every configuration SIGNOFF PASS. The `.ci/run` of commit c8d45b8, which holds the same design
