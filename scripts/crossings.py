@@ -29,7 +29,8 @@ class Side:
     extra: tuple = ()
 
 
-CROSSING_CORNERS = ["ff_hot_lowvdd", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_wcs_hot_lowvdd", "ss_bcs_cold"]
+CROSSING_CORNERS = ["ff_hot_lowvdd", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_wcs_hot_lowvdd",
+                    "ss_wcs_hot_lowvdd", "ss_bcs_cold"]
 POWER_UP_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot"]
 
 # The high side's inputs span VDD - 0.5 V to VDD - 0.15 V: 2.5 to 2.85 V at ss_cold, 3.1 to 3.45 V at ff_hot.
@@ -358,7 +359,9 @@ CORNERS_TEXT = ("The crossing corners are added to the sign-off configuration in
                 "3.0 V whose transistors are not typical takes the 1.2 V core supply at its low end as well, so "
                 "that the level shifters see their weakest input. Fast transistors against slow passives are "
                 "taken hot, and slow transistors against fast passives cold, both at 3.0 V, because the headroom "
-                "of the input pair and of the output stage is least there.")
+                "of the input pair and of the output stage is least there. Slow transistors with slow passives "
+                "are taken hot at 3.0 V too, because the pair's gm is least there and the outer Miller "
+                "capacitor largest, so the unity-gain bandwidth is least.")
 
 
 def side_text(side, runs, corners, minutes):
