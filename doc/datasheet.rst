@@ -269,9 +269,9 @@ and the pull-downs with the low side.
      - pair and loads each a common centroid in common centroid with a dummy ring, the input tracks alike against the
        gate straps, the clamp currents interleaved between dummies, the filter cmim off both arrays
    * - errnull_output
-     - 196.8 × 145.4 µm
-     - 28617 µm²
-     - M11 in 38 fingers, Cc1 as four 65 µm cmim units, D and B kept off OUT's wide metal
+     - 191.4 × 140.0 µm
+     - 26798 µm²
+     - M11 in 38 fingers, Cc1 as four 62 µm cmim units, D and B kept off OUT's wide metal
    * - errnull_bias
      - 77.2 × 47.8 µm
      - 3695 µm²

@@ -189,7 +189,7 @@ side centred exactly and 23 of 27 neighbours alternating. N takes the mirror slo
 Cc1 over the largest MIM
 ------------------------
 Cc1 was one 130 by 130 um cmim, which exceeds the kit's 5625 um2 for one MIM (MIM.g). It is now four 65 by
-65 um units in parallel, the same area, with their bottom plates abutting on Metal5.
+65 um units in parallel, the same area, with their bottom plates abutting on Metal5 (later 62 um units, below).
 
 Open sources in the first drawings
 ----------------------------------
@@ -351,6 +351,19 @@ Crossing run's stop read as a figure
 When a modes run stopped at a crossing corner, scripts/crossings.py reported "unreadable figure 'timestep =
 1.25e-19 ...'", because signoff prints ngspice's error on the bench's figure line. The script now names such a
 line as a stopped run with ngspice's message, and tests/test_crossings.py holds the case.
+
+Bandwidth short at slow transistors, slow passives and 125 C
+------------------------------------------------------------
+The crossing runs paired slow transistors with fast passives cold and fast with slow passives hot, so slow
+transistors, wcs cmim and 125 C never ran together. At that corner (ss_wcs_hot_lowvdd, 3.0 V) the unity-gain
+bandwidth was 1.948 MHz against the 2 MHz row, with 78.5 degrees of phase margin (``python3 scripts/crossings.py
+--side low``). The bandwidth is gm1/Cc1: the fixed 10 uA reference leaves the pair's gm lowest with slow
+transistors and heat, while the wcs corner raises Cc1. Cc1's four units went from 65 to 62 um a side, 9 % less
+capacitance, as on the high side; their top plates moved 2.06 um apart for TM1.b, and Metal5 fills the gaps
+between the bottom plates. The openloop bench then gave 2.106 MHz and 73.8 degrees there, 2.997, 3.205 and
+2.845 MHz with 69.4, 69.6 and 69.0 degrees at tt, ss_cold and ff_hot, and 2.211 MHz at ff_wcs_hot_lowvdd; the
+gain margin was least at ff_hot with 8.58 dB (``signoff sim crossings/errnull_crossings.toml openloop --corner
+CORNER``, every leaf extracted).
 
 High-side channel
 -----------------

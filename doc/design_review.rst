@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification in independent passes, each working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
 R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
-reviews of the landed design added F1 to F18, fixed in the design, and the review of the plan for the high-side
+reviews of the landed design added F1 to F19, fixed in the design, and the review of the plan for the high-side
 channel added P3. The review of the drawn leaves added L1 to L5, and the review of the plan for the drawn
 high-side leaves and CI's CPU time added H1 to H5 (that review's C1 to C5, renamed here because C1 to C3 are
 taken). This table keeps each finding with its fix and the bench or run that covers it. Figures quoted here come
@@ -376,6 +376,12 @@ from the runs named in the last column.
      - Both patches made again against the repaired script.
      - fault layout_pair_gate_on_inp of errnull_core (caught by LVS) and fault clamp_source_width of errnull
        (caught by systematic_offset)
+   * - F19
+     - Slow transistors, wcs cmim, 3.0 V and 125 C never ran together; there the low-side bandwidth was
+       1.948 MHz.
+     - serious
+     - Cc1's units from 65 to 62 um; that corner added to both crossing files.
+     - crossing runs, openloop
 
 Mode controls
 -------------

@@ -9,27 +9,27 @@ module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST
     electrical NETP, NETN, INP, INN, STAGE1, LAG1, LAG2, STATE, RATE, TAP, IMON;
 
     // amplifier
-    parameter real a0 = 422451.58 from (1:inf);
-    parameter real fp1 = 5.4859692 from (0:inf);
-    parameter real fpa = 717804.95 from (0:inf);
-    parameter real fza = 1990600.1 from (0:inf);
-    parameter real fpb = 20423797 from (0:inf);
-    parameter real fzb = 893270.02 from (0:inf);
-    parameter real fp2 = 5434258.7 from (0:inf);
-    parameter real q2 = 0.56926798 from (0:inf);
-    parameter real tz = -8.1651951e-09 from (-1:1);
+    parameter real a0 = 421376.29 from (1:inf);
+    parameter real fp1 = 6.0420004 from (0:inf);
+    parameter real fpa = 700810.68 from (0:inf);
+    parameter real fza = 828770.53 from (0:inf);
+    parameter real fpb = 21697587 from (0:inf);
+    parameter real fzb = 2365094.6 from (0:inf);
+    parameter real fp2 = 5504004 from (0:inf);
+    parameter real q2 = 0.57870328 from (0:inf);
+    parameter real tz = -8.0471793e-09 from (-1:1);
     parameter real vos = 0;
     parameter real vout_ref = 1.2;
 
     // slew and swing
-    parameter real slew_up = 1572384.8 from (0:inf);
-    parameter real slew_down = 1563109.2 from (0:inf);
-    parameter real vout_low = 0.00090350152 from [0:inf);
-    parameter real vout_drop = 0.058681324 from [0:inf);
+    parameter real slew_up = 1722504.5 from (0:inf);
+    parameter real slew_down = 1717391 from (0:inf);
+    parameter real vout_low = 0.00090346945 from [0:inf);
+    parameter real vout_drop = 0.058681464 from [0:inf);
 
     // output stage
     parameter real ro = 100 from (0:inf);
-    parameter real isource = 0.00018345666 from (0:inf);
+    parameter real isource = 0.00018345601 from (0:inf);
     parameter real iboost = 0.00032120746 from [0:inf);
     parameter real boost_drop = 1.1048202;
     parameter integer boost_sink = 0 from [0:1];
@@ -43,7 +43,7 @@ module errnull_channel_model(VDD, VSS, SENSE_P, SENSE_N, VREF, IBIAS, OUT, ATEST
     parameter real ratest = 9998.2251 from (0:inf);
     parameter real imon = 10e-6 from [0:inf);
     parameter real rbias = 100249.66 from (0:inf);
-    parameter real iq = 0.00029569441 from [0:inf);
+    parameter real iq = 0.000295903 from [0:inf);
 
     // fixed scales of the internal states
     localparam real c1 = 1e-12;

@@ -71,11 +71,11 @@ C {sg13g2_pr/cap_cmim.sym} 820 10 0 0 {name=Cc2 model=cap_cmim w=30u l=30u spice
 T {inner Miller,
 about 1.4 pF} 930 0 0 0 0.2 0.2 {}
 N 820 40 820 220 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 10 0 0 {name=Cc1a model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1540 10 0 0 {name=Cc1b model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1620 10 0 0 {name=Cc1c model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1700 10 0 0 {name=Cc1d model=cap_cmim w=65u l=65u spiceprefix=X m=1}
-T {outer Miller, about 25 pF, sets UGB
+C {sg13g2_pr/cap_cmim.sym} 1460 10 0 0 {name=Cc1a model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1540 10 0 0 {name=Cc1b model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1620 10 0 0 {name=Cc1c model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1700 10 0 0 {name=Cc1d model=cap_cmim w=62u l=62u spiceprefix=X m=1}
+T {outer Miller, about 23 pF, sets UGB
 near gm1/Cc1, four units as the kit
 allows 5625 um2 for each MIM} 1780 20 0 0 0.2 0.2 {}
 N 1460 40 1460 70 {}

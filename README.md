@@ -161,7 +161,7 @@ at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by i
 | leaf | size | matching |
 |---|---|---|
 | errnull_core | 151.0 x 198.7 um | pair and loads each a 4 by 4 common centroid in common centroid with a dummy ring; INP and INN tracks alike against the gate straps; clamp currents G B B G between dummies in one row; M5 M6 M6 M5 and M7 M8 M8 M7; the filter cmim left of the filter strips, off both arrays |
-| errnull_output | 196.8 x 145.4 um | M11 in 38 fingers over a wide source strip; Cc1 as four 65 um cmim units (the kit allows 5625 um2 a MIM); D and B off OUT's wide metal |
+| errnull_output | 191.4 x 140.0 um | M11 in 38 fingers over a wide source strip; Cc1 as four 62 um cmim units (the kit allows 5625 um2 a MIM); D and B off OUT's wide metal |
 | errnull_bias | 77.2 x 47.8 um | NMOS mirror units in one row about the diode MN0 with dummies; the monitor copy MIM beside MP1; MCRa/b drawn like the core's MC |
 | errnull_network | 94.1 x 108.0 um | 28 units of 10 kOhm in one row, P and N in mirrored slots, R1 and R2 of each side centred on the row, a dummy at each end |
 | errnull_mux | 26.0 x 85.8 um | M1 to M4 (to INP) the mirror image of M5 to M8 (to INN) with mirrored tracks |
@@ -213,7 +213,7 @@ and must see caught by the check named here.
 | fault | slip | caught by |
 |---|---|---|
 | clamp_source_width | the clamp current source into B (both its units in the clamp row) drawn and typed 16 um long instead of 20 um | systematic_offset, every leaf extracted |
-| miller_cap_units | the outer Miller capacitor Cc1 left as one 65 um unit of four, in the sheet and the layout alike | output_phase_margin of errnull_output, the output stage extracted |
+| miller_cap_units | the outer Miller capacitor Cc1 left as one 62 um unit of four, in the sheet and the layout alike | output_phase_margin of errnull_output, the output stage extracted |
 | layout_pair_gate_on_inp | one M1 unit's gate routed to INP in the drawn core | LVS of errnull_core |
 | decoder_key_bit | one bit of the decoder's key inverted in the RTL | logic_bench |
 | hs_filter_cap_size | the high-side core's filter capacitor typed and drawn 3.6 by 3.6 um instead of 36 by 36 um, about 20 fF instead of 2 pF | unity_gain_bandwidth of errnull_hs, every leaf extracted |
