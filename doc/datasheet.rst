@@ -134,7 +134,7 @@ forward-bias into the n-well at VDD. This range follows from the junctions and w
 
 The three sign-off corners are tt (3.3 V, 27 °C), ss_cold (slow MOS and passives, 3.0 V, −40 °C) and ff_hot (fast
 MOS and passives, 3.6 V, 125 °C). The crossings between them (sf, fs, fast and hot at 3.0 V, transistors against
-passives, power-up orders) are recorded in the crossing runs (Crossing runs).
+passives, slow transistors and passives hot, power-up orders) are recorded in the crossing runs (Crossing runs).
 
 Electrical characteristics
 --------------------------
@@ -159,15 +159,15 @@ Figures outside the sign-off rows:
      - Run
    * - Amplifier CMRR at 100 Hz, median of seeds
      - each seed's worst of 0, 0.15 and 0.3 V, 15 seeds
-     - 106.0 dB
+     - 106.2 dB
      - cmrr, tt, every leaf extracted
    * - Amplifier CMRR at 100 Hz, lowest seed
      - as above
-     - 101.7 dB
+     - 100.0 dB
      - cmrr, tt, every leaf extracted
    * - Input offset, largest of 30 seeds
      - magnitude
-     - 925.3 µV
+     - 855.0 µV
      - offset, tt, every leaf extracted
    * - Input noise density at 10 Hz
      - at the sense pins
@@ -175,7 +175,7 @@ Figures outside the sign-off rows:
      - noise, tt, every leaf extracted
    * - Input noise density at 100 kHz
      - at the sense pins
-     - 24.8 nV/√Hz
+     - 24.7 nV/√Hz
      - noise, tt, every leaf extracted
    * - Channel gain
      - best fit over the five levels
@@ -194,8 +194,9 @@ Figures outside the sign-off rows:
      - 2.95 V at ss_cold
      - model bench, every corner, every leaf extracted
 
-The model bench is ``signoff sim signoff/errnull.toml model --corner CORNER``, and the other runs are the
-benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``), all at commit 48c7340.
+The model bench is ``signoff sim signoff/errnull.toml model --corner CORNER`` at commit 48c7340, and the other
+runs are the benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``) at commit
+84df72a.
 
 Typical curves
 --------------
@@ -721,7 +722,7 @@ live at VDD's final level from the start, and VDD came from a regulator that onl
      - 23.7 µA
      - 23.7 µA
 
-The figures come from ``python3 scripts/crossings.py --side high`` (doc/crossings.rst) at commit b715f71, with every
+The figures come from ``python3 scripts/crossings.py --side high`` (doc/crossings.rst) at commit e2dd520, with every
 leaf extracted. After power-up the channel works and the pins draw their normal currents, but before it the rail
 powers everything else on VDD as well through the sense pins. The channel is not rated for this state.
 
@@ -763,7 +764,7 @@ source it raises the VREF pin by about 2 mV, which is most of the channel's erro
 
 With typical resistors each pin draws 3.6 µA to 31.8 µA over its range, and VREF sinks up to 21.8 µA. The
 passive corners widen this to 3.3 µA to 34.6 µA and 23.7 µA. The figures come from the high side's crossing run
-pins (``python3 scripts/crossings.py --side high``, doc/crossings.rst, at commit b715f71): errnull_hs_channel in
+pins (``python3 scripts/crossings.py --side high``, doc/crossings.rst, at commit e2dd520): errnull_hs_channel in
 normal mode with every leaf extracted, the rail at VDD − 0.3 V and at VDD and the shunt voltage at −100 mV and
 +100 mV, at each corner in the table.
 

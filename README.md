@@ -146,9 +146,10 @@ above). The clamp loop's margin comes from the same openloop run; the supply cur
 | ff_hot | every leaf extracted | 2.82 MHz | 70.7 deg | 7.5 dB | 74.1 deg | 8.3 dB | 77.2 deg | 0.143 %FS |
 
 The crossings beyond the three corners (sf and fs, fast and hot at low supply, transistors against passives,
-VDD before VDDD, the inputs at both ends of their span) are recorded for both channels in `doc/crossings.rst`,
-with the high side's run with the rail live while VDD ramps from 0. Both ran at commit b715f71 with every leaf
-extracted and joined, 51 and 63 runs with no miss. The drawn high-side leaves' own benches are the decks that
+slow transistors and passives hot, VDD before VDDD, the inputs at both ends of their span) are recorded for both
+channels in `doc/crossings.rst`, with the high side's run with the rail live while VDD ramps from 0. The low
+side's ran at commit 84df72a and the high side's at commit e2dd520, with every leaf extracted and joined, 56 and
+68 runs with no miss. The drawn high-side leaves' own benches are the decks that
 those runs hold (openloop for the output stage and the bias block, the offset deck's operating point for the core,
 and the offset-mode frame of testmode for the mux), so these are their crossings too.
 
