@@ -183,20 +183,20 @@ Figures outside the sign-off rows:
      - channel, tt, every leaf extracted
    * - 1% settling, gain-of-10 step
      - −50 mV to +50 mV, OUT 0.7 V to 1.7 V
-     - 3.24 to 3.66 µs
+     - 2.93 to 3.30 µs
      - model bench, every corner, every leaf extracted
    * - Slew rate, rising and falling
      - closed loop, fitted for the model
-     - 1.43 to 1.73 V/µs
+     - 1.56 to 1.89 V/µs
      - model bench, every corner, every leaf extracted
    * - Open-loop output swing, highest
      - ADC load
      - 2.95 V at ss_cold
      - model bench, every corner, every leaf extracted
 
-The model bench is ``signoff sim signoff/errnull.toml model --corner CORNER`` at commit 48c7340, and the other
-runs are the benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``) at commit
-84df72a.
+The model bench is that of ``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 09f8064, and the
+other runs are the benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``) at
+commit 84df72a.
 
 Typical curves
 --------------
@@ -453,8 +453,9 @@ must read the input at SENSE_N, which carries only Vos/110 kΩ, and never at the
    channel's whole error at zero shunt voltage, which this offset takes part in, is screened in CMRR mode.
 
 The averaging time is set by the amplifier's flicker noise. Averaged over 100 µs, one reading has 4.10 µV rms of
-noise and the difference of two readings 2.63 µV rms; averaged over 5 µs they have 7.13 and 8.40 µV rms (noise
-bench, .noise of this connection with the tester's meters, tt, every leaf extracted, at commit 48c7340). The
+noise and the difference of two readings 2.63 µV rms; averaged over 5 µs they have 7.11 and 8.37 µV rms (noise
+bench, .noise of this connection with the tester's meters, tt, every leaf extracted, in the ``.ci/run`` of commit
+09f8064). The
 noise bench prints both for averaging times of 5, 100 and 200 µs.
 
 The same connection screens the amplifier's CMRR:
@@ -568,26 +569,26 @@ bench forces the driver off and reads the boost's range:
    * - tt
      - 321 µA
      - 2.20 V
-     - 1.57, 1.56 V/µs
-     - 3.39 µs
-     - 3.33 µs
+     - 1.72, 1.72 V/µs
+     - 3.06 µs
+     - 3.01 µs
    * - ss_cold
      - 183 µA
      - 1.86 V
-     - 1.43, 1.43 V/µs
-     - 3.24 µs
-     - 3.18 µs
+     - 1.56, 1.57 V/µs
+     - 2.93 µs
+     - 2.87 µs
    * - ff_hot
      - 406 µA
      - 2.55 V
-     - 1.73, 1.69 V/µs
-     - 3.66 µs
-     - 3.61 µs
+     - 1.89, 1.85 V/µs
+     - 3.30 µs
+     - 3.26 µs
 
 At ss_cold the top of the range, 1.86 V to 2.2 V, is slewed by M12 alone. A step there settles no more slowly
 than one lower down, because the slew is set by the first stage's tail current into Cc1, and M12 alone drives
 the ADC load several times faster. Figures from the model bench on the transistors with every leaf extracted
-(``signoff run signoff/errnull.toml`` at commit 48c7340); its pull-up sweep reads M13 on a copy of the output
+(``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 09f8064); its pull-up sweep reads M13 on a copy of the output
 stage's schematic, whose devices the drawn stage has. In an earlier run with only the core drawn, M13 carried
 almost no current during these steps (28 fA at tt, 3.8 µA at ff_hot), so the boost is a reserve for heavier
 loads than the ADC. The drawn output stage's devices are renumbered, so that probe is no longer run.

@@ -170,7 +170,7 @@ from the runs named in the last column.
        capacitance on A, B, G and S1.
      - serious
      - The core is drawn and every row runs on its extraction. The filter from A to M5 and the larger output
-       stage (M11 380/0.5 um at 180 uA) leave 2.65 MHz at ff_hot on the extraction.
+       stage (M11 380/0.5 um at 180 uA) leave 2.84 MHz at ff_hot on the extraction.
      - openloop bench at each corner, schematic and extracted, in the README's results table; rows
        unity_gain_bandwidth and phase_margin
    * - F5

@@ -53,7 +53,7 @@ amplifier's open-loop gain is therefore
     A(s) = a0 / (1 + s/ωp1) · (1 + s/ωza)/(1 + s/ωpa) · (1 + s/ωzb)/(1 + s/ωpb) · (1 + s tz) / (1 + s/(ω2 q2) + s²/ω2²)
 
 with ω = 2πf for each frequency parameter. At the three corners the fit places the first doublet between 0.6 and
-1.3 MHz, about the corner of the filter that takes node A to M5 at DC only. The second doublet, the pair and the zero shape the response above
+1.4 MHz, about the corner of the filter that takes node A to M5 at DC only. The second doublet, the pair and the zero shape the response above
 the unity-gain frequency. A negative tz is a right-half-plane zero.
 
 The output stage drives OUT from the last node through ro, with its current limited smoothly by a tanh. It
@@ -151,26 +151,26 @@ The parameters are never fitted on the step, which only judges the model.
      - Top step error
      - Falling step error
    * - tt
-     - 3.39 µs
-     - 3.47 µs
-     - 2.6 %
-     - 2.2 %
-     - 3.8 %
-   * - ss_cold
-     - 3.24 µs
-     - 3.35 µs
-     - 3.1 %
-     - 2.6 %
-     - 4.3 %
-   * - ff_hot
-     - 3.66 µs
-     - 3.71 µs
-     - 1.5 %
-     - 1.2 %
+     - 3.06 µs
+     - 3.15 µs
      - 2.8 %
+     - 2.5 %
+     - 4.1 %
+   * - ss_cold
+     - 2.93 µs
+     - 3.03 µs
+     - 3.3 %
+     - 2.9 %
+     - 4.7 %
+   * - ff_hot
+     - 3.30 µs
+     - 3.37 µs
+     - 1.9 %
+     - 1.7 %
+     - 3.3 %
 
-These figures come from the model bench at each corner in ``signoff run signoff/errnull.toml`` at commit
-48c7340, with every leaf extracted. The bench also steps the committed card of its corner and prints its errors
+These figures come from the model bench at each corner in ``signoff run signoff/errnull.toml`` in the
+``.ci/run`` of commit 09f8064, with every leaf extracted. The bench also steps the committed card of its corner and prints its errors
 (``committed_settling_error_pct``, ``committed_top_settling_error_pct``, ``committed_down_settling_error_pct``);
 in that run they equal the fresh fit's, because the cards were fitted on the same netlists.
 

@@ -43,7 +43,7 @@ procedure of each test mode.
 
 ## Results
 
-Every figure here comes from the `.ci/run` of commit b2fd036 on a clean clone with an empty HOME (Continuous
+Every figure here comes from the `.ci/run` of commit 09f8064 on a clean clone with an empty HOME (Continuous
 integration, below), in which every configuration ended SIGNOFF PASS.
 
 Both channels (`signoff run signoff/errnull.toml` and `signoff run signoff/errnull_hs.toml`): every row
@@ -63,19 +63,19 @@ the rail at VDD − 0.3 V and at VDD.
 | offset_sigma | input offset sigma, 30 seeds | at most 1500 uV | 330.9 uV | tt | 280.5 uV | tt |
 | systematic_offset | offset with no mismatch | at most 200 uV | 6.8 uV | ff_hot | 34.6 uV | ff_hot |
 | dc_gain | open-loop DC gain | at least 90 dB | 107.0 dB | ff_hot | 123.9 dB | ff_hot |
-| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 74.1 deg | ss_cold | 70.7 deg | ff_hot |
-| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.65 MHz | ff_hot | 2.71 MHz | ss_cold |
-| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 71.5 deg | ff_hot | 73.4 deg | ss_cold |
+| phase_margin | unity gain, 20 pF and 100 kOhm | at least 50 deg | 69.0 deg | ff_hot | 70.7 deg | ff_hot |
+| unity_gain_bandwidth | unity-gain bandwidth | at least 2 MHz | 2.84 MHz | ff_hot | 2.71 MHz | ss_cold |
+| offset_mode_phase_margin | offset-mode loop with network, ADC and tester | at least 50 deg | 66.4 deg | ff_hot | 73.4 deg | ss_cold |
 | cmrr_median | share of 15 seeds with CMRR at 100 Hz of 85 dB or more | at least 0.5 | 1 | every corner | 1 | every corner |
 | pad_agreement | offset-mode pad reading against the amplifier's own offset, 5 seeds | at most 50 uV | 4.57 uV | ff_hot | 5.40 uV | ss_cold |
 | quiescent_current | I(VDD) + I(VDDD) at Vsense = 0 with the ADC load | at most 400 uA | 295.9 uA | tt | 293.7 uA | tt |
-| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 8.78 mV | ff_hot | 6.77 mV | ss_cold |
+| cmrr_mode_readout | CMRR mode, ATEST against VREF, 5 seeds | at most 16 mV | 8.76 mV | ff_hot | 6.77 mV | ss_cold |
 | bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.01 to 10.38 uA | every corner | 9.88 to 10.25 uA | every corner |
 | offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 3.87 uV | ff_hot | 2.79 uV | ss_cold |
 | cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.93 | ff_hot | 0.93 | ff_hot |
-| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt | 1 | tt |
+| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 0.93 | tt | 1 | tt |
 | noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.70 nV/rtHz | tt | 39.08 nV/rtHz | tt |
-| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.13 % | ss_cold | 6.45 % | ss_cold |
+| model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.34 % | ss_cold | 6.45 % | ss_cold |
 | logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - | the low side's | - |
 | logic_reset | unknown outputs after reset, Icarus | 0 | 0 | - | the low side's | - |
 | logic_setup_slack | decoder flow, slow and fast corners, 5% derate | at least 0 ns | 795.78 ns | slow | the low side's | - |
@@ -105,7 +105,7 @@ each SIGNOFF PASS:
 | configuration | row | limit | worst | corner | area |
 |---|---|---|---|---|---|
 | errnull_core | core_offset_sigma, 30 seeds | at most 1500 uV | 326.4 uV | tt | 29994 um2 |
-| errnull_output | output_phase_margin | at least 50 deg | 74.0 deg | ss_cold | 28617 um2 |
+| errnull_output | output_phase_margin | at least 50 deg | 69.0 deg | ff_hot | 26798 um2 |
 | errnull_bias | bias_dc_gain | at least 90 dB | 107.1 dB | ff_hot | 3695 um2 |
 | errnull_network | network_gain_error, 30 seeds | at most 0.4 % | 0.191 % | ff_hot | 10155 um2 |
 | errnull_mux | mux_pad_agreement, 5 seeds | at most 50 uV | 5.46 uV | ff_hot | 2233 um2 |
@@ -117,20 +117,20 @@ each SIGNOFF PASS:
 | errnull_hs_mux | hs_mux_pad_agreement, 5 seeds (the project's own row, with the limit of mux_pad_agreement) | at most 50 uV | 6.33 uV | ss_cold | 2233 um2 |
 
 The loops, the channel error and the supply current with every leaf from its schematic (`signoff sim
-signoff/errnull.toml BENCH --corner CORNER --schematic`) and with every leaf extracted (`signoff run
-signoff/errnull.toml`, and `signoff sim` without `--schematic` for the supply current at ss_cold and ff_hot, whose
-row runs at tt only), all at commit 48c7340, before the core's layout repairs. Both loops are measured by double injection, with gain margins beside the phase
-margins. Extraction moves the bandwidth by under 2 % (up, at every corner) and the phase margins by under
-0.9 degrees, and leaves the channel error and the supply current unchanged at the figures shown.
+signoff/errnull.toml BENCH --corner CORNER --schematic` on the sources of commit 84df72a) and with every leaf
+extracted (the CI run above, and `signoff sim` without `--schematic` on the same sources for the supply current at
+ss_cold and ff_hot, whose row runs at tt only). Both loops are measured by double injection, with gain margins
+beside the phase margins. Extraction raises the bandwidth by 0.4 to 1.1 %, moves the phase margins by under 0.5
+degrees, the channel error by under 0.0001 %FS and the supply current by under 0.3 uA.
 
 | corner | netlist | UGB | phase margin | gain margin | offset-mode phase margin | offset-mode gain margin | channel error | supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | 2.78 MHz | 74.4 deg | 10.5 dB | 72.6 deg | 10.8 dB | 0.0583 %FS | 295.7 uA |
-| tt | extracted | 2.81 MHz | 73.9 deg | 10.3 dB | 72.1 deg | 10.6 dB | 0.0583 %FS | 295.7 uA |
-| ss_cold | schematic | 3.00 MHz | 74.2 deg | 11.4 dB | 73.5 deg | 11.3 dB | 0.0539 %FS | 294.2 uA |
-| ss_cold | extracted | 3.02 MHz | 73.8 deg | 11.3 dB | 72.9 deg | 11.2 dB | 0.0539 %FS | 294.2 uA |
-| ff_hot | schematic | 2.62 MHz | 74.8 deg | 9.0 dB | 71.9 deg | 10.0 dB | 0.0645 %FS | 298.3 uA |
-| ff_hot | extracted | 2.67 MHz | 74.0 deg | 8.8 dB | 71.3 deg | 9.8 dB | 0.0645 %FS | 298.3 uA |
+| tt | schematic | 2.98 MHz | 69.6 deg | 10.2 dB | 67.8 deg | 10.4 dB | 0.0583 %FS | 295.7 uA |
+| tt | extracted | 3.00 MHz | 69.4 deg | 10.1 dB | 67.6 deg | 10.4 dB | 0.0583 %FS | 295.9 uA |
+| ss_cold | schematic | 3.19 MHz | 69.6 deg | 11.1 dB | 68.9 deg | 11.0 dB | 0.0539 %FS | 294.2 uA |
+| ss_cold | extracted | 3.21 MHz | 69.6 deg | 11.0 dB | 68.7 deg | 11.0 dB | 0.0540 %FS | 294.4 uA |
+| ff_hot | schematic | 2.82 MHz | 69.4 deg | 8.7 dB | 66.7 deg | 9.6 dB | 0.0645 %FS | 298.3 uA |
+| ff_hot | extracted | 2.84 MHz | 69.0 deg | 8.6 dB | 66.4 deg | 9.6 dB | 0.0645 %FS | 298.4 uA |
 
 The high side's loops and channel error at each corner, first with its own core, output stage, bias block and mux
 from their schematics (the CI run of commit c3a08f2), then with every leaf extracted (the run of errnull_hs.toml
@@ -323,9 +323,14 @@ Each attempt was a `.ci/run` of the commit named on a clean clone on 8 cores:
 | 8d22387 | the mode frames' generator and documents, the decks unchanged | 214.6 core-minutes | not recorded | every configuration SIGNOFF PASS |
 | 0b26e2d | the high side's four own leaves drawn with their configurations, both channels on the joined extractions | 127.6 core-minutes | 19.1 min | errnull SIGNOFF FAIL: one CMRR seed at ss_cold found no operating point |
 | b2fd036 | CMRR decks with every node tied to ground through 1 TOhm | 123.4 core-minutes | 18.4 min | every configuration SIGNOFF PASS |
+| 09f8064 | the low side's Cc1 as four 62 um units instead of 65 um | 233.7 core-minutes | 34.5 min | every configuration SIGNOFF PASS |
 
 The run of commit 8d22387 took 30 to 40 % more CPU time in every configuration than the same decks in the run of
-commit c3a08f2 on the same machine, for no reason found. With the high side's own leaves drawn and every finger
+commit c3a08f2 on the same machine, for no reason found. The run of commit 09f8064 took about twice the CPU time of the run of commit
+b2fd036 in every configuration, the high side's too, whose sources had not changed (errnull_hs 6148 s against
+3266 s, each modes run 215 s against 111 s). On the same day one high-side testmode run at tt, alone on the idle
+machine, took 121 s of CPU against 75 s per run in the run of commit b2fd036, so the machine ran slower that day.
+That run was not repeated on 2 cores. With the high side's own leaves drawn and every finger
 simulated as a device of its own, one errnull_hs run took 6054 s of CPU beside the high side's crossing runs,
 and CI could not have held its 160 core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
 in the channel runs). The run of commit c3a08f2 pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc`
