@@ -5,6 +5,9 @@
 
 .param vcm=0.109 vout=1.2
 .option reltol=1e-6 vntol=1e-9
+* tie every node to ground through 1 TOhm: without it one seed's operating point at tt
+* converges only by ngspice's transient fallback, which leaves the servo far from its state
+.option rshunt=1e12
 
 * supply and reference current
 VDD vdd 0 {vdd}

@@ -365,6 +365,16 @@ between the bottom plates. The openloop bench then gave 2.106 MHz and 73.8 degre
 gain margin was least at ff_hot with 8.58 dB (``signoff sim crossings/errnull_crossings.toml openloop --corner
 CORNER``, every leaf extracted).
 
+Drift operating point by the transient fallback
+-----------------------------------------------
+In the CI run of commit 09f8064 the drift deck's seed 4 at tt found no direct operating point (a singular matrix
+at the output stage's N1, then failed gmin and source stepping) and took ngspice's transient fallback, which left
+the 1 GH servo far from its state: that seed read -109 mV at -40 C and a drift of 662 uV/C, and
+offset_drift_stretch fell from 1 to 0.93. The drift deck now ties every node to ground through 1 TOhm, as the
+loop and CMRR decks do. All 15 seeds then take the direct operating point, seed 4 reads 0.145 uV/C, and the
+others move by under 0.001 uV/C (``signoff sim signoff/errnull.toml drift --corner tt``). The high side's 15
+drift seeds took the direct operating point in the same CI run, and its deck is unchanged.
+
 High-side channel
 -----------------
 
