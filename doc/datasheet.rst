@@ -64,7 +64,7 @@ Pins
      - test pad: open in normal mode, OUT through 10 kΩ in offset and CMRR modes, the bias monitor in bias mode
    * - TCK, TDI, TLD
      - digital in
-     - test clock, data and load, VDDD levels, 200 kΩ pull-down each
+     - test clock, data and load, VDDD levels, TCK and TLD edges within 5 ns (Timing), 200 kΩ pull-down each
    * - RST_N
      - digital in
      - reset of the test-access port, active low, 200 kΩ pull-down
@@ -402,6 +402,10 @@ Timing
 
 The benches drive TCK at 1 MHz with 5 ns edges, change TDI 0.5 µs before each rising TCK edge, and raise TLD for
 one TCK period. Give the analog path 10 µs after the loading edge before you read a pad.
+
+TCK and TLD must rise and fall within 5 ns (10 to 90 %) at the pins; the benches drive no slower edge. In the
+decoder's gate netlist that the channel runs simulate, TCK drives the flip-flops without a buffer, so a slower
+edge can shift a wrong frame into some dies.
 
 The stock OpenROAD flow times the port with TCK at 1 MHz, 200 ns input and output delays and a 5% derate at
 the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners together. The worst setup slack is 795.8 ns and the
