@@ -188,8 +188,9 @@ side centred exactly and 23 of 27 neighbours alternating. N takes the mirror slo
 
 Cc1 over the largest MIM
 ------------------------
-Cc1 was one 130 by 130 um cmim, which exceeds the kit's 5625 um2 for one MIM (MIM.g). It is now four 65 by
-65 um units in parallel, the same area, with their bottom plates abutting on Metal5 (later 62 um units, below).
+Cc1 was one 130 by 130 um cmim, which exceeds the kit's 5625 um2 for one MIM (MIM.g). It became four 65 by
+65 um units in parallel, the same area, with their bottom plates abutting on Metal5. A later repair made them
+62 um units (Bandwidth short at slow transistors, slow passives and 125 C).
 
 Open sources in the first drawings
 ----------------------------------

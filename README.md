@@ -43,7 +43,7 @@ procedure of each test mode.
 
 ## Results
 
-Every figure here comes from the `.ci/run` of commit 09f8064 on a clean clone with an empty HOME (Continuous
+Every figure here comes from the `.ci/run` of commit 6cc7390 on a clean clone with an empty HOME (Continuous
 integration, below), in which every configuration ended SIGNOFF PASS.
 
 Both channels (`signoff run signoff/errnull.toml` and `signoff run signoff/errnull_hs.toml`): every row
@@ -73,7 +73,7 @@ the rail at VDD − 0.3 V and at VDD.
 | bias_mode_current | bias mode, monitor current, 5 seeds | 9 to 11 uA | 10.01 to 10.38 uA | every corner | 9.88 to 10.25 uA | every corner |
 | offset_mode_cmrr_screen | offset-mode reading shift across the input span, 5 seeds | at most 18.5 uV (low), 31.2 uV (high) | 3.87 uV | ff_hot | 2.79 uV | ss_cold |
 | cmrr_median_stretch | share of 15 seeds with CMRR of 100 dB or more (stretch) | at least 0.5 | 0.93 | ff_hot | 0.93 | ff_hot |
-| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 0.93 | tt | 1 | tt |
+| offset_drift_stretch | share of 15 seeds with box drift of 5 uV/C or less (stretch) | at least 0.5 | 1 | tt | 1 | tt |
 | noise_1khz | input noise at 1 kHz (stretch) | at most 40 nV/rtHz | 39.70 nV/rtHz | tt | 39.08 nV/rtHz | tt |
 | model_settling | 1% settling of a gain-of-10 step, Verilog-A model against transistors | at most 15 % | 3.34 % | ss_cold | 6.45 % | ss_cold |
 | logic_bench | decoder bench in Icarus, and the four modes with the model in ngspice | 0 failures | 0 | - | the low side's | - |
@@ -323,14 +323,15 @@ Each attempt was a `.ci/run` of the commit named on a clean clone on 8 cores:
 | 8d22387 | the mode frames' generator and documents, the decks unchanged | 214.6 core-minutes | not recorded | every configuration SIGNOFF PASS |
 | 0b26e2d | the high side's four own leaves drawn with their configurations, both channels on the joined extractions | 127.6 core-minutes | 19.1 min | errnull SIGNOFF FAIL: one CMRR seed at ss_cold found no operating point |
 | b2fd036 | CMRR decks with every node tied to ground through 1 TOhm | 123.4 core-minutes | 18.4 min | every configuration SIGNOFF PASS |
-| 09f8064 | the low side's Cc1 as four 62 um units instead of 65 um | 233.7 core-minutes | 34.5 min | every configuration SIGNOFF PASS |
+| 09f8064 | the low side's Cc1 as four 62 um units instead of 65 um | 233.7 core-minutes | 34.5 min | every configuration SIGNOFF PASS; one drift seed on ngspice's transient operating point |
+| 6cc7390 | the low-side drift deck's nodes tied to ground through 1 TOhm, and the datasheet's edge limit for TCK and TLD | 270.7 core-minutes | 39.5 min | every configuration SIGNOFF PASS |
 
 The run of commit 8d22387 took 30 to 40 % more CPU time in every configuration than the same decks in the run of
-commit c3a08f2 on the same machine, for no reason found. The run of commit 09f8064 took about twice the CPU time of the run of commit
-b2fd036 in every configuration, the high side's too, whose sources had not changed (errnull_hs 6148 s against
-3266 s, each modes run 215 s against 111 s). On the same day one high-side testmode run at tt, alone on the idle
-machine, took 121 s of CPU against 75 s per run in the run of commit b2fd036, so the machine ran slower that day.
-That run was not repeated on 2 cores. With the high side's own leaves drawn and every finger
+commit c3a08f2 on the same machine, for no reason found. The runs of commits 09f8064 and 6cc7390 took about twice the CPU time of
+the run of commit b2fd036 in every configuration, the high side's too, whose sources had not changed (errnull_hs
+6148 s and 7250 s against 3266 s, each modes run 215 s and 260 s against 111 s). On the same day one high-side
+testmode run at tt, alone on the idle machine, took 121 s of CPU against 75 s per run in the run of commit
+b2fd036, so the machine ran slower that day. Neither run was repeated on 2 cores. With the high side's own leaves drawn and every finger
 simulated as a device of its own, one errnull_hs run took 6054 s of CPU beside the high side's crossing runs,
 and CI could not have held its 160 core-minutes. The joined extractions brought each channel near 55 core-minutes (design notes, Fingers one by one
 in the channel runs). The run of commit c3a08f2 pinned to 2 cores of this machine (`taskset -c 0,1`, so `nproc`
@@ -339,7 +340,10 @@ core-minutes, with every configuration SIGNOFF PASS. The `.ci/run` of commit c8d
 and benches as commit b2fd036, pinned the same way to 2 cores took 62.4 minutes of wall time and summed 7049 s of
 CPU (117.5 core-minutes), with every one of the 13 configurations SIGNOFF PASS and `signoff/pending` empty:
 errnull took 1641 s of that wall time, errnull_hs 1663 s and the eleven leaves 325 s. A machine of 2 cores
-therefore finishes CI within its 120 minutes.
+as fast as on that day therefore finishes CI within its 120 minutes. No 2-core run was made on the day of the runs of
+commits 09f8064 and 6cc7390. At the speed of one run alone on that day (1.6 times the time of a run inside the
+run of commit b2fd036) the 2-core run would take about 100 minutes, and at the 270.7 core-minutes of the run of
+commit 6cc7390, whose eight busy cores slowed one another more, about 135 minutes; both are estimates.
 The design notes give the timings behind each change (Test-mode decks' CPU time).
 
 ## Layout of the repository
