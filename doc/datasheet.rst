@@ -194,7 +194,7 @@ Figures outside the sign-off rows:
      - 2.95 V at ss_cold
      - model bench, every corner, every leaf extracted
 
-The model bench is that of ``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 09f8064, and the
+The model bench is that of ``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 6cc7390, and the
 other runs are the benches of ``make curves`` (``signoff sim signoff/errnull.toml BENCH --corner CORNER``) at
 commit 84df72a.
 
@@ -459,7 +459,7 @@ must read the input at SENSE_N, which carries only Vos/110 kΩ, and never at the
 The averaging time is set by the amplifier's flicker noise. Averaged over 100 µs, one reading has 4.10 µV rms of
 noise and the difference of two readings 2.63 µV rms; averaged over 5 µs they have 7.11 and 8.37 µV rms (noise
 bench, .noise of this connection with the tester's meters, tt, every leaf extracted, in the ``.ci/run`` of commit
-09f8064). The
+6cc7390). The
 noise bench prints both for averaging times of 5, 100 and 200 µs.
 
 The same connection screens the amplifier's CMRR:
@@ -592,7 +592,7 @@ bench forces the driver off and reads the boost's range:
 At ss_cold the top of the range, 1.86 V to 2.2 V, is slewed by M12 alone. A step there settles no more slowly
 than one lower down, because the slew is set by the first stage's tail current into Cc1, and M12 alone drives
 the ADC load several times faster. Figures from the model bench on the transistors with every leaf extracted
-(``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 09f8064); its pull-up sweep reads M13 on a copy of the output
+(``signoff run signoff/errnull.toml`` in the ``.ci/run`` of commit 6cc7390); its pull-up sweep reads M13 on a copy of the output
 stage's schematic, whose devices the drawn stage has. In an earlier run with only the core drawn, M13 carried
 almost no current during these steps (28 fA at tt, 3.8 µA at ff_hot), so the boost is a reserve for heavier
 loads than the ADC. The drawn output stage's devices are renumbered, so that probe is no longer run.

@@ -170,7 +170,7 @@ The parameters are never fitted on the step, which only judges the model.
      - 3.3 %
 
 These figures come from the model bench at each corner in ``signoff run signoff/errnull.toml`` in the
-``.ci/run`` of commit 09f8064, with every leaf extracted. The bench also steps the committed card of its corner and prints its errors
+``.ci/run`` of commit 6cc7390, with every leaf extracted. The bench also steps the committed card of its corner and prints its errors
 (``committed_settling_error_pct``, ``committed_top_settling_error_pct``, ``committed_down_settling_error_pct``);
 in that run they equal the fresh fit's, because the cards were fitted on the same netlists.
 

@@ -74,6 +74,22 @@ def place(name, x, y, **params):
     return cell
 
 
+def cmim_quad(x, y, pitch, size):
+    """Four cmim units of size um in two rows and columns from (x, y), their bottom plates joined across the
+    gaps on Metal5 and their top plates on TopMetal1"""
+    for column in range(2):
+        for row in range(2):
+            place("cmim", x + column * pitch, y + row * pitch, w=f"{size}u", l=f"{size}u")
+    # bottom plates reach 0.6 um beyond the MIM
+    edge, far = size + 0.6, pitch - 0.5
+    rect("Metal5", x + edge - 0.1, y - 0.6, x + far, y + pitch + edge)
+    rect("Metal5", x - 0.6, y + edge - 0.1, x + pitch + edge, y + far)
+    middle = size / 2
+    hwire("TopMetal1", x + middle, x + pitch + middle, y + middle, 4.0)
+    hwire("TopMetal1", x + middle, x + pitch + middle, y + pitch + middle, 4.0)
+    vwire("TopMetal1", x + middle, y + middle, y + pitch + middle, 4.0)
+
+
 class Mos:
     """One kit MOS PCell, placed by the lower left corner of its Activ"""
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import Mos, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
+from draw import Mos, cmim_quad, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
 
 start("errnull_hs_output")
 
@@ -109,17 +109,9 @@ label("Metal2", "OUT", 30.0, 12.0, 0.6)
 CC1_X, CC1_Y, CC1_PITCH = 72.0, -3.0, 63.8  # top plates 2.06 um apart, TM1.b asks 1.64
 CC2_X, CC2_Y = CC1_X - 46.2, 30.0  # bottom plate abuts the lower Cc1 column
 place("cmim", CC2_X, CC2_Y, w="45u", l="45u")  # 45 um square, as the schematic
-for column in range(2):
-    for row in range(2):
-        x, y = CC1_X + column * CC1_PITCH, CC1_Y + row * CC1_PITCH
-        place("cmim", x, y, w="62u", l="62u")  # four 62 um units, as the schematic
+cmim_quad(CC1_X, CC1_Y, CC1_PITCH, 62)  # four 62 um units, as the schematic
 
-# Fill the bottom plate gaps on Metal5
-low, high = CC1_Y - 0.6, CC1_Y + CC1_PITCH + 62.6
-gap = CC1_X + 62.6
-rect("Metal5", gap - 0.1, low, gap + 0.7, high)
-gap = CC1_Y + 62.6
-rect("Metal5", CC1_X - 0.6, gap - 0.1, CC1_X + CC1_PITCH + 62.6, gap + 0.7)
+# Join Cc2's bottom plate to the lower Cc1 column on Metal5
 rect("Metal5", CC1_X - 1.0, CC2_Y, CC1_X, CC2_Y + 45.0)
 
 # Lift OUT from the band to the bottom plates
@@ -127,12 +119,6 @@ for x in (61.0, 62.0):
     for y in (16.0, 17.0, 18.0):
         stack(x, y, 2, 5)
 rect("Metal5", 60.6, 15.5, CC1_X, 18.5)
-
-# Join the four Cc1 top plates with TopMetal1
-middle = 31.0
-hwire("TopMetal1", CC1_X + middle, CC1_X + CC1_PITCH + middle, CC1_Y + middle, 4.0)
-hwire("TopMetal1", CC1_X + middle, CC1_X + CC1_PITCH + middle, CC1_Y + CC1_PITCH + middle, 4.0)
-vwire("TopMetal1", CC1_X + middle, CC1_Y + middle, CC1_Y + CC1_PITCH + middle, 4.0)
 
 # Take D to the top plate of Cc2 from the left, clear of the OUT sheet
 D_Y = CC2_Y + 22.5

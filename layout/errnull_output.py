@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import Mos, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
+from draw import Mos, cmim_quad, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
 
 start("errnull_output")
 
@@ -90,22 +90,9 @@ square("TopVia1", X_TOP, Y_EXIT, 0.42)
 CC1_X, CC1_Y, CC1_PITCH = 51.5, -3.0, 63.8  # top plates 2.06 um apart, TM1.b asks 1.64
 CC2_X, CC2_Y = 5.0, 32.0
 place("cmim", CC2_X, CC2_Y, w="30u", l="30u")
-for column in range(2):
-    for row in range(2):
-        place("cmim", CC1_X + column * CC1_PITCH, CC1_Y + row * CC1_PITCH, w="62u", l="62u")
+cmim_quad(CC1_X, CC1_Y, CC1_PITCH, 62)  # four 62 um units, as the schematic
 
-# Fill the bottom plate gaps on Metal5
-low, high = CC1_Y - 0.6, CC1_Y + CC1_PITCH + 62.6
-gap = CC1_X + 62.6
-rect("Metal5", gap - 0.1, low, gap + 0.7, high)
-gap = CC1_Y + 62.6
-rect("Metal5", CC1_X - 0.6, gap - 0.1, CC1_X + CC1_PITCH + 62.6, gap + 0.7)
-
-# Join the four Cc1 top plates with TopMetal1
-middle = 31.0
-hwire("TopMetal1", CC1_X + middle, CC1_X + CC1_PITCH + middle, CC1_Y + middle, 4.0)
-hwire("TopMetal1", CC1_X + middle, CC1_X + CC1_PITCH + middle, CC1_Y + CC1_PITCH + middle, 4.0)
-vwire("TopMetal1", CC1_X + middle, CC1_Y + middle, CC1_Y + CC1_PITCH + middle, 4.0)
+# Take OUT to the Cc1 and Cc2 top plates
 vwire("TopMetal1", X_TOP, Y_EXIT - 1.5, 48.0, 3.0)
 hwire("TopMetal1", X_TOP, CC1_X + 2.0, Y_EXIT, 3.0)
 hwire("TopMetal1", CC2_X + 28.0, X_TOP, 46.5, 3.0)

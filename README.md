@@ -156,7 +156,7 @@ and the offset-mode frame of testmode for the mux), so these are their crossings
 ## Drawn leaves
 
 Every analog leaf is drawn by a short KLayout script of its own in `layout/`, which places the kit's PCells one
-at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by its corner, a tap strip) live in
+at a time. The drawing primitives (a rectangle, a via stack, a PCell placed by its corner, a tap strip, two by two cmim units with their plates joined) live in
 `layout/draw.py`. Every port is labelled on metal in the block's top cell.
 
 | leaf | size | matching |
