@@ -360,7 +360,8 @@ transistors, wcs cmim and 125 C never ran together. At that corner (ss_wcs_hot_l
 bandwidth was 1.948 MHz against the 2 MHz row, with 78.5 degrees of phase margin (``python3 scripts/crossings.py
 --side low``). The bandwidth is gm1/Cc1: the fixed 10 uA reference leaves the pair's gm lowest with slow
 transistors and heat, while the wcs corner raises Cc1. Cc1's four units went from 65 to 62 um a side, 9 % less
-capacitance, as on the high side; their top plates moved 2.06 um apart for TM1.b, and Metal5 fills the gaps
+capacitance, as on the high side. At the old 1.2 um gap between the MIMs the kit's DRC found TM1.b (1.64 um of
+TopMetal1 space) between the smaller units' top plates, so they moved 2.06 um apart and Metal5 fills the gaps
 between the bottom plates. The openloop bench then gave 2.106 MHz and 73.8 degrees there, 2.997, 3.205 and
 2.845 MHz with 69.4, 69.6 and 69.0 degrees at tt, ss_cold and ff_hot, and 2.211 MHz at ff_wcs_hot_lowvdd; the
 gain margin was least at ff_hot with 8.58 dB (``signoff sim crossings/errnull_crossings.toml openloop --corner
