@@ -84,7 +84,8 @@ sim: requirements all
 test: requirements all
 	$(PYTHON) -m pytest -v tests
 
-# LU.b, wide-metal spacing and matched pairs under MIM and TopMetal, by the project's own script
+# LU.b, wide-metal spacing, cuts wholly inside their conductors and matched pairs under MIM and TopMetal,
+# by the project's own script
 # The output stages, network, pull-down and shifter hold no matched transistor pair.
 PAIRS_errnull_core := --pair gates:INN,INP --pair mirror:B --pair mirror:G
 PAIRS_errnull_hs_core := --pair gates:INN,INP --pair mirror:B --pair mirror:G

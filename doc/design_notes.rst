@@ -377,6 +377,14 @@ loop and CMRR decks do. All 15 seeds then take the direct operating point, seed 
 others move by under 0.001 uV/C (``signoff sim signoff/errnull.toml drift --corner tt``). The high side's 15
 drift seeds took the direct operating point in the same CI run, and its deck is unchanged.
 
+TopVia1 half outside TopMetal1
+------------------------------
+The filter capacitor's TopMetal1 wire in both cores began at the centre of its TopVia1, so half the cut lay
+outside TopMetal1. signoff's DRC passed both cores: the kit's TV1.d measures TopMetal1's enclosure only along
+the edges of a cut that lie inside TopMetal1. The wire now runs 1 um past the cut, which leaves 0.79 um of
+TopMetal1 round it on every side, and ``make rules`` lists every contact and via that is not wholly inside both
+its conductors; each drawn leaf has none.
+
 High-side channel
 -----------------
 

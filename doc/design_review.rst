@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan was read against the specification in independent passes, each working concrete cases through it
-(headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings
-R1 to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The
-reviews of the landed design added F1 to F19, fixed in the design, and the review of the plan for the high-side
-channel added P3. The review of the drawn leaves added L1 to L5, and the review of the plan for the drawn
-high-side leaves and CI's CPU time added H1 to H5 (that review's C1 to C5, renamed here because C1 to C3 are
-taken). This table keeps each finding with its fix and the bench or run that covers it. Figures quoted here come
-from the runs named in the last column.
+(headroom, range, stability and start-up at the worst corner, the logic's sequences, run times); the findings R1
+to R16 were fixed in the plan before design started, and a second reading of the plan added C1 to C3. The reviews
+of the landed design added F1 to F19, a check of the drawn cores against the kit's rules added F20, all fixed in
+the design, and the review of the plan for the high-side channel added P3. The review of the drawn leaves added
+L1 to L5, and the review of the plan for the drawn high-side leaves and CI's CPU time added H1 to H5 (that
+review's C1 to C5, renamed here because C1 to C3 are taken). This table keeps each finding with its fix and the
+bench or run that covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +382,12 @@ from the runs named in the last column.
      - serious
      - Cc1's units from 65 to 62 um; that corner added to both crossing files.
      - crossing runs, openloop
+   * - F20
+     - In both cores the filter capacitor's TopVia1 lay half outside TopMetal1, and signoff's DRC passed it.
+     - serious
+     - TopMetal1 runs 1 um past the cut; scripts/kit_rules.py lists each contact and via not wholly inside
+       both its conductors.
+     - make rules, tests/test_kit_rules.py
 
 Mode controls
 -------------

@@ -1,4 +1,5 @@
-"""Kit rules LU.b and wide-metal spacing, and matched pairs under MIM and TopMetal"""
+"""Kit rules LU.b and wide-metal spacing, cuts wholly inside their conductors, and matched pairs under MIM and
+TopMetal"""
 
 import math
 import sys
@@ -18,6 +19,11 @@ CONDUCTORS = [("GatPoly", (5, 0)), ("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Me
 CUTS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 GATPOLY = (5, 0)
 CONT = (6, 0)
+CUT_NAMES = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+# the kit's enclosure rule of a cut in a conductor, where it has one
+ENCLOSURE = {("Via1", "Metal1"): "V1.c", ("Via2", "Metal2"): "V2.c", ("Via3", "Metal3"): "V3.c", ("Via4", "Metal4"): "V4.c",
+             ("TopVia1", "Metal5"): "TV1.c", ("TopVia1", "TopMetal1"): "TV1.d", ("TopVia2", "TopMetal1"): "TV2.c",
+             ("TopVia2", "TopMetal2"): "TV2.d"}
 COVERS = {"MIM": (36, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 PAIR_TOLERANCE = 0.005
 
@@ -135,6 +141,33 @@ def spacing(layout, top, rule, layer, width_um, run_um, space_um):
     return len(violations)
 
 
+def enclosure(layout, top):
+    """Each cut wholly inside the conductors above and below it; the kit's enclosure checks measure only
+    the edges of a cut that lie inside its conductor"""
+    dbu = layout.dbu
+    conductors = {name: region(layout, top, layer) for name, layer in CONDUCTORS}
+    conductors["Activ or GatPoly"] = region(layout, top, ACTIV) + conductors["GatPoly"]
+    names = ["Activ or GatPoly"] + [name for name, _ in CONDUCTORS[1:]]
+    violations = 0
+    for cut_name, cut_layer, lower, upper in zip(CUT_NAMES, CUTS, names, names[1:]):
+        index = layout.find_layer(*cut_layer)
+        cuts = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        for conductor in (lower, upper):
+            rule = ENCLOSURE.get((cut_name, conductor), f"{cut_name} in {conductor}")
+            outside = cuts.not_inside(conductors[conductor])
+            parts = sorted(((area(db.Region(polygon) - conductors[conductor], dbu), polygon)
+                            for polygon in outside.each()), key=lambda part: -part[0])
+            worst = f", largest part outside {parts[0][0]:.4f} um2" if parts else ""
+            verdict = "pass" if not parts else f"{len(parts)} violation(s)"
+            print(f"{rule}: {cuts.count()} {cut_name} cut(s), {len(parts)} not wholly inside {conductor}{worst}: "
+                  f"{verdict}")
+            for uncovered, polygon in parts[:LISTED]:
+                print(f"  {rule} violation: {cut_name} {uncovered:.4f} um2 outside {conductor}, "
+                      f"box at {place(polygon.bbox(), dbu)}")
+            violations += len(parts)
+    return violations
+
+
 class Nets:
     """Nets of the flattened layout, named by the port labels on each metal's pin layer"""
 
@@ -250,6 +283,7 @@ def main(arguments):
     violations = latchup(layout, top)
     for rule in SPACING:
         violations += spacing(layout, top, *rule)
+    violations += enclosure(layout, top)
 
     # compare matched pairs under MIM and TopMetal
     try:

@@ -101,6 +101,42 @@ def test_closest_neighbour_is_taken(tmp_path, name):
     assert result.stdout.count("M1.e violation") == 1
 
 
+# cuts wholly inside their conductors
+
+def outside(output, rule):
+    return figure(output, rule, r"\d+ \w+ cut\(s\), \d+ not wholly inside \w+, largest part outside ([\d.]+) um2")
+
+
+def test_top_via_inside_top_metal_passes(tmp_path):
+    result = check(draw("tv1_inside", tmp_path))
+    assert result.returncode == 0
+    assert "TV1.d: 1 TopVia1 cut(s), 0 not wholly inside TopMetal1: pass" in result.stdout
+    assert "TV1.c: 1 TopVia1 cut(s), 0 not wholly inside Metal5: pass" in result.stdout
+
+
+def test_top_via_half_outside_top_metal_fails(tmp_path):
+    result = check(draw("tv1_half_out", tmp_path))
+    assert result.returncode == 1
+    assert outside(result.stdout, "TV1.d") == pytest.approx(0.42 * 0.21, abs=1e-4)
+    assert result.stdout.count("TV1.d violation") == 1
+
+
+@pytest.mark.parametrize("name", ["tv1_worst", "tv1_worst_reversed"])
+def test_largest_part_outside_is_taken(tmp_path, name):
+    result = check(draw(name, tmp_path))
+    assert result.returncode == 1
+    assert outside(result.stdout, "TV1.d") == pytest.approx(0.42 * 0.21, abs=1e-4)
+    assert result.stdout.count("TV1.d violation") == 2
+    assert "kit_rules: 2 violation(s)" in result.stdout
+
+
+def test_via_wholly_beside_its_upper_metal_fails(tmp_path):
+    result = check(draw("via1_beside_metal2", tmp_path))
+    assert result.returncode == 1
+    assert outside(result.stdout, "Via1 in Metal2") == pytest.approx(0.19 * 0.19, abs=1e-4)
+    assert "V1.c: 1 Via1 cut(s), 0 not wholly inside Metal1: pass" in result.stdout
+
+
 # matched pairs under MIM and TopMetal
 
 def covers(output, cover):

@@ -15,6 +15,9 @@ CONT = (6, 0)
 METAL1_PIN = (8, 2)
 MIM = (36, 0)
 TOPMETAL1 = (126, 0)
+VIA1 = (19, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
 
 
 def box(cell, layout, layer, left, bottom, right, top):
@@ -66,6 +69,24 @@ def covered_pair(cell, layout, cover, first, second):
             box(cell, layout, cover, x + 3, 0, x + 7, 4 * share)
 
 
+def top_vias(cell, layout, shares):
+    # TopVia1 cuts 0.42 um square, 5 um apart, on Metal5 pads; TopMetal1 leaves the given share of each
+    # cut's height uncovered at its foot.
+    for k, share in enumerate(shares):
+        x = 5 * k
+        box(cell, layout, METAL5, x - 0.35, -0.35, x + 0.35, 0.35)
+        box(cell, layout, TOPVIA1, x - 0.21, -0.21, x + 0.21, 0.21)
+        foot = -0.21 + 0.42 * share if share else -1.0
+        box(cell, layout, TOPMETAL1, x - 1, foot, x + 1, 2)
+
+
+def via1_beside_metal2(cell, layout):
+    # Via1 on its Metal1 pad, its Metal2 wire drawn 1 um to the right of it.
+    box(cell, layout, METAL1, -0.2, -0.2, 0.2, 0.2)
+    box(cell, layout, VIA1, -0.095, -0.095, 0.095, 0.095)
+    box(cell, layout, METAL2, 1, -0.2, 3, 0.2)
+
+
 def narrow_pair(cell, layout):
     box(cell, layout, METAL1, 20, 0, 20.2, 5)
     box(cell, layout, METAL1, 20.41, 0, 20.61, 5)
@@ -93,6 +114,11 @@ CASES = {
     "mim_fail_reversed": lambda cell, layout: covered_pair(cell, layout, MIM, 0.5, 1),
     "topmetal_fail": lambda cell, layout: covered_pair(cell, layout, TOPMETAL1, 0, 0.25),
     "uncovered_pair": lambda cell, layout: covered_pair(cell, layout, MIM, 0, 0),
+    "tv1_inside": lambda cell, layout: top_vias(cell, layout, [0]),
+    "tv1_half_out": lambda cell, layout: top_vias(cell, layout, [0.5]),
+    "tv1_worst": lambda cell, layout: top_vias(cell, layout, [0.25, 0.5]),
+    "tv1_worst_reversed": lambda cell, layout: top_vias(cell, layout, [0.5, 0.25]),
+    "via1_beside_metal2": via1_beside_metal2,
     "empty": lambda cell, layout: None,
 }
 

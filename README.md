@@ -190,13 +190,15 @@ encloses the array alike on every side, which keeps every N+ point within 11.9 u
 make layout                               # writes build/gds/BLOCK.gds for every drawn leaf
 make pictures                             # redraws doc/BLOCK_layout.png
 signoff run signoff/errnull_core.toml     # kit DRC, LVS and the block's own row on its extraction
-make rules                                # LU.b, wide-metal spacing and matched pairs, the project's own script
+make rules                                # LU.b, wide-metal spacing, cuts in their metals, matched pairs
 ```
 
 `make rules` runs `scripts/kit_rules.py` on every drawn leaf. It finds the farthest N+ point from a substrate tie
-(LU.b allows 20 um), the space beside each wide line, and, for both channels' cores, muxes and bias blocks, the
-gate area of each side of a matched pair under MIM and under TopMetal, which must be equal: a MIM plate shifts
-the thresholds under it, which the kit's models do not carry. Every leaf passes with 0 violations.
+(LU.b allows 20 um), the space beside each wide line, every contact and via that is not wholly inside both its
+conductors (the kit's enclosure rules, TV1.d among them, measure only the edges of a cut that lie inside its
+conductor, so a cut across a metal's edge passes signoff's DRC), and, for both channels' cores, muxes and bias
+blocks, the gate area of each side of a matched pair under MIM and under TopMetal, which must be equal: a MIM
+plate shifts the thresholds under it, which the kit's models do not carry. Every leaf passes with 0 violations.
 
 Each drawn leaf's own configuration simulates Magic's extraction as `signoff extract` writes it, one device a
 finger. Both channels' configurations simulate the same extraction with each schematic device's fingers joined
