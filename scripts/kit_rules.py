@@ -21,9 +21,9 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 CUT_NAMES = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 # the kit's enclosure rule of a cut in a conductor, where it has one
-ENCLOSURE = {("Via1", "Metal1"): "V1.c", ("Via2", "Metal2"): "V2.c", ("Via3", "Metal3"): "V3.c", ("Via4", "Metal4"): "V4.c",
-             ("TopVia1", "Metal5"): "TV1.c", ("TopVia1", "TopMetal1"): "TV1.d", ("TopVia2", "TopMetal1"): "TV2.c",
-             ("TopVia2", "TopMetal2"): "TV2.d"}
+ENCLOSURE = {("Via1", "Metal1"): "V1.c", ("Via2", "Metal2"): "V2.c", ("Via3", "Metal3"): "V3.c",
+             ("Via4", "Metal4"): "V4.c", ("TopVia1", "Metal5"): "TV1.c", ("TopVia1", "TopMetal1"): "TV1.d",
+             ("TopVia2", "TopMetal1"): "TV2.c", ("TopVia2", "TopMetal2"): "TV2.d"}
 COVERS = {"MIM": (36, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 PAIR_TOLERANCE = 0.005
 
