@@ -381,9 +381,9 @@ TopVia1 half outside TopMetal1
 ------------------------------
 The filter capacitor's TopMetal1 wire in both cores began at the centre of its TopVia1, so half the cut lay
 outside TopMetal1. signoff's DRC passed both cores: the kit's TV1.d measures TopMetal1's enclosure only along
-the edges of a cut that lie inside TopMetal1. The wire now runs 1 um past the cut, which leaves 0.79 um of
-TopMetal1 round it on every side, and ``make rules`` lists every contact and via that is not wholly inside both
-its conductors; each drawn leaf has none.
+the edges of a cut that lie inside TopMetal1. Every TopVia1 of the drawn leaves now comes from ``top_via`` in
+``layout/draw.py``, which draws a 2 um TopMetal1 pad round the cut (0.79 um on every side), and ``make rules``
+lists every contact and via that is not wholly inside both its conductors; each drawn leaf has none.
 
 High-side channel
 -----------------

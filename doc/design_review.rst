@@ -385,8 +385,8 @@ bench or run that covers it. Figures quoted here come from the runs named in the
    * - F20
      - In both cores the filter capacitor's TopVia1 lay half outside TopMetal1, and signoff's DRC passed it.
      - serious
-     - TopMetal1 runs 1 um past the cut; scripts/kit_rules.py lists each contact and via not wholly inside
-       both its conductors.
+     - Every TopVia1 is drawn by one primitive with a 2 um TopMetal1 pad round it; scripts/kit_rules.py lists
+       each contact and via not wholly inside both its conductors.
      - make rules, tests/test_kit_rules.py
 
 Mode controls

@@ -61,6 +61,13 @@ def stack(x, y, low, high):
         via(level, x, y)
 
 
+def top_via(x, y):
+    """Lift a Metal5 point to TopMetal1: TopVia1 on a Metal5 pad (TV1.c 0.1) and a TopMetal1 pad (TV1.d 0.42)"""
+    square("Metal5", x, y, 0.7)
+    square("TopVia1", x, y, 0.42)
+    square("TopMetal1", x, y, 2.0)
+
+
 def label(layer, text, x, y, size=1.0):
     pin = layout.layer(*PINS[layer])
     top.shapes(pin).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))

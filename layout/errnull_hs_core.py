@@ -2,8 +2,8 @@
 
 import sys
 
-from draw import (Mos, bridge, finish, hwire, label, place, rect, square, stack, start, tap, tap_grid,
-                  thick_oxide, via, vwire)
+from draw import (Mos, bridge, finish, hwire, label, place, rect, stack, start, tap, tap_grid,
+                  thick_oxide, top_via, via, vwire)
 
 # Common centroid in common centroid, two cross-coupled quads themselves cross-coupled
 QUAD = [[1, 2], [2, 1]]
@@ -259,12 +259,9 @@ place("cmim", CAP_X0, CAP_Y0, w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")  # 2 pF
 VDD_PLATE_Y = 63.0
 hwire("Metal5", load_taps[0], CAP_X0 + CAP_SIZE - 1.0, VDD_PLATE_Y, 1.0)
 stack(load_taps[0], VDD_PLATE_Y, 1, 5)
-# top plate down to a TopVia1 that TopMetal1 overlaps by 0.79 um on every side (TV1.d 0.42)
-via_y = AF_Y - 1.3
-vwire("TopMetal1", cap_x, via_y - 1.0, CAP_Y0 + 3.0, 2.0)
-square("TopVia1", cap_x, via_y, 0.42)
-square("Metal5", cap_x, via_y, 0.7)
-vwire("Metal5", cap_x, via_y, AF_Y, 0.7)
+vwire("TopMetal1", cap_x, AF_Y - 1.3, CAP_Y0 + 3.0, 2.0)
+top_via(cap_x, AF_Y - 1.3)
+vwire("Metal5", cap_x, AF_Y - 1.3, AF_Y, 0.7)
 via(4, cap_x, AF_Y)
 
 # Trunks from the arrays to the channel and the tail

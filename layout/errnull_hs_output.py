@@ -2,15 +2,9 @@
 
 import sys
 
-from draw import Mos, cmim_quad, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
+from draw import Mos, cmim_quad, finish, hwire, label, place, rect, stack, start, tap, thick_oxide, top_via, via, vwire
 
 start("errnull_hs_output")
-
-
-def top_via(x, y):
-    """Lift a Metal5 point to TopMetal1"""
-    square("Metal5", x, y, 0.7)
-    square("TopVia1", x, y, 0.42)
 
 
 # Driver row

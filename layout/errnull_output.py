@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import Mos, cmim_quad, finish, hwire, label, place, rect, square, stack, start, tap, thick_oxide, via, vwire
+from draw import Mos, cmim_quad, finish, hwire, label, place, rect, stack, start, tap, thick_oxide, top_via, via, vwire
 
 start("errnull_output")
 
@@ -83,8 +83,7 @@ X_TOP, Y_EXIT = 47.5, 17.5
 stack(40.5, Y_EXIT, 2, 4)
 hwire("Metal4", 40.5, X_TOP, Y_EXIT, 0.6)
 stack(X_TOP, Y_EXIT, 4, 5)
-square("Metal5", X_TOP, Y_EXIT, 0.7)
-square("TopVia1", X_TOP, Y_EXIT, 0.42)
+top_via(X_TOP, Y_EXIT)
 
 # Place the Miller capacitors with their top plates on OUT
 CC1_X, CC1_Y, CC1_PITCH = 51.5, -3.0, 63.8  # top plates 2.06 um apart, TM1.b asks 1.64

@@ -16,10 +16,10 @@ METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 # conductors in stacking order, with the cut between each and the next
 CONDUCTORS = [("GatPoly", (5, 0)), ("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)),
               ("Metal4", (50, 0)), ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
-CUTS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+CUTS = [("Cont", (6, 0)), ("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
+        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
 GATPOLY = (5, 0)
 CONT = (6, 0)
-CUT_NAMES = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 # the kit's enclosure rule of a cut in a conductor, where it has one
 ENCLOSURE = {("Via1", "Metal1"): "V1.c", ("Via2", "Metal2"): "V2.c", ("Via3", "Metal3"): "V3.c",
              ("Via4", "Metal4"): "V4.c", ("TopVia1", "Metal5"): "TV1.c", ("TopVia1", "TopMetal1"): "TV1.d",
@@ -149,7 +149,7 @@ def enclosure(layout, top):
     conductors["Activ or GatPoly"] = region(layout, top, ACTIV) + conductors["GatPoly"]
     names = ["Activ or GatPoly"] + [name for name, _ in CONDUCTORS[1:]]
     violations = 0
-    for cut_name, cut_layer, lower, upper in zip(CUT_NAMES, CUTS, names, names[1:]):
+    for (cut_name, cut_layer), lower, upper in zip(CUTS, names, names[1:]):
         index = layout.find_layer(*cut_layer)
         cuts = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
         for conductor in (lower, upper):
@@ -186,7 +186,7 @@ class Nets:
         self.diffusion = activ - poly
         self.l2n.register(self.diffusion, "diffusion")
         names = [name for name, _ in CONDUCTORS]
-        for (lower, upper), cut in zip(zip(names, names[1:]), CUTS):
+        for (lower, upper), (_, cut) in zip(zip(names, names[1:]), CUTS):
             via = self.l2n.make_layer(layout.layer(*cut), f"cut{cut[0]}")
             self.l2n.connect(level[lower], via)
             self.l2n.connect(via, level[upper])
