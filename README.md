@@ -329,6 +329,7 @@ Each attempt was a `.ci/run` of the commit named on a clean clone on 8 cores:
 | 6cc7390 | the low-side drift deck's nodes tied to ground through 1 TOhm, and the datasheet's edge limit for TCK and TLD | 270.7 core-minutes | 39.5 min | every configuration SIGNOFF PASS |
 | eac7392 | both output stages' Cc1 units drawn by one primitive, the GDS unchanged | 216.5 core-minutes | 32.4 min | every configuration SIGNOFF PASS, every row's worst figure as in the run of 6cc7390 |
 | f433481 | both cores' filter-capacitor TopVia1 wholly inside TopMetal1, and `make rules` listing cuts outside their conductors | 185.7 core-minutes | 27.3 min | every configuration SIGNOFF PASS, 422 tests, every row's worst figure equal to the run of 6cc7390's to the digits given above |
+| 0727c95 | every TopVia1 drawn by one primitive with its TopMetal1 pad, the GDS unchanged | 176.3 core-minutes | 25.6 min | every configuration SIGNOFF PASS, 422 tests, every row's worst figure as in the run of f433481 |
 
 The run of commit 8d22387 took 30 to 40 % more CPU time in every configuration than the same decks in the run of
 commit c3a08f2 on the same machine, for no reason found. The runs of commits 09f8064 and 6cc7390 took about twice the CPU time of
